@@ -1,0 +1,2 @@
+.subckt contact_row T
+.ends

@@ -1,0 +1,2 @@
+.subckt ptap_corner T
+.ends

@@ -1,0 +1,2 @@
+.subckt ptap_segment T
+.ends

@@ -1,0 +1,255 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tiles plan.tcl]
+set cases [file join $root tests cases]
+
+# Flat list of {drain gate source body w l} for every device in a tile netlist
+proc flatten {text cell} {
+    set subckts [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set current [lindex $words 1]; dict set subckts $current ports [lrange $words 2 end]; dict set subckts $current lines {} }
+            .ends   { set current "" }
+            X*      { if {$current ne ""} { dict with subckts $current { lappend lines $words } } }
+        }
+    }
+    return [expand $subckts $cell [dict get $subckts $cell ports]]
+}
+
+proc expand {subckts cell nets} {
+    set map [dict create]
+    foreach port [dict get $subckts $cell ports] net $nets {
+        dict set map $port $net
+    }
+    set devices {}
+    foreach words [dict get $subckts $cell lines] {
+        set model [lindex $words end]
+        set args [lrange $words 1 end-1]
+        if {[string match *=* $model] || [string match sky130_* [lindex $args end]]} {
+            set params {}
+            while {[string match *=* [lindex $words end]]} {
+                set params [linsert $params 0 [lindex $words end]]
+                set words [lrange $words 0 end-1]
+            }
+            set terminals {}
+            foreach node [lrange $words 1 4] {
+                lappend terminals [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
+            }
+            lappend devices [concat $terminals $params]
+        } else {
+            set inner {}
+            foreach node $args {
+                lappend inner [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
+            }
+            lappend devices {*}[expand $subckts $model $inner]
+        }
+    }
+    return $devices
+}
+
+# QUAD NETLIST
+
+test quad-eight-halves {quad_nfet_4 has eight W/2 halves, four on X and four on Y} -body {
+    set devices [flatten [cue::quad_netlist quad_nfet_4 1] quad_nfet_4]
+    set count [dict create X 0 Y 0]
+    foreach device $devices {
+        lassign $device drain gate source body w l
+        if {$gate ne "G" || $body ne "VSS" || $w ne "w=2" || $l ne "l=4"} {
+            error "bad half: $device"
+        }
+        dict incr count $drain
+    }
+    list [llength $devices] [dict get $count X] [dict get $count Y]
+} -result {8 4 4}
+
+test quad-da-on-x {every finger's DA port is on X and DB on Y} -body {
+    set result {}
+    foreach instance [cue::quad_instances 2] {
+        lassign $instance name leaf da db
+        lappend result $leaf/$da/$db
+    }
+    lsort -unique $result
+} -result {nfet_split/X/Y}
+
+test quad-sources {A fingers source on SA and B fingers on SB, two each} -body {
+    set sources {}
+    foreach instance [cue::quad_instances 1] {
+        lassign $instance name leaf da db gate source
+        lappend sources [string index $name 0]$source
+    }
+    lsort $sources
+} -result {ASA ASA BSB BSB}
+
+test quad-sixteen-halves {quad_nfet_8 has sixteen halves} -body {
+    llength [flatten [cue::quad_netlist quad_nfet_8 2] quad_nfet_8]
+} -result 16
+
+# QUAD PLAN
+
+proc centroid {plan kind} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    foreach finger $plan {
+        lassign $finger column row which
+        if {$which eq $kind} {
+            set sx [expr {$sx + $column}]
+            set sy [expr {$sy + $row}]
+            incr n
+        }
+    }
+    return [list $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
+test quad-plan-centroid {A and B share a centroid for one to three fingers a quadrant} -body {
+    set result {}
+    foreach fingers {1 2 3} {
+        set plan [cue::quad_plan $fingers]
+        lappend result [expr {[centroid $plan A] eq [centroid $plan B]}]
+    }
+    set result
+} -result {1 1 1}
+
+test quad-plan-rotation {lower row at R0, upper row at R180, no mirrored finger} -body {
+    set result {}
+    foreach finger [cue::quad_plan 2] {
+        lassign $finger column row kind orient
+        lappend result $row$orient
+    }
+    lsort -unique $result
+} -result {0R0 1R180}
+
+test quad-plan-zero {zero fingers a quadrant is refused} -body {
+    cue::quad_plan 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+test quad-plan-garbled {a non-numeric finger count is refused} -body {
+    cue::quad_plan two
+} -returnCodes error -match glob -result {*positive integer*}
+
+# RING PLAN
+
+test ring-empty {a ring round an empty box is refused} -body {
+    cue::ring_plan {1000 1000 1000 2000}
+} -returnCodes error -match glob -result {*empty or inverted*}
+
+test ring-inverted {a ring round an inverted box is refused} -body {
+    cue::ring_plan {2000 2000 1000 3000}
+} -returnCodes error -match glob -result {*empty or inverted*}
+
+test ring-inverted-y {a box inverted in y alone is refused} -body {
+    cue::ring_plan {1000 3000 2000 2000}
+} -returnCodes error -match glob -result {*empty or inverted*}
+
+test ring-short {a box of three numbers is refused} -body {
+    cue::ring_plan {0 0 1000}
+} -returnCodes error -match glob -result {*llx lly urx ury*}
+
+test ring-garbled {a box in microns rather than nm is refused} -body {
+    cue::ring_plan {0 0 1.5 2.0}
+} -returnCodes error -match glob -result {*integers in nm*}
+
+test ring-one-pitch {a box exactly one segment wide takes one segment a side} -body {
+    set plan [cue::ring_plan {410 410 1770 1770}]
+    list [dict get $plan columns] [dict get $plan rows] [dict get $plan outer]
+} -result {1 1 {0 0 2180 2180}}
+
+test ring-past-pitch {one nm past a segment adds a segment, in x and in y alone} -body {
+    set wide [cue::ring_plan {410 410 1771 1770}]
+    set tall [cue::ring_plan {410 410 1770 1771}]
+    list [dict get $wide columns] [dict get $wide rows] [dict get $tall columns] [dict get $tall rows]
+} -result {2 1 1 2}
+
+test ring-in-magic {cue::ring inside Magic stops on an inverted box with a clear message} -body {
+    set script [file join [tcltest::temporaryDirectory] ring_inverted.tcl]
+    set handle [open $script w]
+    puts $handle "source [file join $root tiles draw.tcl]"
+    puts $handle "cue::begin ring_inverted"
+    puts $handle "if {\[catch {cue::ring {5000 5000 1000 1000} VSS} message\]} { puts \"RING: \$message\" }"
+    puts $handle "quit -noprompt"
+    close $handle
+    set output [exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $script < /dev/null 2>@1]
+    file delete $script
+    regexp -inline {RING: [^\n]*} $output
+} -result {{RING: cue::ring: empty or inverted bounding box {5000 5000 1000 1000}}}
+
+# LEAF FILES
+
+test leaf-missing {a leaf with no file is refused} -body {
+    cue::leaf_ports nfet_absent
+} -returnCodes error -match glob -result {*no readable mag file*}
+
+test leaf-truncated {a truncated leaf is refused} -body {
+    set saved $cue::leaf_dir
+    set cue::leaf_dir [file join $cases leaf_truncated]
+    try { cue::leaf_ports nfet_split } finally { set cue::leaf_dir $saved }
+} -returnCodes error -match glob -result {*not a complete .mag file*}
+
+test leaf-empty {an empty leaf file is refused} -body {
+    set saved $cue::leaf_dir
+    set cue::leaf_dir [file join $cases leaf_empty]
+    try { cue::leaf_bbox nfet_split } finally { set cue::leaf_dir $saved }
+} -returnCodes error -match glob -result {*not a complete .mag file*}
+
+test leaf-split-ports {nfet_split brings out DA, DB, G and S on metal1} -body {
+    set result {}
+    dict for {name rect} [cue::leaf_ports nfet_split] {
+        lappend result $name/[lindex $rect 0]
+    }
+    lsort $result
+} -result {DA/metal1 DB/metal1 G/metal1 S/metal1}
+
+test leaf-split-halves {DA lies left of DB, so a field out of the die favours DA with the drain up} -body {
+    set ports [cue::leaf_ports nfet_split]
+    lassign [dict get $ports DA] layer ax0 ay0 ax1
+    lassign [dict get $ports DB] layer bx0 by0 bx1
+    lassign [dict get $ports S] layer sx0 sy0
+    expr {$ax1 <= $bx0 && $ay0 > $sy0}
+} -result 1
+
+# The drawn finger has two channels with field oxide between them; a MAGFET needs
+# one channel shared by both drains. Known miss, see tests/misses.
+test split-shared-channel {the two halves of nfet_split share one channel} -body {
+    set handle [open [cue::leaf_file nfet_split mag]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set channels {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set inside [expr {$layer eq "nmos"}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lappend channels [list $x0 $y0 $x1 $y1]
+        }
+    }
+    # channel rectangles that touch or overlap form one region
+    set regions [llength $channels]
+    foreach a $channels {
+        foreach b $channels {
+            if {$a ne $b} {
+                lassign $a ax0 ay0 ax1 ay1
+                lassign $b bx0 by0 bx1 by1
+                if {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1} {
+                    set regions 1
+                }
+            }
+        }
+    }
+    set regions
+} -result 1
+
+# NETLIST WRITER
+
+test netlist-net-count {an instance with too few nets is refused} -body {
+    cue::netlist bad {A} {{1 nfet_split X Y G}}
+} -returnCodes error -match glob -result {*3 nets for the 5 ports*}
+
+test wrap-unknown {a ring wrapper for an unknown leaf is refused} -body {
+    cue::wrap_netlist ring_nokit nokit_unit
+} -returnCodes error -match glob -result {*no ring wrapper*}
+
+cleanupTests

@@ -1,0 +1,325 @@
+source [file join [file dirname [file normalize [info script]]] plan.tcl]
+
+namespace eval cue {
+    variable build [file join $root build]
+    variable port_count 0
+    variable cell ""
+
+    # routing
+    variable via1_nm 260             ;# via1 with its metal1/metal2 border
+    variable via2_nm 280             ;# via2 with its metal2 border
+    variable stub_nm 320             ;# metal2 stub width, 0.085 um round a via1 cut
+    variable land_nm 380             ;# metal2 and metal3 landing on a via2 cut
+    variable track_nm 340            ;# metal3 track width
+    variable pin_nm 300              ;# pin square
+    variable clearance_nm 500        ;# device leaf to ring
+    variable grid {metal1 340 metal2 460 metal3 680 metal4 920}
+}
+
+# DRAWING PRIMITIVES (nm)
+
+proc cue::um {value} {
+    return [format %.3fum [expr {$value / 1000.0}]]
+}
+
+proc cue::box_nm {x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+proc cue::paint_nm {layer x0 y0 x1 y1} {
+    box_nm $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc cue::square {layer x y size} {
+    set half [expr {$size / 2}]
+    paint_nm $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A leaf placed with its transformed bounding box's lower-left corner at (x, y)
+proc cue::place {leaf x y {orient R0}} {
+    set magic_orient [dict get {R0 0 R90 90 R180 180 R270 270} $orient]
+    box_nm $x $y $x $y
+    getcell $leaf $magic_orient
+}
+
+# Port rectangle of a placed leaf, in the tile's coordinates
+proc cue::placed_port {leaf x y orient port} {
+    lassign [dict get [leaf_ports $leaf] $port] layer px0 py0 px1 py1
+    lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
+    set width [expr {$bx1 - $bx0}]
+    set height [expr {$by1 - $by0}]
+    set px0 [expr {$px0 - $bx0}]
+    set px1 [expr {$px1 - $bx0}]
+    set py0 [expr {$py0 - $by0}]
+    set py1 [expr {$py1 - $by0}]
+    switch -- $orient {
+        R0   { set rect [list $px0 $py0 $px1 $py1] }
+        R180 { set rect [list [expr {$width - $px1}] [expr {$height - $py1}] \
+                              [expr {$width - $px0}] [expr {$height - $py0}]] }
+        default { error "cue: no port transform for orientation $orient" }
+    }
+    lassign $rect rx0 ry0 rx1 ry1
+    return [list $layer [expr {$x + $rx0}] [expr {$y + $ry0}] [expr {$x + $rx1}] [expr {$y + $ry1}]]
+}
+
+proc cue::inside {rect x y} {
+    lassign $rect layer x0 y0 x1 y1
+    return [expr {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1}]
+}
+
+# metal1 pad to metal2 at (x, y); the metal1 patch makes room for the via border
+proc cue::via1 {x y} {
+    variable via1_nm
+    variable stub_nm
+    square metal1 $x $y 320
+    square via1 $x $y $via1_nm
+    square metal2 $x $y $stub_nm
+}
+
+proc cue::via2 {x y} {
+    variable via2_nm
+    variable land_nm
+    square via2 $x $y $via2_nm
+    square metal2 $x $y $land_nm
+    square metal3 $x $y $land_nm
+}
+
+proc cue::stub {x y0 y1} {
+    variable stub_nm
+    set half [expr {$stub_nm / 2}]
+    paint_nm metal2 [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+proc cue::track {y x0 x1} {
+    variable track_nm
+    set half [expr {$track_nm / 2}]
+    paint_nm metal3 [expr {$x0 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
+}
+
+proc cue::on_grid {layer value} {
+    variable grid
+    set pitch [dict get $grid $layer]
+    return [expr {($value - $pitch / 2) % $pitch == 0}]
+}
+
+# Track coordinate of the n-th line of a layer's grid
+proc cue::grid_line {layer n} {
+    variable grid
+    set pitch [dict get $grid $layer]
+    return [expr {$pitch / 2 + $n * $pitch}]
+}
+
+# First grid line at or above a coordinate
+proc cue::grid_above {layer value} {
+    variable grid
+    set pitch [dict get $grid $layer]
+    set n [expr {int(ceil(($value - $pitch / 2) / double($pitch)))}]
+    return [grid_line $layer $n]
+}
+
+proc cue::pin {name layer x y} {
+    variable pin_nm
+    variable port_count
+    if {![on_grid $layer $x] || ![on_grid $layer $y]} {
+        error "cue: pin $name at ($x, $y) is off the $layer grid"
+    }
+    square $layer $x $y $pin_nm
+    set half [expr {$pin_nm / 2}]
+    box_nm [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    label $name c $layer
+    incr port_count
+    port make $port_count
+}
+
+# CELLS
+
+proc cue::begin {name} {
+    variable cell
+    variable port_count
+    variable leaf_dir
+    set cell $name
+    set port_count 0
+    addpath $leaf_dir
+    snap internal
+    drc off
+    cellname create $name
+    load $name
+}
+
+proc cue::finish {netlist} {
+    variable cell
+    variable build
+    foreach folder {mag spice lef gds} {
+        file mkdir [file join $build $folder]
+    }
+    select top cell
+    set here [pwd]
+    cd [file join $build mag]
+    save $cell
+    cd $here
+    write_file [file join $build spice $cell.spice] $netlist
+    lef write [file join $build lef $cell.lef]
+    gds write [file join $build gds $cell.gds]
+}
+
+# RING
+# Draws a ptap ring whose inner edge encloses bbox, on the named rail, in the
+# cell being edited. Returns the ring plan.
+
+proc cue::ring {bbox rail} {
+    set plan [ring_plan $bbox]
+    lassign [dict get $plan inner] ix0 iy0 ix1 iy1
+    lassign [dict get $plan outer] ox0 oy0 ox1 oy1
+    set pitch [dict get $plan pitch]
+    set thickness [dict get $plan thickness]
+
+    foreach {x y} [list $ox0 $oy0 $ix1 $oy0 $ox0 $iy1 $ix1 $iy1] {
+        place ptap_corner $x $y
+    }
+    for {set i 0} {$i < [dict get $plan columns]} {incr i} {
+        set x [expr {$ix0 + $i * $pitch}]
+        place ptap_segment $x $oy0
+        place ptap_segment $x $iy1
+    }
+    for {set i 0} {$i < [dict get $plan rows]} {incr i} {
+        set y [expr {$iy0 + $i * $pitch}]
+        place ptap_segment $ox0 $y R90
+        place ptap_segment $ix1 $y R90
+    }
+
+    # rail pin on the lower strap
+    lassign [dict get [leaf_ports ptap_segment] T] layer tx0 ty0 tx1 ty1
+    set y [grid_above metal1 [expr {$oy0 + ($ty0 + $ty1) / 2 - 60}]]
+    set x [grid_above metal1 [expr {$ix0 + 200}]]
+    pin $rail metal1 $x $y
+    return $plan
+}
+
+# RING WRAPPER
+# One leaf in a ring on VSS; its ports come out as metal2 pins, the dummy's rail too.
+
+proc cue::wrap {leaf} {
+    variable clearance_nm
+    set name ring_$leaf
+    begin $name
+
+    lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
+    set ports [leaf_ports $leaf]
+
+    # place the leaf so that its narrowest port centre lands on the metal2 grid
+    set origin [expr {410 + $clearance_nm}]
+    set x [grid_above metal2 $origin]
+    set y [grid_above metal2 $origin]
+    set anchor [expr {[dict exists $ports G] ? "G" : [lindex [dict keys $ports] 0]}]
+    lassign [dict get $ports $anchor] layer ax0 ay0 ax1 ay1
+    set x [expr {$x - (($ax0 + $ax1) / 2 - $bx0) % 460}]
+    set y [expr {$y - (($ay0 + $ay1) / 2 - $by0) % 460}]
+    while {$x < $origin} { incr x 460 }
+    while {$y < $origin} { incr y 460 }
+    place $leaf $x $y
+
+    set width [expr {$bx1 - $bx0}]
+    set height [expr {$by1 - $by0}]
+    ring [list 410 410 [expr {$x + $width + $clearance_nm}] \
+        [expr {$y + $height + $clearance_nm}]] VSS
+
+    foreach port [dict keys $ports] {
+        lassign [placed_port $leaf $x $y R0 $port] layer px0 py0 px1 py1
+        set cx [grid_above metal2 [expr {($px0 + $px1) / 2 - 229}]]
+        set cy [grid_above metal2 [expr {($py0 + $py1) / 2 - 229}]]
+        if {![inside [list $layer $px0 $py0 $px1 $py1] $cx $cy]} {
+            error "cue::wrap: no metal2 grid point on port $port of $leaf"
+        }
+        via1 $cx $cy
+        pin $port metal2 $cx $cy
+    }
+    finish [wrap_netlist $name $leaf]
+}
+
+# QUAD
+# Every finger's DA half goes to X and its DB half to Y. Routing: metal2 stubs
+# from the leaf pads to metal3 tracks; sources of the lower row run below it,
+# drains of both rows meet in the middle channel, sources of the upper row run
+# above it. SA joins on the left, SB on the right.
+
+proc cue::quad {fingers} {
+    variable clearance_nm
+    set name quad_nfet_[expr {4 * $fingers}]
+    begin $name
+    set plan [quad_plan $fingers]
+
+    lassign [leaf_bbox nfet_split] bx0 by0 bx1 by1
+    set width [expr {$bx1 - $bx0}]
+    set height [expr {$by1 - $by0}]
+    set pitch [expr {$width + 700}]
+
+    # stub offsets inside a finger column, by orientation and port
+    set offset [dict create \
+        R0   {G 320 DA 1400 DB 4000 S 2600} \
+        R180 {G 4980 DA 2900 DB 850 S 2600}]
+
+    # tracks on the metal3 grid, bottom to top
+    set inner [expr {410 + $clearance_nm}]
+    set track_sb_low [grid_above metal3 [expr {$inner + 200}]]
+    set track_sa_low [expr {$track_sb_low + 680}]
+    set row0 [expr {$track_sa_low + 520}]
+    set track_x [grid_above metal3 [expr {$row0 + $height + 400}]]
+    set track_y [expr {$track_x + 680}]
+    set track_g [expr {$track_y + 680}]
+    set row1 [expr {$track_g + 640}]
+    set track_sa_high [grid_above metal3 [expr {$row1 + $height + 280}]]
+    set track_sb_high [expr {$track_sa_high + 680}]
+
+    set join_sa [expr {$inner + 190}]
+    set pin_x [grid_above metal3 [expr {$join_sa + 500}]]
+    set first [expr {$pin_x + 500}]
+    set last_right [expr {$first + (2 * $fingers - 1) * $pitch + $width}]
+    set join_sb [expr {$last_right + 500}]
+
+    set track_of [dict create X $track_x Y $track_y G $track_g \
+        SA,0 $track_sa_low SB,0 $track_sb_low SA,1 $track_sa_high SB,1 $track_sb_high]
+
+    foreach finger $plan {
+        lassign $finger column row kind orient
+        set x [expr {$first + $column * $pitch}]
+        set y [expr {$row == 0 ? $row0 : $row1}]
+        place nfet_split $x $y $orient
+        foreach {port net} [list G G DA X DB Y S S$kind,$row] {
+            set rect [placed_port nfet_split $x $y $orient $port]
+            lassign $rect layer px0 py0 px1 py1
+            set sx [expr {$x + [dict get $offset $orient $port]}]
+            set sy [expr {($py0 + $py1) / 2}]
+            if {![inside $rect $sx $sy]} {
+                error "cue::quad: stub for $port misses its pad in column $column, row $row"
+            }
+            set ty [dict get $track_of $net]
+            via1 $sx $sy
+            stub $sx $sy $ty
+            via2 $sx $ty
+        }
+    }
+
+    # tracks, source joins and pins
+    set right [expr {$last_right - 100}]
+    track $track_x $pin_x $right
+    track $track_y $pin_x $right
+    track $track_g $pin_x $right
+    track $track_sa_low $join_sa $right
+    track $track_sa_high $join_sa $right
+    track $track_sb_low $pin_x $join_sb
+    track $track_sb_high $pin_x $join_sb
+    foreach {x y0 y1} [list $join_sa $track_sa_low $track_sa_high $join_sb $track_sb_low $track_sb_high] {
+        via2 $x $y0
+        stub $x $y0 $y1
+        via2 $x $y1
+    }
+    foreach {net y} [list X $track_x Y $track_y G $track_g SA $track_sa_low SB $track_sb_low] {
+        pin $net metal3 $pin_x $y
+    }
+
+    ring [list 410 410 [expr {$join_sb + 150 + $clearance_nm}] \
+        [expr {$track_sb_high + 170 + $clearance_nm}]] VSS
+    finish [quad_netlist $name $fingers]
+}

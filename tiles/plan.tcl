@@ -1,0 +1,209 @@
+namespace eval cue {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable leaf_dir [file join $root leaf]
+}
+
+# LEAF FILES
+
+proc cue::leaf_file {leaf ext} {
+    variable leaf_dir
+    set path [file join $leaf_dir $leaf.$ext]
+    if {![file readable $path]} {
+        error "cue: leaf $leaf has no readable $ext file ($path)"
+    }
+    return $path
+}
+
+proc cue::read_mag {leaf} {
+    set handle [open [leaf_file $leaf mag]]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    if {[lindex $lines 0] ne "magic" || [string first "<< end >>" $text] < 0} {
+        error "cue: leaf $leaf is not a complete .mag file"
+    }
+    return $lines
+}
+
+# Scale of a .mag file in nm per unit; leaves are saved at magscale 1 2.
+proc cue::mag_scale {lines} {
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> num den]} {
+            return [expr {10 * $num / $den}]
+        }
+    }
+    return 10
+}
+
+# Port rectangles of a leaf, in nm: dict NAME -> {layer x0 y0 x1 y1}
+proc cue::leaf_ports {leaf} {
+    set lines [read_mag $leaf]
+    set scale [mag_scale $lines]
+    set ports [dict create]
+    set previous ""
+    foreach line $lines {
+        if {[regexp {^port \d+} $line] && $previous ne ""} {
+            lassign $previous layer x0 y0 x1 y1 name
+            dict set ports $name [list $layer \
+                [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} \
+                $line -> layer x0 y0 x1 y1 name]} {
+            set previous [list $layer $x0 $y0 $x1 $y1 $name]
+        } else {
+            set previous ""
+        }
+    }
+    if {[dict size $ports] == 0} {
+        error "cue: leaf $leaf has no ports"
+    }
+    return $ports
+}
+
+# Bounding box of a leaf and its subcells, in nm
+proc cue::leaf_bbox {leaf} {
+    set lines [read_mag $leaf]
+    set scale [mag_scale $lines]
+    set xs {}
+    set ys {}
+    set transform {}
+    foreach line $lines {
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lappend xs $x0 $x1
+            lappend ys $y0 $y1
+        } elseif {[regexp {^transform (.*)$} $line -> transform]} {
+        } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lassign $transform a b c d e f
+            foreach {x y} [list $x0 $y0 $x1 $y1] {
+                lappend xs [expr {$a * $x + $b * $y + $c}]
+                lappend ys [expr {$d * $x + $e * $y + $f}]
+            }
+        }
+    }
+    if {[llength $xs] == 0} {
+        error "cue: leaf $leaf has no geometry"
+    }
+    set xs [lsort -integer $xs]
+    set ys [lsort -integer $ys]
+    return [list [expr {[lindex $xs 0] * $scale}] [expr {[lindex $ys 0] * $scale}] \
+                 [expr {[lindex $xs end] * $scale}] [expr {[lindex $ys end] * $scale}]]
+}
+
+# RING PLAN
+# The ring's inner edge sits on the box's lower-left corner and grows to the upper
+# right to a whole number of straight segments on each side.
+
+proc cue::ring_plan {bbox} {
+    if {[llength $bbox] != 4} {
+        error "cue::ring: bounding box must be {llx lly urx ury}, got {$bbox}"
+    }
+    foreach value $bbox {
+        if {![string is integer -strict $value]} {
+            error "cue::ring: bounding box coordinates must be integers in nm, got {$bbox}"
+        }
+    }
+    lassign $bbox llx lly urx ury
+    if {$urx <= $llx || $ury <= $lly} {
+        error "cue::ring: empty or inverted bounding box {$bbox}"
+    }
+    lassign [leaf_bbox ptap_segment] sx0 sy0 sx1 sy1
+    set pitch [expr {$sx1 - $sx0}]
+    set thickness [expr {$sy1 - $sy0}]
+    lassign [leaf_bbox ptap_corner] cx0 cy0 cx1 cy1
+    if {$cx1 - $cx0 != $thickness || $cy1 - $cy0 != $thickness} {
+        error "cue::ring: ptap_corner must be a $thickness nm square"
+    }
+    set columns [expr {($urx - $llx + $pitch - 1) / $pitch}]
+    set rows [expr {($ury - $lly + $pitch - 1) / $pitch}]
+    set inner [list $llx $lly [expr {$llx + $columns * $pitch}] [expr {$lly + $rows * $pitch}]]
+    lassign $inner ix0 iy0 ix1 iy1
+    set outer [list [expr {$ix0 - $thickness}] [expr {$iy0 - $thickness}] \
+                    [expr {$ix1 + $thickness}] [expr {$iy1 + $thickness}]]
+    return [dict create inner $inner outer $outer pitch $pitch thickness $thickness \
+                columns $columns rows $rows]
+}
+
+# QUAD PLAN
+# Fingers per quadrant side by side; A (M3) on the lower-left and upper-right
+# quadrants, B (M4) on the other two. The upper row is turned by 180 degrees so
+# that both rows face their drains into the middle channel.
+
+proc cue::quad_plan {fingers} {
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "cue::quad: fingers per quadrant must be a positive integer, got '$fingers'"
+    }
+    set plan {}
+    for {set column 0} {$column < 2 * $fingers} {incr column} {
+        set left [expr {$column < $fingers}]
+        lappend plan [list $column 0 [expr {$left ? "A" : "B"}] R0]
+        lappend plan [list $column 1 [expr {$left ? "B" : "A"}] R180]
+    }
+    return $plan
+}
+
+# NETLISTS
+
+proc cue::leaf_twin {leaf} {
+    set handle [open [leaf_file $leaf spice]]
+    set text [string trimright [read $handle]]
+    close $handle
+    if {![regexp "^\\.subckt $leaf\\M" $text] || ![regexp {\.ends$} $text]} {
+        error "cue: twin of $leaf is not a single .subckt $leaf ... .ends"
+    }
+    return $text
+}
+
+# instances: list of {name leaf net net ...} in the leaf's port order
+proc cue::netlist {cell ports instances} {
+    set body {}
+    set leaves {}
+    foreach instance $instances {
+        set nets [lassign $instance name leaf]
+        set twin [leaf_twin $leaf]
+        set leaf_ports [lrange [lindex [split $twin \n] 0] 2 end]
+        if {[llength $nets] != [llength $leaf_ports]} {
+            error "cue: $name has [llength $nets] nets for the [llength $leaf_ports] ports of $leaf"
+        }
+        lappend body "X$name [join $nets] $leaf"
+        if {$leaf ni $leaves} {
+            lappend leaves $leaf
+        }
+    }
+    set text "* $cell\n.subckt $cell [join $ports]\n[join $body \n]\n.ends\n"
+    foreach leaf $leaves {
+        append text \n [leaf_twin $leaf] \n
+    }
+    return $text
+}
+
+proc cue::quad_instances {fingers} {
+    set instances {}
+    set count [dict create A 0 B 0]
+    foreach finger [quad_plan $fingers] {
+        lassign $finger column row kind
+        dict incr count $kind
+        lappend instances [list $kind[dict get $count $kind] nfet_split X Y G S$kind VSS]
+    }
+    return $instances
+}
+
+proc cue::quad_netlist {cell fingers} {
+    return [netlist $cell {X Y G SA SB VSS} [quad_instances $fingers]]
+}
+
+proc cue::wrap_netlist {cell leaf} {
+    switch -- $leaf {
+        nfet_unit  { return [netlist $cell {D G S VSS} {{1 nfet_unit D G S VSS}}] }
+        nfet_split { return [netlist $cell {DA DB G S VSS} {{1 nfet_split DA DB G S VSS}}] }
+        nfet_dummy { return [netlist $cell {R VSS} {{1 nfet_dummy R VSS}}] }
+    }
+    error "cue::wrap: no ring wrapper for leaf '$leaf'"
+}
+
+proc cue::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

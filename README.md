@@ -1,0 +1,53 @@
+# cue-tiles
+
+cue-tiles is a Tcl library for Magic that tiles hand-drawn SKY130 leaf cells (sky130_fd_pr nfet_01v8 so far) into matched analog structures. Its first consumer is the MAGAMP, a two-stage op-amp whose mirror load is a cross-coupled quad of split-drain MAGFETs, biased by a generator whose current goes as 1/Kn.
+
+Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a SPICE twin of the same name. The procedures in `tiles/` (namespace `cue`) place the leaves, route them and write, for every tiled cell, a layout, a netlist built from the twins (never from extraction) and a LEF. `make` also writes the GDS.
+
+## Set-up
+
+    make          # every tile layout, netlist, LEF and GDS, from source, into build/
+    make test     # the tcltest suites, then both signoff runs; prints signoff/pending and tests/misses
+
+The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
+
+Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
+
+## Leaves
+
+| Leaf | Content | Ports |
+|---|---|---|
+| nfet_unit | nfet_01v8, one finger, W = 4 um, L = 4 um | D, G, S (metal1) |
+| nfet_split | two nfet_01v8 channels of W = 2.00 um under one L = 4 um gate, 0.27 um notch through the channel and 0.1 um into the shared source | DA, DB, G, S (metal1) |
+| nfet_dummy | nfet_unit geometry with gate, source and drain strapped together | R (metal1) |
+| contact_row | 2.0 um n+ diffusion strip with licon, li1, mcon and metal1; the source and drain of every nfet leaf | T (metal1) |
+| ptap_segment | 1.36 x 0.41 um p+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
+| ptap_corner | 0.41 um square p+ tap, joins the strips at ring corners | T (metal1) |
+
+With the drain up, a field out of the die deflects electrons moving from source to drain toward the left, which is where the DA half of nfet_split sits. The body of every nfet leaf is the substrate, tied by the ring of the tile around it.
+
+## Tiles
+
+| Procedure | Result |
+|---|---|
+| `cue::ring bbox rail` | ptap ring whose inner edge encloses `bbox` (nm), grown to whole segments, with a metal1 pin named `rail` |
+| `cue::quad fingers` | cross-coupled split-drain quad, `fingers` per quadrant, in a ring on VSS |
+| `cue::wrap leaf` | one leaf in a ring on VSS, its ports as metal2 pins |
+
+In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. The lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel and no finger is mirrored. Sources of A and B come out separately as SA and SB. Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, offset half a pitch from the cell origin).
+
+## Catalogue
+
+| Cell | Content | Pins | Area (um^2) |
+|---|---|---|---|
+| quad_nfet_4 | MAGAMP quad, one finger a quadrant | X, Y, G, SA, SB, VSS | 300.56 |
+| quad_nfet_8 | two fingers a quadrant | X, Y, G, SA, SB, VSS | 530.06 |
+| ring_nfet_unit | nfet_unit in a ring | D, G, S, VSS | 61.94 |
+| ring_nfet_split | nfet_split in a ring | DA, DB, G, S, VSS | 61.94 |
+| ring_nfet_dummy | nfet_dummy in a ring | R, VSS | 61.94 |
+
+The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit AREA_COMMIT.
+
+## Known limits
+
+The split-drain finger is drawn as the design asks, two separate channels with field oxide between them. A field deflects electrons inside each channel but cannot move them across the notch, so to first order the finger has no field response, and the MAGAMP's sensitivity exists only in the behavioural field source of the benches. A finger with one shared channel and a drain notch was drawn in four shapes and a T-shaped channel in a fifth. KLayout's deck passes all of them, Magic's full rules refuse every one (poly.7 and poly.8 where the notch crosses the drain edge of the gate, poly.11 for the T), and Magic's extraction keeps only one drain of a three-terminal channel. The case is the listed miss `split-shared-channel` in tests/misses and is described in doc/design_review.rst.
