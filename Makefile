@@ -13,15 +13,19 @@ units:
 	tclsh tests/all.tcl
 
 signoff:
-	signoff run signoff/tiles.toml
-	signoff run signoff/magamp.toml
+	@status=0; \
+	signoff run signoff/tiles.toml || status=1; \
+	signoff run signoff/magamp.toml || status=1; \
+	exit $$status
 
 test: all
 	@status=0; \
-	$(MAKE) --no-print-directory units || status=1; \
+	tclsh tests/all.tcl > build/units.out 2>&1 || status=1; \
+	cat build/units.out; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "== tests/misses"; grep -vE '^\s*(#|$$)' tests/misses || true; \
+	echo "== tests"; tail -n 1 build/units.out; \
 	exit $$status
 
 clean:

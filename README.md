@@ -46,7 +46,7 @@ In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B 
 | ring_nfet_split | nfet_split in a ring | DA, DB, G, S, VSS | 61.94 |
 | ring_nfet_dummy | nfet_dummy in a ring | R, VSS | 61.94 |
 
-The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit AREA_COMMIT.
+The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit 6d59800.
 
 ## Known limits
 
