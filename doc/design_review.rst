@@ -1,10 +1,10 @@
 Design review
 =============
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-These cases were found by reading the plan and the specification. Each was then worked through with the shortest run that shows it.
+These cases were found by reading the architecture and the specification, with nothing simulated. The first was then worked through in Magic and with signoff on trial drawings (studies/split_drain). The second concerns the startup bench, which is not written yet, and was held against the locked startup row only.
 
 .. list-table::
    :header-rows: 1

@@ -27,25 +27,20 @@ proc expand {subckts cell nets} {
     }
     set devices {}
     foreach words [dict get $subckts $cell lines] {
+        set params {}
+        while {[string match *=* [lindex $words end]]} {
+            set params [linsert $params 0 [lindex $words end]]
+            set words [lrange $words 0 end-1]
+        }
         set model [lindex $words end]
-        set args [lrange $words 1 end-1]
-        if {[string match *=* $model] || [string match sky130_* [lindex $args end]]} {
-            set params {}
-            while {[string match *=* [lindex $words end]]} {
-                set params [linsert $params 0 [lindex $words end]]
-                set words [lrange $words 0 end-1]
-            }
-            set terminals {}
-            foreach node [lrange $words 1 4] {
-                lappend terminals [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
-            }
-            lappend devices [concat $terminals $params]
+        set nodes {}
+        foreach node [lrange $words 1 end-1] {
+            lappend nodes [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
+        }
+        if {[string match sky130_fd_pr__* $model]} {
+            lappend devices [concat $nodes $params]
         } else {
-            set inner {}
-            foreach node $args {
-                lappend inner [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
-            }
-            lappend devices {*}[expand $subckts $model $inner]
+            lappend devices {*}[expand $subckts $model $nodes]
         }
     }
     return $devices

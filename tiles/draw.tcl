@@ -72,7 +72,7 @@ proc cue::inside {rect x y} {
 proc cue::via1 {x y} {
     variable via1_nm
     variable stub_nm
-    square metal1 $x $y 320
+    square metal1 $x $y $stub_nm
     square via1 $x $y $via1_nm
     square metal2 $x $y $stub_nm
 }
@@ -98,25 +98,25 @@ proc cue::track {y x0 x1} {
     paint_nm metal3 [expr {$x0 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
 }
 
-proc cue::on_grid {layer value} {
+proc cue::pitch {layer} {
     variable grid
-    set pitch [dict get $grid $layer]
-    return [expr {($value - $pitch / 2) % $pitch == 0}]
+    return [dict get $grid $layer]
 }
 
-# Track coordinate of the n-th line of a layer's grid
-proc cue::grid_line {layer n} {
-    variable grid
-    set pitch [dict get $grid $layer]
-    return [expr {$pitch / 2 + $n * $pitch}]
+proc cue::on_grid {layer value} {
+    set pitch [pitch $layer]
+    return [expr {($value - $pitch / 2) % $pitch == 0}]
 }
 
 # First grid line at or above a coordinate
 proc cue::grid_above {layer value} {
-    variable grid
-    set pitch [dict get $grid $layer]
+    set pitch [pitch $layer]
     set n [expr {int(ceil(($value - $pitch / 2) / double($pitch)))}]
-    return [grid_line $layer $n]
+    return [expr {$pitch / 2 + $n * $pitch}]
+}
+
+proc cue::grid_nearest {layer value} {
+    return [grid_above $layer [expr {$value - [pitch $layer] / 2 + 1}]]
 }
 
 proc cue::pin {name layer x y} {
@@ -189,10 +189,11 @@ proc cue::ring {bbox rail} {
         place ptap_segment $ix1 $y R90
     }
 
-    # rail pin on the lower strap
+    # rail pin on the lower strap, a pitch in from the corner so that it leaves
+    # no metal1 notch against the corner piece
     lassign [dict get [leaf_ports ptap_segment] T] layer tx0 ty0 tx1 ty1
-    set y [grid_above metal1 [expr {$oy0 + ($ty0 + $ty1) / 2 - 60}]]
-    set x [grid_above metal1 [expr {$ix0 + 200}]]
+    set y [grid_nearest metal1 [expr {$oy0 + ($ty0 + $ty1) / 2}]]
+    set x [grid_above metal1 [expr {$ix0 + [pitch metal1]}]]
     pin $rail metal1 $x $y
     return $plan
 }
@@ -207,29 +208,28 @@ proc cue::wrap {leaf} {
 
     lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
     set ports [leaf_ports $leaf]
+    set pitch [pitch metal2]
 
-    # place the leaf so that its narrowest port centre lands on the metal2 grid
-    set origin [expr {410 + $clearance_nm}]
-    set x [grid_above metal2 $origin]
-    set y [grid_above metal2 $origin]
+    # place the leaf so that the centre of G, its narrowest port, lands on the metal2 grid
+    set origin [expr {[ring_thickness] + $clearance_nm}]
     set anchor [expr {[dict exists $ports G] ? "G" : [lindex [dict keys $ports] 0]}]
     lassign [dict get $ports $anchor] layer ax0 ay0 ax1 ay1
-    set x [expr {$x - (($ax0 + $ax1) / 2 - $bx0) % 460}]
-    set y [expr {$y - (($ay0 + $ay1) / 2 - $by0) % 460}]
-    while {$x < $origin} { incr x 460 }
-    while {$y < $origin} { incr y 460 }
+    set x [expr {[grid_above metal2 $origin] - (($ax0 + $ax1) / 2 - $bx0) % $pitch}]
+    set y [expr {[grid_above metal2 $origin] - (($ay0 + $ay1) / 2 - $by0) % $pitch}]
+    while {$x < $origin} { incr x $pitch }
+    while {$y < $origin} { incr y $pitch }
     place $leaf $x $y
 
-    set width [expr {$bx1 - $bx0}]
-    set height [expr {$by1 - $by0}]
-    ring [list 410 410 [expr {$x + $width + $clearance_nm}] \
-        [expr {$y + $height + $clearance_nm}]] VSS
+    set thickness [ring_thickness]
+    ring [list $thickness $thickness [expr {$x + $bx1 - $bx0 + $clearance_nm}] \
+        [expr {$y + $by1 - $by0 + $clearance_nm}]] VSS
 
     foreach port [dict keys $ports] {
-        lassign [placed_port $leaf $x $y R0 $port] layer px0 py0 px1 py1
-        set cx [grid_above metal2 [expr {($px0 + $px1) / 2 - 229}]]
-        set cy [grid_above metal2 [expr {($py0 + $py1) / 2 - 229}]]
-        if {![inside [list $layer $px0 $py0 $px1 $py1] $cx $cy]} {
+        set rect [placed_port $leaf $x $y R0 $port]
+        lassign $rect layer px0 py0 px1 py1
+        set cx [grid_nearest metal2 [expr {($px0 + $px1) / 2}]]
+        set cy [grid_nearest metal2 [expr {($py0 + $py1) / 2}]]
+        if {![inside $rect $cx $cy]} {
             error "cue::wrap: no metal2 grid point on port $port of $leaf"
         }
         via1 $cx $cy
@@ -261,16 +261,18 @@ proc cue::quad {fingers} {
         R180 {G 4980 DA 2900 DB 850 S 2600}]
 
     # tracks on the metal3 grid, bottom to top
-    set inner [expr {410 + $clearance_nm}]
+    set thickness [ring_thickness]
+    set step [pitch metal3]
+    set inner [expr {$thickness + $clearance_nm}]
     set track_sb_low [grid_above metal3 [expr {$inner + 200}]]
-    set track_sa_low [expr {$track_sb_low + 680}]
+    set track_sa_low [expr {$track_sb_low + $step}]
     set row0 [expr {$track_sa_low + 520}]
     set track_x [grid_above metal3 [expr {$row0 + $height + 400}]]
-    set track_y [expr {$track_x + 680}]
-    set track_g [expr {$track_y + 680}]
+    set track_y [expr {$track_x + $step}]
+    set track_g [expr {$track_y + $step}]
     set row1 [expr {$track_g + 640}]
     set track_sa_high [grid_above metal3 [expr {$row1 + $height + 280}]]
-    set track_sb_high [expr {$track_sa_high + 680}]
+    set track_sb_high [expr {$track_sa_high + $step}]
 
     set join_sa [expr {$inner + 190}]
     set pin_x [grid_above metal3 [expr {$join_sa + 500}]]
@@ -319,7 +321,7 @@ proc cue::quad {fingers} {
         pin $net metal3 $pin_x $y
     }
 
-    ring [list 410 410 [expr {$join_sb + 150 + $clearance_nm}] \
+    ring [list $thickness $thickness [expr {$join_sb + 150 + $clearance_nm}] \
         [expr {$track_sb_high + 170 + $clearance_nm}]] VSS
     finish [quad_netlist $name $fingers]
 }

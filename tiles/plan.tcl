@@ -1,6 +1,7 @@
 namespace eval cue {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable leaf_dir [file join $root leaf]
+    variable mag_cache
 }
 
 # LEAF FILES
@@ -15,13 +16,19 @@ proc cue::leaf_file {leaf ext} {
 }
 
 proc cue::read_mag {leaf} {
-    set handle [open [leaf_file $leaf mag]]
+    variable mag_cache
+    set path [leaf_file $leaf mag]
+    if {[info exists mag_cache($path)]} {
+        return $mag_cache($path)
+    }
+    set handle [open $path]
     set text [read $handle]
     close $handle
     set lines [split $text \n]
     if {[lindex $lines 0] ne "magic" || [string first "<< end >>" $text] < 0} {
         error "cue: leaf $leaf is not a complete .mag file"
     }
+    set mag_cache($path) $lines
     return $lines
 }
 
@@ -69,10 +76,10 @@ proc cue::leaf_bbox {leaf} {
     set ys {}
     set transform {}
     foreach line $lines {
+        regexp {^transform (.*)$} $line -> transform
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             lappend xs $x0 $x1
             lappend ys $y0 $y1
-        } elseif {[regexp {^transform (.*)$} $line -> transform]} {
         } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             lassign $transform a b c d e f
             foreach {x y} [list $x0 $y0 $x1 $y1] {
@@ -91,6 +98,12 @@ proc cue::leaf_bbox {leaf} {
 }
 
 # RING PLAN
+
+proc cue::ring_thickness {} {
+    lassign [leaf_bbox ptap_segment] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
 # The ring's inner edge sits on the box's lower-left corner and grows to the upper
 # right to a whole number of straight segments on each side.
 
@@ -109,7 +122,7 @@ proc cue::ring_plan {bbox} {
     }
     lassign [leaf_bbox ptap_segment] sx0 sy0 sx1 sy1
     set pitch [expr {$sx1 - $sx0}]
-    set thickness [expr {$sy1 - $sy0}]
+    set thickness [ring_thickness]
     lassign [leaf_bbox ptap_corner] cx0 cy0 cx1 cy1
     if {$cx1 - $cx0 != $thickness || $cy1 - $cy0 != $thickness} {
         error "cue::ring: ptap_corner must be a $thickness nm square"
