@@ -6,7 +6,7 @@ file mkdir [file dirname $log]
 file delete $log
 
 tcltest::configure -testdir $here -file *.test -singleproc 1 \
-    -verbose {start pass body error} -outfile $log
+    -tmpdir [file dirname $log] -verbose {start pass body error} -outfile $log
 tcltest::runAllTests
 
 # RESULTS
