@@ -211,7 +211,8 @@ proc cue::wrap {leaf} {
     set pitch [pitch metal2]
 
     # place the leaf so that the centre of G, its narrowest port, lands on the metal2 grid
-    set origin [expr {[ring_thickness] + $clearance_nm}]
+    set thickness [ring_thickness]
+    set origin [expr {$thickness + $clearance_nm}]
     set anchor [expr {[dict exists $ports G] ? "G" : [lindex [dict keys $ports] 0]}]
     lassign [dict get $ports $anchor] layer ax0 ay0 ax1 ay1
     set x [expr {[grid_above metal2 $origin] - (($ax0 + $ax1) / 2 - $bx0) % $pitch}]
@@ -220,7 +221,6 @@ proc cue::wrap {leaf} {
     while {$y < $origin} { incr y $pitch }
     place $leaf $x $y
 
-    set thickness [ring_thickness]
     ring [list $thickness $thickness [expr {$x + $bx1 - $bx0 + $clearance_nm}] \
         [expr {$y + $by1 - $by0 + $clearance_nm}]] VSS
 
