@@ -13,6 +13,8 @@ The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sk
 
 Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
 
+The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at most 1.0 mV over 40 fixed-seed mismatch samples at the typical corner, after extraction). Its bench is not written yet, so the row stands open in `signoff/pending`. The mirror error row of mirror_nfet_4_4 is stretch, printed only.
+
 ## Leaves
 
 | Leaf | Content | Ports |
