@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles test units signoff clean
+.PHONY: all tiles test units checks signoff clean
 
 all: tiles
 
@@ -12,6 +12,10 @@ tiles:
 units:
 	tclsh tests/all.tcl
 
+# own layout checks on every catalogue cell in build/
+checks:
+	tclsh checks/run.tcl
+
 signoff:
 	@status=0; \
 	signoff run signoff/tiles.toml || status=1; \
@@ -22,6 +26,7 @@ test: all
 	@status=0; \
 	tclsh tests/all.tcl > build/units.out 2>&1 || status=1; \
 	cat build/units.out; \
+	$(MAKE) --no-print-directory checks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "== tests/misses"; grep -vE '^\s*(#|$$)' tests/misses || true; \

@@ -1,6 +1,83 @@
 Design review
 =============
 
+Review of the architecture
+--------------------------
+
+The review of the architecture found nine serious failing cases, and the design was changed for each of them. The numbers below come from short schematic-level ngspice runs with the kit's models, an ideal OP1 and no extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A split-drain finger whose drain notch stops at the gate edge is one channel with three diffusion terminals. Magic's sky130A extraction keeps two of them, drops DB and reports averaged sizes (W about 2.58 um, L about 2.67 um). The quad then fails LVS and the extracted amplifier has no load on Y.
+     - Serious, covered now
+     - The notch of nfet_split runs through the channel up to the shared source. The finger is then two channels of exactly W = 2.00 um under one gate, 4.27 um wide in all.
+     - ``signoff run signoff/tiles.toml`` passes lvs on ring_nfet_split, quad_nfet_4 and quad_nfet_8. ``signoff extract signoff/tiles.toml ring_nfet_split`` shows two nfet_01v8 of w=2, l=4 with DA and DB on separate nets.
+   * - With M1b at 4/4 and A = 4 the generator sits in moderate inversion, and Ibias rises only as T^0.96 to T^1.08 where T^1.45 was expected. Box drift is 1431 to 1560 ppm/C at tt and 1508 to 1615 ppm/C at ss_hot, which fails the binding drift row.
+     - Serious, fixed in the design
+     - M1b is long and narrow, (W/L)1b of 1/4 or less with Vov near 0.4 V, and is sized from a simulation of the generator. The mobility exponents are fitted at each device's own current, because kn goes as T^-1.28 at 5 uA and as T^-1.67 at 20 uA on 4/4.
+     - The bias-exponent study (``todo:study:bias_exponent``) and the field bench at every corner (``todo:bench:field``).
+   * - The body value of res_xhigh_po is an expression of its own voltage, so ngspice handles it as a behavioural resistor and drops the card's -2470 ppm/C. A plain resistor with the same card reads 31.9, 29.9 and 25.8 kOhm at 0, 27 and 85 C, while the kit part stays at 30.0 kOhm. A generator tuned on it passes CI and misses the drift row by the kit's own card (1332 to 2100 ppm/C with the coefficient applied).
+     - Serious, fixed in the design
+     - Rb is res_high_po, whose +514 ppm/C ngspice does apply. res_xhigh_po is not used, and the design notes give the reason.
+     - The kit-exponent script of the hand analysis, which fits Rb's coefficient from the kit (``todo:analysis:equations``), then the field bench at every corner (``todo:bench:field``).
+   * - The field-offset formula was low by a factor of 2, and the field source's direction was stated so that it flipped the sign. The current taken from X is mirrored into Y, so the pair's currents differ by theta B Iq. At tt a short run gave 67.1 mV/T at the output against 33.5 mV/T from the old formula. The drift row is a ratio of magnitudes and sees neither error.
+     - Serious, fixed in the design
+     - Vosm = theta(T) B Iq / gm1. The field source is written in node terms and draws current out of X into Y.
+     - One field-bench point at B = +1 T at tt against 11 theta Iq / gm1 from the hand analysis, within 5 % and with the predicted sign (``todo:analysis:equations``, ``todo:bench:field``).
+   * - Cc was sized at the slowest corner, but the least phase margin is at ff_cold, where a MiM unit is 46 fF and gm1 is 56 uS. Six units give 49.8 degrees there. With R1 = 100 kOhm and R2 = 1 MOhm the pole at the input costs another 9 degrees, and 8 units give 48.1 to 48.3 degrees.
+     - Serious, fixed in the design
+     - Cc is sized at ff_cold and at the crossings in steps of 4 units, which gives 12 units and about 66 degrees at ff_cold. The benches use R1 = 10 kOhm and R2 = 100 kOhm. A quarter of the array (3 units) gives about 30 degrees, so the quarter_miller fault still fails the phase-margin row.
+     - The loop-gain bench at all five corners (``todo:bench:loopgain``) and the quarter_miller fault (``todo:fault:quarter_miller``).
+   * - With the pair's n-well on VDD, body effect raises Vsg to 1.25 to 1.31 V. At ss, 0 C, 1.62 V and res low the tail has 0.166 V where it needs 0.183 V, and at ss, 85 C and res low it has 0.218 V against 0.244 V. M5 is then in triode, the quad current is 7 % low and the 1/Kn law is lost.
+     - Serious, fixed in the design
+     - The pair's n-well is tied to the tail net, which leaves 0.20 and 0.27 V against the 0.18 and 0.24 V needed. The two crossings, ss_cold and ff_hot, are locked corners and run in CI.
+     - ss_cold and ff_hot are already in signoff/magamp.limits.toml. The benches that run there come later (``todo:bench:*``), and the pair's well on the tail net comes with cue::abba (``todo:tile:abba``).
+   * - LVS flattens the layout and merges parallel devices, so with a common source a crossed and an uncrossed quad extract alike and the uncross_drains fault is never caught. As a 'tool:' row it would stand open at every release, which signoff refuses. Planting the fault in a crossing table would change the netlist as well.
+     - Serious, covered now
+     - The quad tile brings out the A and B sources as SA and SB, which magamp_core joins to VSSQ. Merged per source, a crossed quad is 4 um on X and 4 um on Y and an uncrossed one is 8 um on one net, so the tile fails LVS. The fault's patch changes the layout writer only.
+     - The fault uncross_drains is caught by lvs:quad_nfet_4 in ``signoff run signoff/tiles.toml``.
+   * - A crossing check that compares the extraction with a crossing table cannot see a half-crossed quad, nor a finger placed mirrored with its nets unchanged, although either halves the real sensitivity. LVS and the behavioural field source are blind to both.
+     - Serious, covered now
+     - DA on X and DB on Y is a fixed rule rather than a table. A geometric orientation check finds on which side of its source-to-drain direction each finger's DA half lies, and the mirror_finger fault is added.
+     - The orientation check (checks/orientation.tcl, run by ``make checks`` on quad_nfet_4 and quad_nfet_8), the tests orientation-mirror-first, orientation-mirror-last, orientation-half-crossed-a and orientation-half-crossed-b in tests/checks.test, and the fault mirror_finger in signoff/tiles.toml.
+   * - Magic's ``load`` of a missing .mag only warns and opens an empty cell. The grid check then passes on zero pins, the crossing check on zero instances and the ring check on an empty ring, while the centroid check divides by zero or compares (0, 0) with (0, 0).
+     - Serious, covered now
+     - Every own check first confirms its expected contents against the tile's netlist. It exits non-zero on "Creating new cell", an unreadable file, an empty cell, a count that differs or any Tcl error.
+     - For the ring and orientation checks, the tests check-missing-mag, check-empty-mag, check-truncated-mag, check-truncated-labels, check-missing-leaf, check-missing-netlist, check-garbled-netlist, check-pin-count, check-device-count and orientation-split-renamed in tests/checks.test. The grid and centroid checks come later (``todo:check:grid``, ``todo:check:centroid``).
+
+The review also found five minor cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The Middlebrook probe returns A beta, 52 to 55 dB at DC, so the dc_gain row would fail on the probe's own figure.
+     - The bench prints the loop gain times 11, compared once with a separate open-loop calculation. The lowest gain is 73 dB, at ss_hot.
+     - The loop-gain bench (``todo:bench:loopgain``).
+   * - The supply-current factors were too low. Res low alone is 1/0.85^2 = 1.38x.
+     - The factors are corrected. The worst case (ss, 85 C, res low, 1.98 V) is still about 88 uA against the specification's 150 uA.
+     - The supply bench (``todo:bench:supply``).
+   * - The eight halves of the quad give most of the noise, 39 of 42 uVrms with 100 kOhm and 1 MOhm feedback. The amplifier alone gives 31 to 34 uVrms at the three corners.
+     - The noise bench uses noiseless feedback resistors, so that it measures the amplifier.
+     - The noise bench (``todo:bench:noise``).
+   * - A centroid check weighted by gate area cannot judge MiM or resistor tiles.
+     - The check weighs top-plate area in MiM tiles and body area in resistor tiles.
+     - The centroid check (``todo:check:centroid``).
+   * - With the strong-inversion M1b, the input common mode of OP1 rises to about 0.99 V and vbp must reach down to about 0.36 V at ss, 0 C and 1.62 V.
+     - OP1's input and output range are checked at that point.
+     - The sizing of the hand analysis (``todo:analysis:sizing``).
+
+The offset sigma of 1.6 to 1.9 mV (40 and 80 samples at tt), the DC gain of about 91 dB at tt, the tail headroom at ss, 0 C and 1.62 V with nominal res, and the quarter_miller fault (7 to 30 degrees) came out as the design expected.
+
 Second review of the architecture
 ---------------------------------
 

@@ -3,57 +3,18 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tiles plan.tcl]
+source [file join $root checks netlist.tcl]
+source [file join $root tiles draw.tcl]
 set cases [file join $root tests cases]
-
-# Flat list of {drain gate source body w l} for every device in a tile netlist
-proc flatten {text cell} {
-    set subckts [dict create]
-    set current ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $words 0] {
-            .subckt { set current [lindex $words 1]; dict set subckts $current ports [lrange $words 2 end]; dict set subckts $current lines {} }
-            .ends   { set current "" }
-            X*      { if {$current ne ""} { dict with subckts $current { lappend lines $words } } }
-        }
-    }
-    return [expand $subckts $cell [dict get $subckts $cell ports]]
-}
-
-proc expand {subckts cell nets} {
-    set map [dict create]
-    foreach port [dict get $subckts $cell ports] net $nets {
-        dict set map $port $net
-    }
-    set devices {}
-    foreach words [dict get $subckts $cell lines] {
-        set params {}
-        while {[string match *=* [lindex $words end]]} {
-            set params [linsert $params 0 [lindex $words end]]
-            set words [lrange $words 0 end-1]
-        }
-        set model [lindex $words end]
-        set nodes {}
-        foreach node [lrange $words 1 end-1] {
-            lappend nodes [expr {[dict exists $map $node] ? [dict get $map $node] : $node}]
-        }
-        if {[string match sky130_fd_pr__* $model]} {
-            lappend devices [concat $nodes $params]
-        } else {
-            lappend devices {*}[expand $subckts $model $nodes]
-        }
-    }
-    return $devices
-}
 
 # QUAD NETLIST
 
 test quad-eight-halves {quad_nfet_4 has eight W/2 halves, four on X and four on Y} -body {
-    set devices [flatten [cue::quad_netlist quad_nfet_4 1] quad_nfet_4]
+    set devices [dict get [check::parse_netlist [cue::quad_netlist quad_nfet_4 1]] devices]
     set count [dict create X 0 Y 0]
     foreach device $devices {
-        lassign $device drain gate source body w l
-        if {$gate ne "G" || $body ne "VSS" || $w ne "w=2" || $l ne "l=4"} {
+        lassign [dict get $device nodes] drain gate source body
+        if {$gate ne "G" || $body ne "VSS" || [dict get $device params] ne {w=2 l=4}} {
             error "bad half: $device"
         }
         dict incr count $drain
@@ -80,7 +41,7 @@ test quad-sources {A fingers source on SA and B fingers on SB, two each} -body {
 } -result {ASA ASA BSB BSB}
 
 test quad-sixteen-halves {quad_nfet_8 has sixteen halves} -body {
-    llength [flatten [cue::quad_netlist quad_nfet_8 2] quad_nfet_8]
+    llength [dict get [check::parse_netlist [cue::quad_netlist quad_nfet_8 2]] devices]
 } -result 16
 
 # QUAD PLAN
@@ -236,6 +197,20 @@ test split-shared-channel {the two halves of nfet_split share one channel} -body
     }
     set regions
 } -result 1
+
+# PLACEMENT
+
+test placed-port-flips {DA of nfet_split after each flip, against its leaf rectangle (900 4785 2900 5015) in a 5300 x 5200 box} -body {
+    set result {}
+    foreach orient {R0 MY MX R180} {
+        lappend result $orient [lrange [cue::placed_port nfet_split 0 0 $orient DA] 1 end]
+    }
+    set result
+} -result {R0 {900 4785 2900 5015} MY {2400 4785 4400 5015} MX {900 185 2900 415} R180 {2400 185 4400 415}}
+
+test placed-port-unknown {a placement turned by 90 degrees has no port transform} -body {
+    cue::placed_port nfet_split 0 0 R90 DA
+} -returnCodes error -match glob -result {*no port transform for orientation R90*}
 
 # NETLIST WRITER
 

@@ -7,7 +7,7 @@ if {[catch {
 }
 
 set status 0
-foreach {cell call} $catalogue {
+foreach {cell call checks} $catalogue {
     if {[catch {eval $call} message]} {
         puts stderr "build: $cell failed: $message"
         set status 1

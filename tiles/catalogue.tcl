@@ -1,8 +1,8 @@
-# cell name, then the call that draws it
+# cell name, the call that draws it, and the own checks that judge it
 set catalogue {
-    quad_nfet_4     {cue::quad 1}
-    quad_nfet_8     {cue::quad 2}
-    ring_nfet_unit  {cue::wrap nfet_unit}
-    ring_nfet_split {cue::wrap nfet_split}
-    ring_nfet_dummy {cue::wrap nfet_dummy}
+    quad_nfet_4     {cue::quad 1}           {ring orientation}
+    quad_nfet_8     {cue::quad 2}           {ring orientation}
+    ring_nfet_unit  {cue::wrap nfet_unit}   {ring}
+    ring_nfet_split {cue::wrap nfet_split}  {ring}
+    ring_nfet_dummy {cue::wrap nfet_dummy}  {ring}
 }

@@ -36,30 +36,38 @@ proc cue::square {layer x y size} {
     paint_nm $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# A leaf placed with its transformed bounding box's lower-left corner at (x, y)
+# A leaf placed with its transformed bounding box's lower-left corner at (x, y).
+# MY mirrors x and MX mirrors y, as in LEF; Magic calls them h and v.
 proc cue::place {leaf x y {orient R0}} {
-    set magic_orient [dict get {R0 0 R90 90 R180 180 R270 270} $orient]
+    set magic_orient [dict get {R0 0 R90 90 R180 180 R270 270 MY h MX v} $orient]
     box_nm $x $y $x $y
     getcell $leaf $magic_orient
+}
+
+# Whether an orientation flips x and y
+proc cue::flips {orient} {
+    set table {R0 {0 0} R180 {1 1} MY {1 0} MX {0 1}}
+    if {![dict exists $table $orient]} {
+        error "cue: no port transform for orientation $orient"
+    }
+    return [dict get $table $orient]
 }
 
 # Port rectangle of a placed leaf, in the tile's coordinates
 proc cue::placed_port {leaf x y orient port} {
     lassign [dict get [leaf_ports $leaf] $port] layer px0 py0 px1 py1
     lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
-    set width [expr {$bx1 - $bx0}]
-    set height [expr {$by1 - $by0}]
-    set px0 [expr {$px0 - $bx0}]
-    set px1 [expr {$px1 - $bx0}]
-    set py0 [expr {$py0 - $by0}]
-    set py1 [expr {$py1 - $by0}]
-    switch -- $orient {
-        R0   { set rect [list $px0 $py0 $px1 $py1] }
-        R180 { set rect [list [expr {$width - $px1}] [expr {$height - $py1}] \
-                              [expr {$width - $px0}] [expr {$height - $py0}]] }
-        default { error "cue: no port transform for orientation $orient" }
+    lassign [flips $orient] flip_x flip_y
+    set rx0 [expr {$px0 - $bx0}]
+    set rx1 [expr {$px1 - $bx0}]
+    set ry0 [expr {$py0 - $by0}]
+    set ry1 [expr {$py1 - $by0}]
+    if {$flip_x} {
+        lassign [list [expr {$bx1 - $bx0 - $rx1}] [expr {$bx1 - $bx0 - $rx0}]] rx0 rx1
     }
-    lassign $rect rx0 ry0 rx1 ry1
+    if {$flip_y} {
+        lassign [list [expr {$by1 - $by0 - $ry1}] [expr {$by1 - $by0 - $ry0}]] ry0 ry1
+    }
     return [list $layer [expr {$x + $rx0}] [expr {$y + $ry0}] [expr {$x + $rx1}] [expr {$y + $ry1}]]
 }
 
@@ -255,10 +263,10 @@ proc cue::quad {fingers} {
     set height [expr {$by1 - $by0}]
     set pitch [expr {$width + 700}]
 
-    # stub offsets inside a finger column, by orientation and port
+    # stub offsets inside a finger column, for placements that keep or flip x
     set offset [dict create \
-        R0   {G 320 DA 1400 DB 4000 S 2600} \
-        R180 {G 4980 DA 2900 DB 850 S 2600}]
+        0 {G 320 DA 1400 DB 4000 S 2600} \
+        1 {G 4980 DA 2900 DB 850 S 2600}]
 
     # tracks on the metal3 grid, bottom to top
     set thickness [ring_thickness]
@@ -291,7 +299,7 @@ proc cue::quad {fingers} {
         foreach {port net} [list G G DA X DB Y S S$kind,$row] {
             set rect [placed_port nfet_split $x $y $orient $port]
             lassign $rect layer px0 py0 px1 py1
-            set sx [expr {$x + [dict get $offset $orient $port]}]
+            set sx [expr {$x + [dict get $offset [lindex [flips $orient] 0] $port]}]
             set sy [expr {($py0 + $py1) / 2}]
             if {![inside $rect $sx $sy]} {
                 error "cue::quad: stub for $port misses its pad in column $column, row $row"

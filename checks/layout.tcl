@@ -1,0 +1,388 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
+namespace eval check {
+    # Conductors of the sky130A Magic types. A contact type belongs to both of
+    # the layers it joins, so it links their groups.
+    variable conductors {
+        ndiff  {ndiff ndiffc}
+        ptap   {psubdiff psubdiffcont}
+        poly   {poly polycont}
+        li     {locali ndiffc psubdiffcont polycont viali}
+        metal1 {metal1 viali via1}
+        metal2 {metal2 via1 via2}
+        metal3 {metal3 via2}
+    }
+    variable channel_types {nmos}
+}
+
+# FLAT LAYOUT
+# Reads a flat .mag as Magic saves it: rects by type and labels, in nm.
+
+proc check::parse_mag {text} {
+    set lines [split [string trimright $text] \n]
+    if {[lindex $lines 0] ne "magic" || [lindex $lines end] ne "<< end >>"} {
+        error "layout: not a complete .mag file"
+    }
+    set scale 10
+    set section ""
+    set rects {}
+    set labels {}
+    set number 1
+    foreach line [lrange $lines 1 end-1] {
+        incr number
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        if {[regexp {^(tech|timestamp) } $line] || ($section eq "properties" && [string match "string *" $line])} {
+            continue
+        }
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> num den]} {
+            set scale [expr {10.0 * $num / $den}]
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1] && $section ni {"" labels properties}} {
+            if {$section ne "checkpaint"} {
+                lappend rects [list $section $x0 $y0 $x1 $y1]
+            }
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> type x0 y0 x1 y1 name] && $section eq "labels"} {
+            lappend labels [dict create type $type rect [list $x0 $y0 $x1 $y1] name $name port 0]
+        } elseif {[regexp {^port \d+ } $line] && [llength $labels] > 0} {
+            lset labels end [dict replace [lindex $labels end] port 1]
+        } else {
+            error "layout line $number: cannot read '$line'"
+        }
+    }
+
+    # everything from here on is in nm
+    set nm_rects {}
+    foreach rect $rects {
+        lassign $rect type x0 y0 x1 y1
+        lappend nm_rects [list $type {*}[to_nm $scale $x0 $y0 $x1 $y1]]
+    }
+    set nm_labels {}
+    foreach label $labels {
+        dict set label rect [to_nm $scale {*}[dict get $label rect]]
+        lappend nm_labels $label
+    }
+    return [dict create rects $nm_rects labels $nm_labels]
+}
+
+proc check::to_nm {scale args} {
+    set result {}
+    foreach value $args {
+        lappend result [expr {round($value * $scale)}]
+    }
+    return $result
+}
+
+proc check::um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+# RECTANGLES
+# Two rects of one conductor connect when they share area or a length of edge;
+# a shared corner alone does not connect, as in Magic.
+
+proc check::touching {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+    return [expr {$dx >= 0 && $dy >= 0 && ($dx > 0 || $dy > 0)}]
+}
+
+proc check::find {parents index} {
+    upvar $parents parent
+    while {$parent($index) != $index} {
+        set parent($index) $parent($parent($index))
+        set index $parent($index)
+    }
+    return $index
+}
+
+# Joins the touching rects among the given indices of a rect list
+proc check::join_touching {parents rects indices} {
+    upvar $parents parent
+    set order [lsort -integer -command [list check::by_left $rects] $indices]
+    set count [llength $order]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $order $i]
+        set box_a [lrange [lindex $rects $a] 1 4]
+        set right [lindex $box_a 2]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set b [lindex $order $j]
+            set box_b [lrange [lindex $rects $b] 1 4]
+            if {[lindex $box_b 0] > $right} {
+                break
+            }
+            if {[touching $box_a $box_b]} {
+                set parent([find parent $a]) [find parent $b]
+            }
+        }
+    }
+}
+
+proc check::by_left {rects a b} {
+    return [expr {[lindex $rects $a 1] - [lindex $rects $b 1]}]
+}
+
+# Component root of each rect of the given types, with touching rects of those
+# types joined
+proc check::regions {rects types} {
+    set indices {}
+    set index 0
+    foreach rect $rects {
+        if {[lindex $rect 0] in $types} {
+            lappend indices $index
+            set parent($index) $index
+        }
+        incr index
+    }
+    join_touching parent $rects $indices
+    set result [dict create]
+    foreach index $indices {
+        dict set result $index [find parent $index]
+    }
+    return $result
+}
+
+# CONNECTIVITY
+# Adds to a parsed layout: the net of every conductor rect, the labels of each
+# net, and the channels.
+
+proc check::connect {layout} {
+    variable conductors
+    variable channel_types
+    set rects [dict get $layout rects]
+
+    set known $channel_types
+    dict for {group types} $conductors {
+        lappend known {*}$types
+    }
+    foreach rect $rects {
+        if {[lindex $rect 0] ni $known} {
+            error "layout: no connectivity rule for layer [lindex $rect 0]"
+        }
+    }
+
+    # nets across every conductor, joined through shared contact rects
+    set index 0
+    foreach rect $rects {
+        if {[lindex $rect 0] ni $channel_types} {
+            set parent($index) $index
+        }
+        incr index
+    }
+    dict for {group types} $conductors {
+        set indices {}
+        set index 0
+        foreach rect $rects {
+            if {[lindex $rect 0] in $types} {
+                lappend indices $index
+            }
+            incr index
+        }
+        join_touching parent $rects $indices
+    }
+    set nets [dict create]
+    foreach index [array names parent] {
+        dict set nets $index [find parent $index]
+    }
+
+    # labels onto the rects of a conductor that holds the label's layer
+    set net_labels [dict create]
+    set placed {}
+    foreach label [dict get $layout labels] {
+        set type [dict get $label type]
+        set types {}
+        dict for {group members} $conductors {
+            if {$type in $members} {
+                lappend types {*}$members
+            }
+        }
+        if {[llength $types] == 0} {
+            error "layout: label [dict get $label name] is on $type, which conducts nothing"
+        }
+        set found {}
+        set index 0
+        foreach rect $rects {
+            lassign $rect rect_type x0 y0 x1 y1
+            if {$rect_type in $types && [overlaps [dict get $label rect] [list $x0 $y0 $x1 $y1]]} {
+                set net [dict get $nets $index]
+                if {$net ni $found} {
+                    lappend found $net
+                    dict lappend net_labels $net $label
+                }
+            }
+            incr index
+        }
+        if {[llength $found] == 0} {
+            error "layout: label [dict get $label name] touches no $type"
+        }
+        dict set label nets $found
+        lappend placed $label
+    }
+
+    dict set layout labels $placed
+    dict set layout nets $nets
+    dict set layout net_labels $net_labels
+    dict set layout channels [channels $rects]
+    return $layout
+}
+
+proc check::overlaps {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {min($ax1, $bx1) >= max($ax0, $bx0) && min($ay1, $by1) >= max($ay0, $by0)}]
+}
+
+# Top-level port names on a net
+proc check::net_ports {layout net} {
+    set names {}
+    if {[dict exists $layout net_labels $net]} {
+        foreach label [dict get $layout net_labels $net] {
+            if {[dict get $label port] && [dict get $label name] ni $names} {
+                lappend names [dict get $label name]
+            }
+        }
+    }
+    return [lsort $names]
+}
+
+proc check::layout_ports {layout} {
+    set names {}
+    foreach label [dict get $layout labels] {
+        if {[dict get $label port]} {
+            lappend names [dict get $label name]
+        }
+    }
+    return [lsort $names]
+}
+
+# CHANNELS
+# Each channel is one rectangle of a channel type, as poly.11 requires of a
+# transistor; a channel of another shape is an error.
+
+proc check::channels {rects} {
+    variable channel_types
+    set roots [regions $rects $channel_types]
+    set members [dict create]
+    dict for {index root} $roots {
+        dict lappend members $root $index
+    }
+    set result {}
+    dict for {root indices} $members {
+        set xs {}
+        set ys {}
+        set area 0
+        foreach index $indices {
+            lassign [lindex $rects $index] type x0 y0 x1 y1
+            lappend xs $x0 $x1
+            lappend ys $y0 $y1
+            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        }
+        set xs [lsort -integer $xs]
+        set ys [lsort -integer $ys]
+        set box [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
+        lassign $box x0 y0 x1 y1
+        if {$area != ($x1 - $x0) * ($y1 - $y0)} {
+            error "layout: channel at ([um $x0], [um $y0]) um is not a rectangle"
+        }
+        lappend result [dict create type $type box $box]
+    }
+    return [lsort -command check::by_position $result]
+}
+
+proc check::by_position {a b} {
+    lassign [dict get $a box] ax0 ay0
+    lassign [dict get $b box] bx0 by0
+    return [expr {$ay0 != $by0 ? $ay0 - $by0 : $ax0 - $bx0}]
+}
+
+proc check::centre {box} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# ENCLOSURE
+# Whether the union of rects closes round a point. The plane is cut on every
+# rect edge; cells outside the rects are flooded from beyond their bounding box
+# with diagonal steps allowed, so a gap of any width, or rects that meet only
+# at a corner, let the flood in.
+
+proc check::encloses {rects point} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    lassign $point px py
+    if {$px <= [lindex $xs 0] || $px >= [lindex $xs end] || $py <= [lindex $ys 0] || $py >= [lindex $ys end]} {
+        return 0
+    }
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set i1 [lsearch -sorted -integer $xs $x1]
+        set j0 [lsearch -sorted -integer $ys $y0]
+        set j1 [lsearch -sorted -integer $ys $y1]
+        for {set i [lsearch -sorted -integer $xs $x0]} {$i < $i1} {incr i} {
+            for {set j $j0} {$j < $j1} {incr j} {
+                set covered($i,$j) 1
+            }
+        }
+    }
+
+    set i [lsearch -bisect -real $xs $px]
+    set j [lsearch -bisect -real $ys $py]
+    if {[info exists covered($i,$j)]} {
+        return 0
+    }
+    set reached(0,0) 1
+    set queue {{0 0}}
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        lassign [lindex $queue $head] ci cj
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+            set ni [expr {$ci + $di}]
+            set nj [expr {$cj + $dj}]
+            if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
+                continue
+            }
+            if {[info exists covered($ni,$nj)] || [info exists reached($ni,$nj)]} {
+                continue
+            }
+            if {$ni == $i && $nj == $j} {
+                return 0
+            }
+            set reached($ni,$nj) 1
+            lappend queue [list $ni $nj]
+        }
+    }
+    return 1
+}
+
+# EXPECTED CONTENTS
+# Every check first holds the layout to the tile's own netlist, so that an empty
+# or half-read layout is an error rather than a pass.
+
+proc check::confirm {layout netlist} {
+    set devices [llength [dict get $netlist devices]]
+    if {$devices == 0} {
+        error "netlist of [dict get $netlist top] holds no device"
+    }
+    set pins [layout_ports $layout]
+    set ports [lsort [dict get $netlist ports]]
+    if {$pins ne $ports} {
+        error "layout pins {$pins} differ from netlist ports {$ports}"
+    }
+    set channels [llength [dict get $layout channels]]
+    if {$channels != $devices} {
+        error "layout has $channels channels, netlist $devices devices"
+    }
+}

@@ -1,0 +1,262 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks run.tcl]
+set cases [file join $root tests cases checks]
+set faults [file join $root tests faults]
+set scratch [file join $root build tests checks]
+
+# Builds the catalogue in a copy of tiles/ and leaf/, with a patch applied
+proc build_copy {name {patch ""}} {
+    global root scratch env
+    set copy [file join $scratch $name]
+    if {[file exists [file join $copy build mag]]} {
+        return $copy
+    }
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root tiles] [file join $root leaf] $copy
+    if {$patch ne ""} {
+        exec patch -s -p1 -d $copy -i $patch
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec magic -dnull -noconsole -rcfile $rcfile [file join $copy tiles build.tcl] < /dev/null 2>@1
+    return $copy
+}
+
+proc judge_copy {copy cell checks {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [file join $copy build spice $cell.spice]
+    }
+    return [check::judge [file join $copy build mag $cell.mag] $netlist \
+        [list [file join $copy leaf]] [file join $copy work $cell] $checks]
+}
+
+# {check pass} or {check count-of-failures}
+proc verdict {results} {
+    set result {}
+    foreach {name failures} $results {
+        lappend result $name [expr {[llength $failures] ? [llength $failures] : "pass"}]
+    }
+    return $result
+}
+
+proc failures {results} {
+    set all {}
+    foreach {name failures} $results {
+        lappend all {*}$failures
+    }
+    return [join $all \n]
+}
+
+# GEOMETRY
+
+test geometry-touching {rects connect on a shared edge or area, not on a corner alone} -body {
+    list [check::touching {0 0 10 10} {10 5 20 15}] [check::touching {0 0 10 10} {5 10 8 20}] \
+        [check::touching {0 0 10 10} {5 5 20 20}] [check::touching {0 0 10 10} {10 10 20 20}] \
+        [check::touching {0 0 10 10} {11 0 20 10}]
+} -result {1 1 1 0 0}
+
+# square ring of four sides, inner edge 10 .. 90
+set square {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 90}}
+
+test geometry-closed {a closed square ring encloses its centre, not a point outside} -body {
+    list [check::encloses $square {50 50}] [check::encloses $square {150 50}] [check::encloses $square {5 50}]
+} -result {1 0 0}
+
+test geometry-gap-one {a gap of one unit opens the ring, on the left side and on the right side} -body {
+    set left [lreplace $square 2 2 {0 10 10 49} {0 50 10 90}]
+    set right [lreplace $square 3 3 {90 10 100 49} {90 50 100 90}]
+    list [check::encloses $left {50 50}] [check::encloses $right {50 50}]
+} -result {0 0}
+
+test geometry-corner-only {sides that meet at a corner alone leave the ring open} -body {
+    check::encloses {{0 0 100 10} {0 90 100 100} {0 10 10 90} {100 10 110 90}} {50 50}
+} -result 0
+
+test geometry-overlap {sides that overlap by one unit close the ring} -body {
+    check::encloses {{0 0 100 10} {0 90 100 100} {0 9 10 91} {90 10 100 90}} {50 50}
+} -result 1
+
+test geometry-deflection {with the drain up the field pushes electrons left; every direction turns by +90 degrees} -body {
+    list [check::deflection bottom] [check::deflection top] [check::deflection left] [check::deflection right]
+} -result {{-1 0} {1 0} {0 1} {0 -1}}
+
+test geometry-garbled {a flat layout with a line it cannot read is refused} -body {
+    check::parse_mag "magic\ntech sky130A\n<< metal1 >>\nrect 0 0 10\n<< end >>"
+} -returnCodes error -match glob -result {*cannot read 'rect 0 0 10'*}
+
+test geometry-truncated {a flat layout without its end line is refused} -body {
+    check::parse_mag "magic\ntech sky130A\n<< metal1 >>\nrect 0 0 10 10"
+} -returnCodes error -match glob -result {*not a complete .mag file*}
+
+test geometry-unknown-layer {a layer without a connectivity rule is refused} -body {
+    check::connect [check::parse_mag "magic\ntech sky130A\n<< pmos >>\nrect 0 0 10 10\n<< end >>"]
+} -returnCodes error -match glob -result {*no connectivity rule for layer pmos*}
+
+test geometry-scale {rects of a magscale 1 2 file are read in nm} -body {
+    dict get [check::parse_mag "magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 1 3\n<< end >>"] rects
+} -result {{metal1 0 0 5 15}}
+
+# NETLIST
+
+test netlist-no-ends {a .subckt without .ends is refused} -body {
+    check::parse_netlist ".subckt cell A\nX1 A A A A sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+} -returnCodes error -match glob -result {*has no .ends*}
+
+test netlist-two-tops {two subckts that nothing instantiates are refused} -body {
+    check::parse_netlist ".subckt one A\n.ends\n.subckt two B\n.ends\n"
+} -returnCodes error -match glob -result {*2 top subckts*}
+
+test netlist-unknown-model {an instance of neither a subckt nor a kit device is refused} -body {
+    check::parse_netlist ".subckt cell A\nX1 A A A A nokit_nfet w=1 l=1\n.ends\n"
+} -returnCodes error -match glob -result {*neither a subckt here nor a kit device*}
+
+test netlist-port-count {an instance with too few nets for its subckt is refused} -body {
+    check::parse_netlist ".subckt cell A\nX1 A leaf\n.ends\n.subckt leaf P Q\n.ends\n"
+} -returnCodes error -match glob -result {*1 nets for the 2 ports of leaf*}
+
+# RING CHECK
+
+test ring-built {the ring check passes on every catalogue cell as built} -body {
+    set copy [build_copy clean]
+    set result {}
+    foreach cell {quad_nfet_4 quad_nfet_8 ring_nfet_unit ring_nfet_split ring_nfet_dummy} {
+        lappend result {*}[verdict [judge_copy $copy $cell ring]]
+    }
+    set result
+} -result {ring pass ring pass ring pass ring pass ring pass}
+
+test ring-missing-segment {a ring with one segment missing fails} -body {
+    set results [judge_copy [build_copy missing_segment [file join $faults ring_missing_segment.patch]] ring_nfet_unit ring]
+    list [verdict $results] [failures $results]
+} -result {{ring 1} {device at (4.190, 3.910) um lies in no closed ptap ring}}
+
+test ring-gap-one-step {a ring with a 5 nm gap fails} -body {
+    set results [judge_copy [build_copy gap_step [file join $faults ring_gap_step.patch]] ring_nfet_unit ring]
+    list [verdict $results] [failures $results]
+} -result {{ring 1} {device at (4.190, 3.910) um lies in no closed ptap ring}}
+
+test ring-shift-still-closed {a segment moved 5 nm across the ring still closes it} -body {
+    verdict [judge_copy [build_copy shift_closed [file join $cases ring_shift_closed.patch]] ring_nfet_unit ring]
+} -result {ring pass}
+
+test ring-wrong-rail {a ring on the source net instead of the bodies' rail fails} -body {
+    set results [judge_copy [build_copy wrong_rail [file join $faults ring_wrong_rail.patch]] ring_nfet_unit ring]
+    list [verdict $results] [failures $results]
+} -result {{ring 1} {device at (4.190, 3.910) um: its ring is on {S}, not on VSS}}
+
+test ring-uncontacted {a ring without tap contacts fails} -body {
+    set results [judge_copy [build_copy no_contact [file join $faults ring_no_contact.patch]] ring_nfet_unit ring]
+    list [verdict $results] [failures $results]
+} -result {{ring 1} {device at (4.190, 3.910) um: its ring reaches no pin, so it is not contacted to VSS}}
+
+test ring-dropped {with the ring left out every device of a quad fails} -body {
+    verdict [judge_copy [build_copy dropped [file join $faults drop_guard_ring.patch]] quad_nfet_4 ring]
+} -result {ring 8}
+
+# ORIENTATION CHECK
+
+test orientation-built {the orientation check passes on both quads as built} -body {
+    set copy [build_copy clean]
+    concat [verdict [judge_copy $copy quad_nfet_4 orientation]] [verdict [judge_copy $copy quad_nfet_8 orientation]]
+} -result {orientation pass orientation pass}
+
+test orientation-mirror-first {the first finger mirrored with its nets unchanged fails, alone} -body {
+    set results [judge_copy [build_copy mirror_first [file join $faults mirror_finger.patch]] quad_nfet_4 {ring orientation}]
+    list [verdict $results] [failures $results]
+} -result {{ring pass orientation 1} {finger at (4.465, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+
+test orientation-mirror-last {the last finger mirrored with its nets unchanged fails, alone} -body {
+    set results [judge_copy [build_copy mirror_last [file join $faults mirror_last_finger.patch]] quad_nfet_4 {ring orientation}]
+    list [verdict $results] [failures $results]
+} -result {{ring pass orientation 1} {finger at (11.235, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+
+test orientation-mirror-eight {in quad_nfet_8 the mirrored first finger fails, alone} -body {
+    verdict [judge_copy [build_copy mirror_first [file join $faults mirror_finger.patch]] quad_nfet_8 orientation]
+} -result {orientation 1}
+
+test orientation-half-crossed-a {A fingers with DA on Y and DB on X fail, finger by finger and pin by pin} -body {
+    set results [judge_copy [build_copy half_crossed_a [file join $faults half_crossed_a.patch]] quad_nfet_4 orientation]
+    list [verdict $results] [regexp -all -inline {finger at \([^)]*\)} [failures $results]] \
+        [regexp -all -inline {nfet_split_\d\.D[AB]} [failures $results]]
+} -result {{orientation 6} {{finger at (5.235, 5.500)} {finger at (10.465, 13.100)}} {nfet_split_0.DA nfet_split_3.DA nfet_split_0.DB nfet_split_3.DB}}
+
+test orientation-half-crossed-b {B fingers with DA on Y and DB on X fail, finger by finger and pin by pin} -body {
+    set results [judge_copy [build_copy half_crossed_b [file join $faults half_crossed_b.patch]] quad_nfet_4 orientation]
+    list [verdict $results] [regexp -all -inline {finger at \([^)]*\)} [failures $results]] \
+        [regexp -all -inline {nfet_split_\d\.D[AB]} [failures $results]]
+} -result {{orientation 6} {{finger at (11.235, 5.500)} {finger at (4.465, 13.100)}} {nfet_split_2.DA nfet_split_1.DA nfet_split_2.DB nfet_split_1.DB}}
+
+test orientation-split-renamed {a quad that places a renamed copy of the split-drain leaf fails} -body {
+    failures [judge_copy [build_copy split_renamed [file join $faults split_renamed.patch]] quad_nfet_4 orientation]
+} -result {layout places 0 instances of {nfet_split}, netlist 4}
+
+# BAD INPUTS
+# Each must fail every check it is given, whatever else it holds.
+
+test check-missing-mag {a layout that does not exist fails both checks} -body {
+    set results [check::judge [file join $cases absent ring_nfet_unit.mag] \
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] {} [file join $scratch missing] {ring orientation}]
+    list [verdict $results] [string match "*no readable layout*" [failures $results]]
+} -result {{ring 1 orientation 1} 1}
+
+test check-empty-mag {an empty layout fails} -body {
+    set results [check::judge [file join $cases empty ring_nfet_unit.mag] \
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch empty] ring]
+    list [verdict $results] [string match "*format error*" [failures $results]]
+} -result {{ring 1} 1}
+
+test check-truncated-mag {a truncated layout fails} -body {
+    set results [check::judge [file join $cases truncated ring_nfet_unit.mag] \
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated] ring]
+    list [verdict $results] [string match "*magic on*" [failures $results]]
+} -result {{ring 1} 1}
+
+test check-truncated-labels {a layout cut off cleanly before its pins fails} -body {
+    set results [check::judge [file join $cases truncated_labels ring_nfet_unit.mag] \
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated_labels] ring]
+    list [verdict $results] [string match "*format error*" [failures $results]]
+} -result {{ring 1} 1}
+
+test check-missing-leaf {a quad whose split-drain leaf file is gone fails both checks} -body {
+    set copy [build_copy missing_leaf]
+    file delete [file join $copy leaf nfet_split.mag]
+    set results [judge_copy $copy quad_nfet_4 {ring orientation}]
+    list [verdict $results] [string match "*nfet_split*couldn't be read*" [failures $results]]
+} -result {{ring 1 orientation 1} 1}
+
+test check-missing-netlist {a netlist that does not exist fails} -body {
+    set results [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases absent ring_nfet_unit.spice]]
+    list [verdict $results] [string match "*no readable file*" [failures $results]]
+} -result {{ring 1} 1}
+
+test check-garbled-netlist {a netlist with a line the reader cannot place fails} -body {
+    set results [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases garbled ring_nfet_unit.spice]]
+    list [verdict $results] [string match "*cannot read 'R1 D S 10k'*" [failures $results]]
+} -result {{ring 1} 1}
+
+test check-pin-count {a netlist with one port more than the layout's pins fails} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases extra_port ring_nfet_unit.spice]]
+} -result {layout pins {D G S VSS} differ from netlist ports {D G S VDD VSS}}
+
+test check-device-count {a netlist with one device more than the layout's channels fails} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases extra_device ring_nfet_unit.spice]]
+} -result {layout has 1 channels, netlist 2 devices}
+
+test check-unknown {a check name that does not exist fails} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit nokit]
+} -result {no check named nokit}
+
+test check-command-exit {the command exits 0 on a built cell and 1 on a missing one} -body {
+    set copy [build_copy clean]
+    set command [list tclsh [file join $root checks run.tcl] -leaves [file join $copy leaf] -work [file join $scratch command]]
+    set good [catch {exec {*}$command -layout [file join $copy build mag ring_nfet_unit.mag] \
+        -netlist [file join $copy build spice ring_nfet_unit.spice] ring}]
+    set bad [catch {exec {*}$command -layout [file join $cases absent ring_nfet_unit.mag] \
+        -netlist [file join $copy build spice ring_nfet_unit.spice] ring}]
+    list $good $bad
+} -result {0 1}
+
+cleanupTests

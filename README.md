@@ -7,7 +7,8 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
 ## Set-up
 
     make          # every tile layout, netlist, LEF and GDS, from source, into build/
-    make test     # the tcltest suites, then both signoff runs; prints signoff/pending and tests/misses
+    make checks   # the own layout checks on every catalogue cell in build/
+    make test     # the tcltest suites, the own checks, then both signoff runs; prints signoff/pending and tests/misses
 
 The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
 
@@ -37,6 +38,33 @@ With the drain up, a field out of the die deflects electrons moving from source 
 | `cue::wrap leaf` | one leaf in a ring on VSS, its ports as metal2 pins |
 
 In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. The lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel and no finger is mirrored. Sources of A and B come out separately as SA and SB. Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, offset half a pitch from the cell origin).
+
+## Own checks
+
+signoff cannot judge two properties of these tiles. Extraction does not show a guard ring, and LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces. Two checks of our own cover them. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
+
+| Check | Holds | Cells |
+|---|---|---|
+| ring | every channel lies inside a closed p+ tap ring whose net carries exactly one pin, the rail that the tile's netlist puts on the devices' bodies | all |
+| orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | quad_nfet_4, quad_nfet_8 |
+
+Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half is the left one.
+
+Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports and the channels must equal the devices in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "error"), a line that either reader cannot place, or any Tcl error fails the check.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` applies to a copy of the project before it rebuilds the tiles.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| cut_diff_spacing | the split finger's notch cut to 0.20 um | drc:quad_nfet_4 |
+| uncross_drains | both halves of every A finger on X and of every B finger on Y, in the layout only | lvs:quad_nfet_4 |
+| drop_guard_ring | no tap pieces in any ring, the rail pin kept | the ring check (LVS and Magic's LU.2 fail as well) |
+| open_guard_ring | one segment of the upper side left out (`ring_missing_segment.patch`) | the ring check alone, since DRC and LVS pass |
+| mirror_finger | the first finger placed mirrored in x, its nets unchanged | the orientation check alone, since DRC and LVS pass |
+
+The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way.
 
 ## Catalogue
 
