@@ -101,7 +101,7 @@ proc check::find {parents index} {
 # Joins the touching rects among the given indices of a rect list
 proc check::join_touching {parents rects indices} {
     upvar $parents parent
-    set order [lsort -integer -command [list check::by_left $rects] $indices]
+    set order [lsort -command [list check::by_left $rects] $indices]
     set count [llength $order]
     for {set i 0} {$i < $count} {incr i} {
         set a [lindex $order $i]
@@ -303,12 +303,12 @@ proc check::centre {box} {
 }
 
 # ENCLOSURE
-# Whether the union of rects closes round a point. The plane is cut on every
-# rect edge; cells outside the rects are flooded from beyond their bounding box
-# with diagonal steps allowed, so a gap of any width, or rects that meet only
-# at a corner, let the flood in.
+# Whether the union of rects closes round each of the points, as a list of 0
+# and 1. The plane is cut on every rect edge, and the cells outside the rects
+# are flooded once from beyond their bounding box with diagonal steps allowed,
+# so a gap of any width, or rects that meet only at a corner, let the flood in.
 
-proc check::encloses {rects point} {
+proc check::encloses {rects points} {
     set xs {}
     set ys {}
     foreach rect $rects {
@@ -318,10 +318,6 @@ proc check::encloses {rects point} {
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
-    lassign $point px py
-    if {$px <= [lindex $xs 0] || $px >= [lindex $xs end] || $py <= [lindex $ys 0] || $py >= [lindex $ys end]} {
-        return 0
-    }
     set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
     set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
     set columns [expr {[llength $xs] - 1}]
@@ -339,11 +335,6 @@ proc check::encloses {rects point} {
         }
     }
 
-    set i [lsearch -bisect -real $xs $px]
-    set j [lsearch -bisect -real $ys $py]
-    if {[info exists covered($i,$j)]} {
-        return 0
-    }
     set reached(0,0) 1
     set queue {{0 0}}
     for {set head 0} {$head < [llength $queue]} {incr head} {
@@ -357,14 +348,24 @@ proc check::encloses {rects point} {
             if {[info exists covered($ni,$nj)] || [info exists reached($ni,$nj)]} {
                 continue
             }
-            if {$ni == $i && $nj == $j} {
-                return 0
-            }
             set reached($ni,$nj) 1
             lappend queue [list $ni $nj]
         }
     }
-    return 1
+
+    # a point outside the cut plane, on a rect or reached is not enclosed
+    set result {}
+    foreach point $points {
+        lassign $point px py
+        if {$px <= [lindex $xs 1] || $px >= [lindex $xs end-1] || $py <= [lindex $ys 1] || $py >= [lindex $ys end-1]} {
+            lappend result 0
+            continue
+        }
+        set i [lsearch -bisect -real $xs $px]
+        set j [lsearch -bisect -real $ys $py]
+        lappend result [expr {![info exists covered($i,$j)] && ![info exists reached($i,$j)]}]
+    }
+    return $result
 }
 
 # EXPECTED CONTENTS

@@ -43,16 +43,26 @@ proc check::ring {layout netlist} {
         dict lappend pieces $root [lrange [lindex $rects $index] 1 4]
     }
 
-    set failures {}
+    # rail pins of the pieces that close round each channel
+    set points {}
     foreach channel [dict get $layout channels] {
-        set point [centre [dict get $channel box]]
-        set where "device at ([um [lindex $point 0]], [um [lindex $point 1]]) um"
-        set found {}
-        dict for {root boxes} $pieces {
-            if {[encloses $boxes $point]} {
-                lappend found [net_ports $layout [dict get $layout nets $root]]
+        lappend points [centre [dict get $channel box]]
+    }
+    set rings [lrepeat [llength $points] {}]
+    dict for {root boxes} $pieces {
+        set ports [net_ports $layout [dict get $layout nets $root]]
+        set index 0
+        foreach inside [encloses $boxes $points] {
+            if {$inside} {
+                lset rings $index [linsert [lindex $rings $index] end $ports]
             }
+            incr index
         }
+    }
+
+    set failures {}
+    foreach point $points found $rings {
+        set where "device at ([um [lindex $point 0]], [um [lindex $point 1]]) um"
         if {[llength $found] == 0} {
             lappend failures "$where lies in no closed $tap ring"
         } elseif {[list $rail] ni $found} {

@@ -62,21 +62,21 @@ test geometry-touching {rects connect on a shared edge or area, not on a corner 
 set square {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 90}}
 
 test geometry-closed {a closed square ring encloses its centre, not a point outside} -body {
-    list [check::encloses $square {50 50}] [check::encloses $square {150 50}] [check::encloses $square {5 50}]
-} -result {1 0 0}
+    check::encloses $square {{50 50} {150 50} {5 50} {50 95}}
+} -result {1 0 0 0}
 
 test geometry-gap-one {a gap of one unit opens the ring, on the left side and on the right side} -body {
     set left [lreplace $square 2 2 {0 10 10 49} {0 50 10 90}]
     set right [lreplace $square 3 3 {90 10 100 49} {90 50 100 90}]
-    list [check::encloses $left {50 50}] [check::encloses $right {50 50}]
+    concat [check::encloses $left {{50 50}}] [check::encloses $right {{50 50}}]
 } -result {0 0}
 
 test geometry-corner-only {sides that meet at a corner alone leave the ring open} -body {
-    check::encloses {{0 0 100 10} {0 90 100 100} {0 10 10 90} {100 10 110 90}} {50 50}
+    check::encloses {{0 0 100 10} {0 90 100 100} {0 10 10 90} {100 10 110 90}} {{50 50}}
 } -result 0
 
 test geometry-overlap {sides that overlap by one unit close the ring} -body {
-    check::encloses {{0 0 100 10} {0 90 100 100} {0 9 10 91} {90 10 100 90}} {50 50}
+    check::encloses {{0 0 100 10} {0 90 100 100} {0 9 10 91} {90 10 100 90}} {{50 50}}
 } -result 1
 
 test geometry-deflection {with the drain up the field pushes electrons left; every direction turns by +90 degrees} -body {
@@ -192,6 +192,14 @@ test orientation-half-crossed-b {B fingers with DA on Y and DB on X fail, finger
 test orientation-split-renamed {a quad that places a renamed copy of the split-drain leaf fails} -body {
     failures [judge_copy [build_copy split_renamed [file join $faults split_renamed.patch]] quad_nfet_4 orientation]
 } -result {layout places 0 instances of {nfet_split}, netlist 4}
+
+test orientation-netlist-swapped {a netlist whose first finger has DA on Y fails} -body {
+    failures [judge_copy [build_copy clean] quad_nfet_4 orientation [file join $cases swapped_netlist quad_nfet_4.spice]]
+} -result {netlist: XA1 has DA on Y and DB on X, expected X and Y}
+
+test orientation-no-finger {a cell without split-drain fingers fails the orientation check} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit orientation]
+} -result {netlist of ring_nfet_unit holds no split-drain finger}
 
 # BAD INPUTS
 # Each must fail every check it is given, whatever else it holds.
