@@ -26,8 +26,9 @@ proc check::flatten {layout leaves work} {
         error "PDK_ROOT is not set"
     }
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    file delete -force $work
+    # only the files that flatten.tcl writes are cleared, since -work may name any folder
     file mkdir $work
+    file delete [file join $work uses] [file join $work cue_flat.mag]
     set env(CUE_LAYOUT) [file normalize $layout]
     set env(CUE_LEAVES) [lmap folder $leaves {file normalize $folder}]
     set env(CUE_WORK) [file normalize $work]

@@ -7,6 +7,9 @@ set cases [file join $root tests cases checks]
 set faults [file join $root tests faults]
 set scratch [file join $root build tests checks]
 
+# copies are shared by the tests of one run, never with an earlier run
+file delete -force $scratch
+
 # Builds the catalogue in a copy of tiles/ and leaf/, with a patch applied
 proc build_copy {name {patch ""}} {
     global root scratch env
