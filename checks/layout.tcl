@@ -124,17 +124,25 @@ proc check::by_left {rects a b} {
     return [expr {[lindex $rects $a 1] - [lindex $rects $b 1]}]
 }
 
-# Component root of each rect of the given types, with touching rects of those
-# types joined
-proc check::regions {rects types} {
-    set indices {}
+# Indices of the rects of the given types
+proc check::indices {rects types} {
+    set result {}
     set index 0
     foreach rect $rects {
         if {[lindex $rect 0] in $types} {
-            lappend indices $index
-            set parent($index) $index
+            lappend result $index
         }
         incr index
+    }
+    return $result
+}
+
+# Component root of each rect of the given types, with touching rects of those
+# types joined
+proc check::regions {rects types} {
+    set indices [indices $rects $types]
+    foreach index $indices {
+        set parent($index) $index
     }
     join_touching parent $rects $indices
     set result [dict create]
@@ -172,15 +180,7 @@ proc check::connect {layout} {
         incr index
     }
     dict for {group types} $conductors {
-        set indices {}
-        set index 0
-        foreach rect $rects {
-            if {[lindex $rect 0] in $types} {
-                lappend indices $index
-            }
-            incr index
-        }
-        join_touching parent $rects $indices
+        join_touching parent $rects [indices $rects $types]
     }
     set nets [dict create]
     foreach index [array names parent] {
