@@ -17,8 +17,11 @@ puts -nonewline $output
 
 set passed {}
 set failed {}
+set broken {}
 foreach line [split $output \n] {
-    if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+    if {[regexp {^Test file error: } $line]} {
+        lappend broken $line
+    } elseif {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
         lappend passed $name
     } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
         lappend failed $name
@@ -40,7 +43,12 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
+# A test file that stops early hides its remaining cases.
 set status 0
+foreach line $broken {
+    puts $line
+    set status 1
+}
 foreach name $failed {
     if {$name ni $misses} {
         puts "unlisted failure: $name"

@@ -25,6 +25,11 @@ proc pelgrom::kit_dir {} {
     return [file join $env(PDK_ROOT) sky130A libs.tech combined]
 }
 
+# Plain decimal numbers only: Tcl also takes nan, inf and hex as doubles
+proc pelgrom::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 proc pelgrom::slurp {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "pelgrom: cannot read $path"
@@ -142,7 +147,7 @@ proc pelgrom::evaluate {text scope {depth 0}} {
         set token [lindex $tokens $i]
         if {[string is digit -strict $token]} {
             append result $token.0
-        } elseif {[string is double -strict $token]} {
+        } elseif {[is_number $token]} {
             append result $token
         } elseif {[regexp {^[A-Za-z_]\w*$} $token]} {
             set name [string tolower $token]
@@ -162,7 +167,7 @@ proc pelgrom::evaluate {text scope {depth 0}} {
             error "pelgrom: cannot read '$text'"
         }
     }
-    if {[catch {expr $result} value] || ![string is double -strict $value]} {
+    if {[catch {expr $result} value] || ![is_number $value]} {
         error "pelgrom: cannot evaluate '$text'"
     }
     return $value
@@ -173,7 +178,7 @@ proc pelgrom::evaluate {text scope {depth 0}} {
 # Threshold sigma of one device of W x L um, in V
 proc pelgrom::unit_sigma {kit device w l} {
     foreach value [list $w $l] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![is_number $value] || $value <= 0} {
             error "pelgrom: $device needs a positive area, not w=$w l=$l"
         }
     }
@@ -212,7 +217,7 @@ proc pelgrom::pair_sigma {unit units} {
 # Output current error sigma of a UNITS : UNITS mirror, in %
 proc pelgrom::mirror_sigma {unit units gm_over_id} {
     check_units $units
-    if {![string is double -strict $gm_over_id] || $gm_over_id <= 0} {
+    if {![is_number $gm_over_id] || $gm_over_id <= 0} {
         error "pelgrom: bad gm/Id '$gm_over_id'"
     }
     return [expr {100.0 * $gm_over_id * $unit * sqrt(2.0 / $units)}]
@@ -227,7 +232,7 @@ proc pelgrom::read_gm_over_id {output} {
         }
     }
     if {![regexp -line {^gm_over_id\s*=\s*(\S+)\s*$} $output -> value]
-            || ![string is double -strict $value] || $value <= 0} {
+            || ![is_number $value] || $value <= 0} {
         error "pelgrom: ngspice printed no gm_over_id"
     }
     return $value
@@ -302,7 +307,7 @@ proc pelgrom::measured {paths rows} {
                 continue
             }
             set value [lindex $fields $index(value)]
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "pelgrom: $path gives $row a value of '$value'"
             }
             lappend result [list $row [lindex $fields $index(where)] $value [lindex $fields $index(netlist)]]
