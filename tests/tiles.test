@@ -87,6 +87,135 @@ test quad-plan-garbled {a non-numeric finger count is refused} -body {
     cue::quad_plan two
 } -returnCodes error -match glob -result {*positive integer*}
 
+test quad-plan-pfet {a PMOS quad mirrors every finger in x, MY below and MX above} -body {
+    set result {}
+    foreach finger [cue::quad_plan 2 pfet] {
+        lassign $finger column row kind orient
+        lappend result $row$orient
+    }
+    lsort -unique $result
+} -result {0MY 1MX}
+
+test quad-pfet-netlist {quad_pfet_4 has eight pfet halves with bodies on VDD} -body {
+    set devices [dict get [check::parse_netlist [cue::quad_netlist quad_pfet_4 1 pfet]] devices]
+    set result {}
+    foreach device $devices {
+        lappend result [dict get $device model]/[lindex [dict get $device nodes] 3]
+    }
+    list [llength $devices] [lsort -unique $result]
+} -result {8 sky130_fd_pr__pfet_01v8/VDD}
+
+test quad-plan-device {a quad of an unknown device is refused} -body {
+    cue::quad_plan 1 nokit
+} -returnCodes error -match glob -result {*nfet or pfet*}
+
+# MATCHED ROWS
+
+# count and centroid (column, row) of a group in a row plan
+proc row_centroid {plan group} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    set row 0
+    foreach sequence $plan {
+        set column 0
+        foreach which $sequence {
+            if {$which eq $group} {
+                set sx [expr {$sx + $column}]
+                set sy [expr {$sy + $row}]
+                incr n
+            }
+            incr column
+        }
+        incr row
+    }
+    return [list $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
+test abba-plan-centroid {A and B share a centroid and a count for 2 to 12 units a side} -body {
+    set result {}
+    foreach units {2 4 6 8 10 12} {
+        set plan [cue::abba_plan $units]
+        set a [row_centroid $plan A]
+        set b [row_centroid $plan B]
+        lappend result [expr {$a eq $b && [lindex $a 0] == $units}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test abba-plan-rows {eight units a side are two rows of A B B A A B B A} -body {
+    cue::abba_plan 8
+} -result {{A B B A A B B A} {A B B A A B B A}}
+
+test abba-plan-odd {an odd unit count is refused} -body {
+    cue::abba_plan 3
+} -returnCodes error -match glob -result {*even count*}
+
+test abba-plan-garbled {zero, negative and non-numeric counts are refused} -body {
+    set result {}
+    foreach units {0 -2 eight 4.0} {
+        lappend result [catch {cue::abba_plan $units}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test mirror-plan-centroid {every group of a ratio list has the row's middle as centroid and its own count} -body {
+    set result {}
+    foreach ratios {{4 4} {1 2 6} {2 2 2} {1 2} {2 5} {6 1}} {
+        set plan [cue::mirror_plan $ratios]
+        set middle [expr {([llength [lindex $plan 0]] - 1) / 2.0}]
+        set index 0
+        set ok 1
+        foreach count $ratios {
+            set group [format %c [expr {65 + $index}]]
+            incr index
+            if {[row_centroid $plan $group] ne [list $count $middle 0.0]} {
+                set ok 0
+            }
+        }
+        lappend result $ok
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test mirror-plan-sequences {the catalogue's mirrors interleave their groups} -body {
+    list [cue::mirror_plan {4 4}] [cue::mirror_plan {1 2 6}]
+} -result {{{A B A B B A B A}} {{C B C C A C C B C}}}
+
+test mirror-plan-two-odd {two odd counts have no symmetric row and are refused} -body {
+    cue::mirror_plan {1 3}
+} -returnCodes error -match glob -result {*one odd count*}
+
+test mirror-plan-garbled {a single entry, a zero, a negative or a word is refused} -body {
+    set result {}
+    foreach ratios {{4} {0 2} {2 -2} {two 2}} {
+        lappend result [catch {cue::mirror_plan $ratios}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test abba-netlist {abba_pfet_8 has 8 units on DA and GA, 8 on DB and GB, and four dummies, all bodies on S} -body {
+    set plan [cue::abba_plan 8]
+    set text [cue::netlist abba_pfet_8 [cue::rows_ports [cue::pair_nets] S] \
+        [cue::rows_instances pfet $plan [cue::pair_nets] S]]
+    set count [dict create]
+    foreach device [dict get [check::parse_netlist $text] devices] {
+        dict incr count [join [dict get $device nodes] /]
+    }
+    lsort -stride 2 -index 0 $count
+} -result {DA/GA/S/S 8 DB/GB/S/S 8 S/S/S/S 4}
+
+test mirror-netlist {mirror_nfet_4_4 brings out DA, DB, G, S and VSS; dummies sit on VSS} -body {
+    set plan [cue::mirror_plan {4 4}]
+    set nets [cue::mirror_nets $plan]
+    set text [cue::netlist mirror_nfet_4_4 [cue::rows_ports $nets VSS] [cue::rows_instances nfet $plan $nets VSS]]
+    set count [dict create]
+    foreach device [dict get [check::parse_netlist $text] devices] {
+        dict incr count [join [dict get $device nodes] /]
+    }
+    list [cue::rows_ports $nets VSS] [lsort -stride 2 -index 0 $count]
+} -result {{DA DB G S VSS} {DA/G/S/VSS 4 DB/G/S/VSS 4 VSS/VSS/VSS/VSS 2}}
+
 # RING PLAN
 
 test ring-empty {a ring round an empty box is refused} -body {
@@ -158,6 +287,10 @@ test leaf-split-ports {nfet_split brings out DA, DB, G and S on metal1} -body {
     }
     lsort $result
 } -result {DA/metal1 DB/metal1 G/metal1 S/metal1}
+
+test leaf-pfet-split-halves {pfet_split keeps nfet_split's pads, DA left of DB} -body {
+    expr {[cue::leaf_ports pfet_split] eq [cue::leaf_ports nfet_split]}
+} -result 1
 
 test leaf-split-halves {DA lies left of DB, so a field out of the die favours DA with the drain up} -body {
     set ports [cue::leaf_ports nfet_split]

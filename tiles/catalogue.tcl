@@ -2,7 +2,15 @@
 set catalogue {
     quad_nfet_4     {cue::quad 1}           {ring orientation}
     quad_nfet_8     {cue::quad 2}           {ring orientation}
+    quad_pfet_4     {cue::quad 1 pfet}      {ring}
     ring_nfet_unit  {cue::wrap nfet_unit}   {ring}
     ring_nfet_split {cue::wrap nfet_split}  {ring}
     ring_nfet_dummy {cue::wrap nfet_dummy}  {ring}
+    ring_pfet_unit  {cue::wrap pfet_unit}   {ring}
+    ring_pfet_split {cue::wrap pfet_split}  {ring}
+    ring_pfet_dummy {cue::wrap pfet_dummy}  {ring}
+    abba_nfet_4     {cue::abba nfet 4}      {ring}
+    abba_pfet_8     {cue::abba pfet 8 S}    {ring}
+    mirror_nfet_4_4 {cue::mirror nfet {4 4}}        {ring}
+    mirror_pfet_1_2_6 {cue::mirror pfet {1 2 6} S}  {ring}
 }

@@ -13,6 +13,7 @@ namespace eval cue {
     variable track_nm 340            ;# metal3 track width
     variable pin_nm 300              ;# pin square
     variable clearance_nm 500        ;# device leaf to ring
+    variable well_enclosure_nm 180   ;# n-well round an ntap ring
     variable grid {metal1 340 metal2 460 metal3 680 metal4 920}
 }
 
@@ -173,33 +174,49 @@ proc cue::finish {netlist} {
 }
 
 # RING
-# Draws a ptap ring whose inner edge encloses bbox, on the named rail, in the
-# cell being edited. Returns the ring plan.
+# Draws a tap ring whose inner edge encloses bbox, on the named rail, in the
+# cell being edited: ptap on the substrate, or ntap in an n-well that covers
+# the ring and all it holds. Without a pin the caller joins the ring to its
+# rail. Returns the ring plan.
 
-proc cue::ring {bbox rail} {
-    set plan [ring_plan $bbox]
+proc cue::ring {bbox rail {tap ptap} {with_pin 1}} {
+    variable well_enclosure_nm
+    if {$tap ni {ptap ntap}} {
+        error "cue::ring: no ring of kind '$tap'"
+    }
+    set plan [ring_plan $bbox $tap]
     lassign [dict get $plan inner] ix0 iy0 ix1 iy1
     lassign [dict get $plan outer] ox0 oy0 ox1 oy1
     set pitch [dict get $plan pitch]
     set thickness [dict get $plan thickness]
 
     foreach {x y} [list $ox0 $oy0 $ix1 $oy0 $ox0 $iy1 $ix1 $iy1] {
-        place ptap_corner $x $y
+        place ${tap}_corner $x $y
     }
     for {set i 0} {$i < [dict get $plan columns]} {incr i} {
         set x [expr {$ix0 + $i * $pitch}]
-        place ptap_segment $x $oy0
-        place ptap_segment $x $iy1
+        place ${tap}_segment $x $oy0
+        place ${tap}_segment $x $iy1
     }
     for {set i 0} {$i < [dict get $plan rows]} {incr i} {
         set y [expr {$iy0 + $i * $pitch}]
-        place ptap_segment $ox0 $y R90
-        place ptap_segment $ix1 $y R90
+        place ${tap}_segment $ox0 $y R90
+        place ${tap}_segment $ix1 $y R90
+    }
+    if {$tap eq "ntap"} {
+        set margin $well_enclosure_nm
+        paint_nm nwell [expr {$ox0 - $margin}] [expr {$oy0 - $margin}] \
+            [expr {$ox1 + $margin}] [expr {$oy1 + $margin}]
+        dict set plan well [list [expr {$ox0 - $margin}] [expr {$oy0 - $margin}] \
+            [expr {$ox1 + $margin}] [expr {$oy1 + $margin}]]
+    }
+    if {!$with_pin} {
+        return $plan
     }
 
     # rail pin on the lower strap, a pitch in from the corner so that it leaves
     # no metal1 notch against the corner piece
-    lassign [dict get [leaf_ports ptap_segment] T] layer tx0 ty0 tx1 ty1
+    lassign [dict get [leaf_ports ${tap}_segment] T] layer tx0 ty0 tx1 ty1
     set y [grid_nearest metal1 [expr {$oy0 + ($ty0 + $ty1) / 2}]]
     set x [grid_above metal1 [expr {$ix0 + [pitch metal1]}]]
     pin $rail metal1 $x $y
@@ -207,11 +224,13 @@ proc cue::ring {bbox rail} {
 }
 
 # RING WRAPPER
-# One leaf in a ring on VSS; its ports come out as metal2 pins, the dummy's rail too.
+# One leaf in a ring, ptap on VSS for nfet leaves and ntap on VDD for pfet
+# leaves; its ports come out as metal2 pins, the dummy's rail too.
 
 proc cue::wrap {leaf} {
     variable clearance_nm
     set name ring_$leaf
+    lassign [expr {[string match pfet_* $leaf] ? {ntap VDD} : {ptap VSS}}] tap rail
     begin $name
 
     lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
@@ -219,7 +238,7 @@ proc cue::wrap {leaf} {
     set pitch [pitch metal2]
 
     # place the leaf so that the centre of G, its narrowest port, lands on the metal2 grid
-    set thickness [ring_thickness]
+    set thickness [ring_thickness $tap]
     set origin [expr {$thickness + $clearance_nm}]
     set anchor [expr {[dict exists $ports G] ? "G" : [lindex [dict keys $ports] 0]}]
     lassign [dict get $ports $anchor] layer ax0 ay0 ax1 ay1
@@ -230,7 +249,7 @@ proc cue::wrap {leaf} {
     place $leaf $x $y
 
     ring [list $thickness $thickness [expr {$x + $bx1 - $bx0 + $clearance_nm}] \
-        [expr {$y + $by1 - $by0 + $clearance_nm}]] VSS
+        [expr {$y + $by1 - $by0 + $clearance_nm}]] $rail $tap
 
     foreach port [dict keys $ports] {
         set rect [placed_port $leaf $x $y R0 $port]
@@ -252,13 +271,16 @@ proc cue::wrap {leaf} {
 # drains of both rows meet in the middle channel, sources of the upper row run
 # above it. SA joins on the left, SB on the right.
 
-proc cue::quad {fingers} {
+proc cue::quad {fingers {device nfet}} {
     variable clearance_nm
-    set name quad_nfet_[expr {4 * $fingers}]
+    set rail [quad_rail $device]
+    set tap [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+    set leaf ${device}_split
+    set name quad_${device}_[expr {4 * $fingers}]
     begin $name
-    set plan [quad_plan $fingers]
+    set plan [quad_plan $fingers $device]
 
-    lassign [leaf_bbox nfet_split] bx0 by0 bx1 by1
+    lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
     set width [expr {$bx1 - $bx0}]
     set height [expr {$by1 - $by0}]
     set pitch [expr {$width + 700}]
@@ -269,7 +291,7 @@ proc cue::quad {fingers} {
         1 {G 4980 DA 2900 DB 850 S 2600}]
 
     # tracks on the metal3 grid, bottom to top
-    set thickness [ring_thickness]
+    set thickness [ring_thickness $tap]
     set step [pitch metal3]
     set inner [expr {$thickness + $clearance_nm}]
     set track_sb_low [grid_above metal3 [expr {$inner + 200}]]
@@ -295,9 +317,9 @@ proc cue::quad {fingers} {
         lassign $finger column row kind orient
         set x [expr {$first + $column * $pitch}]
         set y [expr {$row == 0 ? $row0 : $row1}]
-        place nfet_split $x $y $orient
+        place $leaf $x $y $orient
         foreach {port net} [list G G DA X DB Y S S$kind,$row] {
-            set rect [placed_port nfet_split $x $y $orient $port]
+            set rect [placed_port $leaf $x $y $orient $port]
             lassign $rect layer px0 py0 px1 py1
             set sx [expr {$x + [dict get $offset [lindex [flips $orient] 0] $port]}]
             set sy [expr {($py0 + $py1) / 2}]
@@ -330,6 +352,8 @@ proc cue::quad {fingers} {
     }
 
     ring [list $thickness $thickness [expr {$join_sb + 150 + $clearance_nm}] \
-        [expr {$track_sb_high + 170 + $clearance_nm}]] VSS
-    finish [quad_netlist $name $fingers]
+        [expr {$track_sb_high + 170 + $clearance_nm}]] $rail $tap
+    finish [quad_netlist $name $fingers $device]
 }
+
+source [file join $cue::root tiles matched.tcl]

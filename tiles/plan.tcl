@@ -99,15 +99,15 @@ proc cue::leaf_bbox {leaf} {
 
 # RING PLAN
 
-proc cue::ring_thickness {} {
-    lassign [leaf_bbox ptap_segment] x0 y0 x1 y1
+proc cue::ring_thickness {{tap ptap}} {
+    lassign [leaf_bbox ${tap}_segment] x0 y0 x1 y1
     return [expr {$y1 - $y0}]
 }
 
 # The ring's inner edge sits on the box's lower-left corner and grows to the upper
 # right to a whole number of straight segments on each side.
 
-proc cue::ring_plan {bbox} {
+proc cue::ring_plan {bbox {tap ptap}} {
     if {[llength $bbox] != 4} {
         error "cue::ring: bounding box must be {llx lly urx ury}, got {$bbox}"
     }
@@ -120,12 +120,12 @@ proc cue::ring_plan {bbox} {
     if {$urx <= $llx || $ury <= $lly} {
         error "cue::ring: empty or inverted bounding box {$bbox}"
     }
-    lassign [leaf_bbox ptap_segment] sx0 sy0 sx1 sy1
+    lassign [leaf_bbox ${tap}_segment] sx0 sy0 sx1 sy1
     set pitch [expr {$sx1 - $sx0}]
-    set thickness [ring_thickness]
-    lassign [leaf_bbox ptap_corner] cx0 cy0 cx1 cy1
+    set thickness [ring_thickness $tap]
+    lassign [leaf_bbox ${tap}_corner] cx0 cy0 cx1 cy1
     if {$cx1 - $cx0 != $thickness || $cy1 - $cy0 != $thickness} {
-        error "cue::ring: ptap_corner must be a $thickness nm square"
+        error "cue::ring: ${tap}_corner must be a $thickness nm square"
     }
     set columns [expr {($urx - $llx + $pitch - 1) / $pitch}]
     set rows [expr {($ury - $lly + $pitch - 1) / $pitch}]
@@ -140,17 +140,21 @@ proc cue::ring_plan {bbox} {
 # QUAD PLAN
 # Fingers per quadrant side by side; A (M3) on the lower-left and upper-right
 # quadrants, B (M4) on the other two. The upper row is turned by 180 degrees so
-# that both rows face their drains into the middle channel.
+# that both rows face their drains into the middle channel. Holes are deflected
+# to the other side from electrons, so PMOS fingers are mirrored in x to keep
+# the DA half on the side that the carriers move toward.
 
-proc cue::quad_plan {fingers} {
+proc cue::quad_plan {fingers {device nfet}} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "cue::quad: fingers per quadrant must be a positive integer, got '$fingers'"
     }
+    quad_rail $device
+    lassign [expr {$device eq "pfet" ? {MY MX} : {R0 R180}}] lower upper
     set plan {}
     for {set column 0} {$column < 2 * $fingers} {incr column} {
         set left [expr {$column < $fingers}]
-        lappend plan [list $column 0 [expr {$left ? "A" : "B"}] R0]
-        lappend plan [list $column 1 [expr {$left ? "B" : "A"}] R180]
+        lappend plan [list $column 0 [expr {$left ? "A" : "B"}] $lower]
+        lappend plan [list $column 1 [expr {$left ? "B" : "A"}] $upper]
     }
     return $plan
 }
@@ -190,19 +194,28 @@ proc cue::netlist {cell ports instances} {
     return $text
 }
 
-proc cue::quad_instances {fingers} {
+# body rail of each device kind in the quad
+proc cue::quad_rail {device} {
+    if {![dict exists {nfet VSS pfet VDD} $device]} {
+        error "cue::quad: device must be nfet or pfet, got '$device'"
+    }
+    return [dict get {nfet VSS pfet VDD} $device]
+}
+
+proc cue::quad_instances {fingers {device nfet}} {
+    set rail [quad_rail $device]
     set instances {}
     set count [dict create A 0 B 0]
-    foreach finger [quad_plan $fingers] {
+    foreach finger [quad_plan $fingers $device] {
         lassign $finger column row kind
         dict incr count $kind
-        lappend instances [list $kind[dict get $count $kind] nfet_split X Y G S$kind VSS]
+        lappend instances [list $kind[dict get $count $kind] ${device}_split X Y G S$kind $rail]
     }
     return $instances
 }
 
-proc cue::quad_netlist {cell fingers} {
-    return [netlist $cell {X Y G SA SB VSS} [quad_instances $fingers]]
+proc cue::quad_netlist {cell fingers {device nfet}} {
+    return [netlist $cell [list X Y G SA SB [quad_rail $device]] [quad_instances $fingers $device]]
 }
 
 proc cue::wrap_netlist {cell leaf} {
@@ -210,6 +223,9 @@ proc cue::wrap_netlist {cell leaf} {
         nfet_unit  { return [netlist $cell {D G S VSS} {{1 nfet_unit D G S VSS}}] }
         nfet_split { return [netlist $cell {DA DB G S VSS} {{1 nfet_split DA DB G S VSS}}] }
         nfet_dummy { return [netlist $cell {R VSS} {{1 nfet_dummy R VSS}}] }
+        pfet_unit  { return [netlist $cell {D G S VDD} {{1 pfet_unit D G S VDD}}] }
+        pfet_split { return [netlist $cell {DA DB G S VDD} {{1 pfet_split DA DB G S VDD}}] }
+        pfet_dummy { return [netlist $cell {R VDD} {{1 pfet_dummy R VDD}}] }
     }
     error "cue::wrap: no ring wrapper for leaf '$leaf'"
 }
@@ -219,4 +235,127 @@ proc cue::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+# MATCHED ROWS
+# A plan is a list of rows, each a list of group letters from left to right.
+# Every row holds the same sequence, so a column carries one group in every
+# row; dummies are added at the ends when the rows are drawn.
+
+# Two rows where the A B B A groups divide evenly, else one. More rows would
+# put the middle of a PMOS pair beyond 15 um of its ntap ring (LU.3).
+proc cue::abba_plan {units} {
+    if {![string is integer -strict $units] || $units < 2 || $units % 2} {
+        error "cue::abba: units per side must be an even count of at least 2, got '$units'"
+    }
+    set groups [expr {$units / 2}]
+    set rows [expr {$groups % 2 ? 1 : 2}]
+    return [lrepeat $rows [concat {*}[lrepeat [expr {$groups / $rows}] {A B B A}]]]
+}
+
+# Groups A, B, C ... in ratio order. Half of each count is spread evenly over
+# the left half and mirrored onto the right; a group with an odd count takes
+# the middle place, so at most one count may be odd.
+proc cue::mirror_plan {ratios} {
+    if {[llength $ratios] < 2 || [llength $ratios] > 26} {
+        error "cue::mirror: a ratio list needs 2 to 26 entries, got {$ratios}"
+    }
+    set groups {}
+    set middle {}
+    set half {}
+    set index 0
+    foreach count $ratios {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "cue::mirror: ratio entries must be positive integers, got {$ratios}"
+        }
+        set group [format %c [expr {65 + $index}]]
+        incr index
+        lappend groups $group
+        dict set half $group [expr {$count / 2}]
+        if {$count % 2} {
+            lappend middle $group
+        }
+    }
+    if {[llength $middle] > 1} {
+        error "cue::mirror: a symmetric row allows one odd count, got {$ratios}"
+    }
+
+    set total 0
+    dict for {group count} $half {
+        incr total $count
+    }
+    set placed [dict map {group count} $half {set count 0}]
+    set left {}
+    for {set step 1} {$step <= $total} {incr step} {
+        set best ""
+        foreach group $groups {
+            set want [expr {double([dict get $half $group]) * $step / $total}]
+            set lack [expr {$want - [dict get $placed $group]}]
+            if {[dict get $placed $group] < [dict get $half $group] && ($best eq "" || $lack > $best_lack + 1e-9)} {
+                set best $group
+                set best_lack $lack
+            }
+        }
+        lappend left $best
+        dict incr placed $best
+    }
+    return [list [concat $left $middle [lreverse $left]]]
+}
+
+proc cue::plan_counts {plan} {
+    set counts [dict create]
+    foreach row $plan {
+        foreach group $row {
+            dict incr counts $group
+        }
+    }
+    return $counts
+}
+
+# instances of a plan: units by group in plan order, then the two dummies of each row
+proc cue::rows_instances {device plan nets rail} {
+    set instances {}
+    set count [dict create]
+    foreach row $plan {
+        foreach group $row {
+            dict incr count $group
+            lassign [dict get $nets $group] drain gate
+            lappend instances [list $group[dict get $count $group] ${device}_unit $drain $gate S $rail]
+        }
+    }
+    set dummies [expr {2 * [llength $plan]}]
+    for {set i 1} {$i <= $dummies} {incr i} {
+        lappend instances [list DUMMY$i ${device}_dummy $rail $rail]
+    }
+    return $instances
+}
+
+proc cue::pair_nets {} {
+    return {A {DA GA} B {DB GB}}
+}
+
+proc cue::mirror_nets {plan} {
+    set nets [dict create]
+    foreach group [lsort [dict keys [plan_counts $plan]]] {
+        dict set nets $group [list D$group G]
+    }
+    return $nets
+}
+
+proc cue::rows_ports {nets rail} {
+    set ports {}
+    foreach group [lsort [dict keys $nets]] {
+        lappend ports [lindex [dict get $nets $group] 0]
+    }
+    foreach group [lsort [dict keys $nets]] {
+        set gate [lindex [dict get $nets $group] 1]
+        if {$gate ni $ports} {
+            lappend ports $gate
+        }
+    }
+    lappend ports S
+    if {$rail ne "S"} {
+        lappend ports $rail
+    }
+    return $ports
 }

@@ -1,0 +1,2 @@
+.subckt contact_row_p T
+.ends

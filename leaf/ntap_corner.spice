@@ -1,0 +1,2 @@
+.subckt ntap_corner T
+.ends

@@ -1,0 +1,2 @@
+.subckt ntap_segment T
+.ends

@@ -1,0 +1,186 @@
+# MATCHED ROWS
+# Units in rows, a dummy at each end of every row. Even rows are placed R0 and
+# odd rows MX, so that drains and gates of a row pair share the channel between
+# them and sources share the channel beyond. Every column carries one group, so
+# a stub that reaches a channel from above and one from below are on the same
+# net. Sources join on the left, drain and gate tracks on the right; pins sit
+# on the first track of each net.
+
+proc cue::rows {name device plan nets rail} {
+    variable clearance_nm
+    variable track_nm
+    set tap [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+    set unit ${device}_unit
+    set dummy ${device}_dummy
+    begin $name
+
+    lassign [leaf_bbox $unit] bx0 by0 bx1 by1
+    set width [expr {$bx1 - $bx0}]
+    set height [expr {$by1 - $by0}]
+    set pitch [expr {$width + 700}]
+    set offset {G 320 D 2900 S 2900}
+    set columns [expr {[llength [lindex $plan 0]] + 2}]
+    set row_count [llength $plan]
+
+    # drain and gate nets in track order
+    set shared {}
+    foreach group [lsort [dict keys $nets]] {
+        lappend shared [lindex [dict get $nets $group] 0]
+    }
+    foreach group [lsort [dict keys $nets]] {
+        set gate [lindex [dict get $nets $group] 1]
+        if {$gate ni $shared} {
+            lappend shared $gate
+        }
+    }
+
+    # channels and rows, bottom to top
+    set thickness [ring_thickness $tap]
+    set step [pitch metal3]
+    set inner [expr {$thickness + $clearance_nm}]
+    set tracks [dict create]
+    set row_y {}
+    set y [grid_above metal3 [expr {$inner + 200}]]
+    dict lappend tracks S $y
+    set top $y
+    for {set row 0} {$row < $row_count} {incr row} {
+        if {$row % 2 == 0} {
+            set base [expr {$top + 520}]
+            lappend row_y $base
+            set y [grid_above metal3 [expr {$base + $height + 400}]]
+            foreach net $shared {
+                dict lappend tracks $net $y
+                set top $y
+                incr y $step
+            }
+        } else {
+            set base [expr {$top + 640}]
+            lappend row_y $base
+            set top [grid_above metal3 [expr {$base + $height + 280}]]
+            dict lappend tracks S $top
+        }
+    }
+
+    # columns, left to right
+    set join_s [expr {$inner + 190}]
+    set pin_x [grid_above metal3 [expr {$join_s + 500}]]
+    set first [expr {$pin_x + 500}]
+    set last_right [expr {$first + ($columns - 1) * $pitch + $width}]
+    set joins [dict create]
+    set x [expr {$last_right + 500}]
+    if {[llength [dict get $tracks [lindex $shared 0]]] > 1} {
+        foreach net $shared {
+            dict set joins $net $x
+            incr x 700
+        }
+    }
+    set right [expr {$x - 700 + 150}]
+    if {[dict size $joins] == 0} {
+        set right [expr {$last_right}]
+    }
+
+    # the ring grows to whole segments, so the right-hand straps aim at its real edge
+    set ring_box [list $thickness $thickness [expr {$right + $clearance_nm}] \
+        [expr {$top + 170 + $clearance_nm}]]
+    set ring_right [expr {[lindex [dict get [ring_plan $ring_box $tap] inner] 2] + $thickness / 2}]
+
+    # units and dummies
+    for {set row 0} {$row < $row_count} {incr row} {
+        set y [lindex $row_y $row]
+        set flip_y [expr {$row % 2}]
+        set sequence [concat DUMMY [lindex $plan $row] DUMMY]
+        for {set column 0} {$column < $columns} {incr column} {
+            set group [lindex $sequence $column]
+            set x [expr {$first + $column * $pitch}]
+            if {$group eq "DUMMY"} {
+                set flip_x [expr {$column > 0}]
+                set orient [dict get {00 R0 10 MY 01 MX 11 R180} $flip_x$flip_y]
+                place $dummy $x $y $orient
+                lassign [placed_port $dummy $x $y $orient R] layer px0 py0 px1 py1
+                set strap_y [expr {($py0 + $py1) / 2}]
+                set ring_x [expr {$flip_x ? $ring_right : $thickness / 2}]
+                paint_nm metal1 [expr {min($px0, $ring_x)}] [expr {$strap_y - 150}] \
+                    [expr {max($px1, $ring_x)}] [expr {$strap_y + 150}]
+                continue
+            }
+            set orient [expr {$flip_y ? "MX" : "R0"}]
+            place $unit $x $y $orient
+            lassign [dict get $nets $group] drain gate
+            foreach {port net} [list D $drain G $gate S S] {
+                set rect [placed_port $unit $x $y $orient $port]
+                lassign $rect layer px0 py0 px1 py1
+                set sx [expr {$x + [dict get $offset $port]}]
+                set sy [expr {($py0 + $py1) / 2}]
+                if {![inside $rect $sx $sy]} {
+                    error "cue::rows: stub for $port misses its pad in row $row, column $column"
+                }
+                # the channel on the far side of the pad from the unit's source
+                set channel [expr {$net eq "S" ? $row / 2 + $row % 2 : $row / 2}]
+                set ty [lindex [dict get $tracks $net] $channel]
+                via1 $sx $sy
+                stub $sx $sy $ty
+                via2 $sx $ty
+            }
+        }
+    }
+
+    # tracks, joins and pins
+    set unit_right [expr {$first + ($columns - 2) * $pitch + [dict get $offset S] + 200}]
+    foreach net $shared {
+        set end [expr {[dict exists $joins $net] ? [dict get $joins $net] : $unit_right}]
+        foreach ty [dict get $tracks $net] {
+            track $ty $pin_x $end
+        }
+        if {[dict exists $joins $net]} {
+            set ys [dict get $tracks $net]
+            foreach ty $ys {
+                via2 [dict get $joins $net] $ty
+            }
+            stub [dict get $joins $net] [lindex $ys 0] [lindex $ys end]
+        }
+        pin $net metal3 $pin_x [lindex [dict get $tracks $net] 0]
+    }
+    set source_left [expr {$rail eq "S" ? $thickness / 2 : $join_s}]
+    set ys [dict get $tracks S]
+    foreach ty $ys {
+        track $ty $source_left $unit_right
+    }
+    if {[llength $ys] > 1} {
+        foreach ty $ys {
+            via2 $join_s $ty
+        }
+        stub $join_s [lindex $ys 0] [lindex $ys end]
+    }
+    pin S metal3 $pin_x [lindex $ys 0]
+
+    # ring; a well on S is joined to the lowest source track
+    if {$rail eq "S"} {
+        ring $ring_box S $tap 0
+        via1 [expr {$thickness / 2}] [lindex $ys 0]
+        via2 [expr {$thickness / 2}] [lindex $ys 0]
+    } else {
+        ring $ring_box $rail $tap
+    }
+    finish [netlist $name [rows_ports $nets $rail] [rows_instances $device $plan $nets $rail]]
+}
+
+# COMMON-CENTROID PAIR
+
+proc cue::abba {device units {well VDD}} {
+    if {$device ni {nfet pfet}} {
+        error "cue::abba: device must be nfet or pfet, got '$device'"
+    }
+    set rail [expr {$device eq "nfet" ? "VSS" : $well}]
+    rows abba_${device}_$units $device [abba_plan $units] [pair_nets] $rail
+}
+
+# INTERDIGITATED MIRROR
+
+proc cue::mirror {device ratios {well VDD}} {
+    if {$device ni {nfet pfet}} {
+        error "cue::mirror: device must be nfet or pfet, got '$device'"
+    }
+    set rail [expr {$device eq "nfet" ? "VSS" : $well}]
+    set plan [mirror_plan $ratios]
+    rows mirror_${device}_[join $ratios _] $device $plan [mirror_nets $plan] $rail
+}
