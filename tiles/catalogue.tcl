@@ -5,4 +5,5 @@ set catalogue {
     ring_nfet_unit  {cue::wrap nfet_unit}   {ring}
     ring_nfet_split {cue::wrap nfet_split}  {ring}
     ring_nfet_dummy {cue::wrap nfet_dummy}  {ring}
+    res_high_4      {cue::resistor res_high_4 4} {ring}
 }
