@@ -133,6 +133,89 @@ test ring-in-magic {cue::ring inside Magic stops on an inverted box with a clear
     regexp -inline {RING: [^\n]*} $output
 } -result {{RING: cue::ring: empty or inverted bounding box {5000 5000 1000 1000}}}
 
+# RESISTOR PLAN
+
+test resistor-plan-four {four units turn at the upper, lower and upper heads, dummies at both ends} -body {
+    cue::resistor_plan 4
+} -result {{0 DUMMY1 VSS VSS} {1 A1 R0 N1} {2 A2 N2 N1} {3 A3 N2 N3} {4 A4 R1 N3} {5 DUMMY2 VSS VSS}}
+
+test resistor-plan-one {one unit runs from R0 below to R1 above} -body {
+    cue::resistor_plan 1
+} -result {{0 DUMMY1 VSS VSS} {1 A1 R0 R1} {2 DUMMY2 VSS VSS}}
+
+test resistor-plan-three {an odd count ends on an upper head} -body {
+    lindex [cue::resistor_plan 3] 3
+} -result {3 A3 N2 R1}
+
+# Walks the flat netlist from R0 and returns the units in the order met and the
+# net where the walk stops.
+proc walk_string {units} {
+    set devices [dict get [check::parse_netlist [cue::resistor_netlist res_high_$units $units]] devices]
+    set net R0
+    set order {}
+    set seen {}
+    while 1 {
+        set next ""
+        foreach device $devices {
+            set path [dict get $device path]
+            lassign [dict get $device nodes] r0 r1 body
+            if {$path in $seen || $body ne "VSS" || [string match XDUMMY* $path]} {
+                continue
+            }
+            if {$r0 eq $net} {
+                set next [list $path $r1]
+            } elseif {$r1 eq $net} {
+                set next [list $path $r0]
+            }
+        }
+        if {$next eq ""} {
+            return [list $order $net]
+        }
+        lassign $next path net
+        lappend seen $path
+        lappend order [lindex [split $path /] 0]
+    }
+}
+
+test resistor-series {R0 reaches R1 through every active unit once, in column order} -body {
+    set result {}
+    foreach units {1 2 3 6} {
+        lassign [walk_string $units] order end
+        lappend result [llength $order] [lindex $order end] $end
+    }
+    set result
+} -result {1 XA1 R1 2 XA2 R1 3 XA3 R1 6 XA6 R1}
+
+test resistor-dummies {both dummies have every terminal on VSS} -body {
+    set result {}
+    foreach device [dict get [check::parse_netlist [cue::resistor_netlist res_high_4 4]] devices] {
+        if {[string match XDUMMY* [dict get $device path]]} {
+            lappend result [dict get $device nodes]
+        }
+    }
+    set result
+} -result {{VSS VSS VSS} {VSS VSS VSS}}
+
+test resistor-zero {zero units are refused} -body {
+    cue::resistor_plan 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+test resistor-negative {a negative unit count is refused} -body {
+    cue::resistor_plan -2
+} -returnCodes error -match glob -result {*positive integer*}
+
+test resistor-fraction {a fractional unit count is refused} -body {
+    cue::resistor_plan 2.5
+} -returnCodes error -match glob -result {*positive integer*}
+
+test resistor-garbled {a unit count in words is refused} -body {
+    cue::resistor_plan four
+} -returnCodes error -match glob -result {*positive integer*}
+
+test resistor-empty {an empty unit count is refused} -body {
+    cue::resistor_plan {}
+} -returnCodes error -match glob -result {*positive integer*}
+
 # LEAF FILES
 
 test leaf-missing {a leaf with no file is refused} -body {

@@ -26,8 +26,9 @@ The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at
 | contact_row | 2.0 um n+ diffusion strip with licon, li1, mcon and metal1; the source and drain of every nfet leaf | T (metal1) |
 | ptap_segment | 1.36 x 0.41 um p+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
 | ptap_corner | 0.41 um square p+ tap, joins the strips at ring corners | T (metal1) |
+| res_high_unit | res_high_po body 1.41 um wide and 39.84 um long between two xpolycontact heads with li1, mcon and metal1, extracted as res_high_po_1p41 with l = 40 | R0 (lower head), R1 (upper head) (metal1) |
 
-With the drain up, a field out of the die deflects electrons moving from source to drain toward the left, which is where the DA half of nfet_split sits. The body of every nfet leaf is the substrate, tied by the ring of the tile around it.
+With the drain up, a field out of the die deflects electrons moving from source to drain toward the left, which is where the DA half of nfet_split sits. The body of every nfet leaf and of res_high_unit is the substrate, tied by the ring of the tile around it. A res_high_unit is 9.46 kOhm at tt and 27 C, with a slope of +499 ppm/C there (studies/res_high_unit).
 
 ## Tiles
 
@@ -36,8 +37,9 @@ With the drain up, a field out of the die deflects electrons moving from source 
 | `cue::ring bbox rail` | ptap ring whose inner edge encloses `bbox` (nm), grown to whole segments, with a metal1 pin named `rail` |
 | `cue::quad fingers` | cross-coupled split-drain quad, `fingers` per quadrant, in a ring on VSS |
 | `cue::wrap leaf` | one leaf in a ring on VSS, its ports as metal2 pins |
+| `cue::resistor name units` | series string of `units` res_high_unit with a dummy at each end, in a ring on VSS |
 
-In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. The lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel and no finger is mirrored. Sources of A and B come out separately as SA and SB. Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, offset half a pitch from the cell origin).
+In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. The lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel and no finger is mirrored. Sources of A and B come out separately as SA and SB. In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS. Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, offset half a pitch from the cell origin).
 
 ## Own checks
 
@@ -75,8 +77,9 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 | ring_nfet_unit | nfet_unit in a ring | D, G, S, VSS | 61.94 |
 | ring_nfet_split | nfet_split in a ring | DA, DB, G, S, VSS | 61.94 |
 | ring_nfet_dummy | nfet_dummy in a ring | R, VSS | 61.94 |
+| res_high_4 | Rb, four res_high_unit in series (37.8 kOhm at tt, 27 C) and two dummies | R0, R1, VSS | 694.04 |
 
-The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit 6d59800.
+The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit 6d59800, and for res_high_4 from a run with `--only drc,lvs,pex,lef` on the commit that added it. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## Known limits
 
