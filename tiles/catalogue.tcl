@@ -13,4 +13,5 @@ set catalogue {
     abba_pfet_8     {cue::abba pfet 8 S}    {ring}
     mirror_nfet_4_4 {cue::mirror nfet {4 4}}        {ring}
     mirror_pfet_1_2_6 {cue::mirror pfet {1 2 6} S}  {ring}
+    res_high_4      {cue::resistor res_high_4 4}   {ring}
 }

@@ -357,3 +357,4 @@ proc cue::quad {fingers {device nfet}} {
 }
 
 source [file join $cue::root tiles matched.tcl]
+source [file join $cue::root tiles resistor.tcl]
