@@ -333,3 +333,5 @@ proc cue::quad {fingers} {
         [expr {$track_sb_high + 170 + $clearance_nm}]] VSS
     finish [quad_netlist $name $fingers]
 }
+
+source [file join [file dirname [file normalize [info script]]] mim.tcl]

@@ -1,0 +1,263 @@
+namespace eval cue {
+    variable mim_gap_nm 720          ;# between unit leaves, plates 1.0 um apart
+    variable mim_space_nm 400        ;# metal4 next to a plate, wide-metal spacing
+    variable mim_track_nm 600        ;# metal4 tracks and trunks
+    variable mim_tab_nm 1000         ;# tab from a plate to its track
+    variable mim_ear_nm 800          ;# dummy ear beyond the plate edge
+    variable mim_ear_via_nm 460      ;# plate edge to the ear's via3
+}
+
+# MIM PLAN
+# Units go in point-symmetric pairs about the array centre, so every group's
+# centroid is the centre exactly. Pairs are dealt to the groups in proportion,
+# in a snake scan of the lower half, and an odd group takes the centre unit.
+# The active array sits inside a ring of dummies, at column and row 1.
+
+proc cue::mim_groups {ratios} {
+    if {[llength $ratios] == 0} {
+        error "cue::mim: empty ratio list"
+    }
+    if {[llength $ratios] > 26} {
+        error "cue::mim: at most 26 groups, got [llength $ratios]"
+    }
+    set groups {}
+    foreach count $ratios {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "cue::mim: unit counts must be positive integers, got {$ratios}"
+        }
+        lappend groups [format %c [expr {65 + [llength $groups]}]]
+    }
+    return $groups
+}
+
+# Rows and columns of the most nearly square array of exactly total units
+proc cue::mim_shape {total} {
+    set rows 1
+    for {set r 1} {$r * $r <= $total} {incr r} {
+        if {$total % $r == 0} {
+            set rows $r
+        }
+    }
+    return [list $rows [expr {$total / $rows}]]
+}
+
+proc cue::mim_plan {ratios} {
+    set groups [mim_groups $ratios]
+    set total [tcl::mathop::+ {*}$ratios]
+
+    # an odd group needs the centre unit, which only an odd array has
+    set odd {}
+    foreach group $groups count $ratios {
+        if {$count % 2} {
+            lappend odd $group
+        }
+    }
+    if {[llength $odd] > 1 || ([llength $odd] == 1 && $total % 2 == 0)} {
+        error "cue::mim: ratio list {$ratios} cannot put every centroid at the array centre:\
+            group [join $odd ", "] has an odd unit count, and only one odd group fits, on an\
+            array of an odd number of units"
+    }
+    lassign [mim_shape $total] rows columns
+
+    # lower-half cells in snake order; the image of cell (i, j) is (columns-1-i, rows-1-j)
+    set half {}
+    for {set j 0} {$j < $rows} {incr j} {
+        set line {}
+        for {set i 0} {$i < $columns} {incr i} {
+            if {2 * ($j * $columns + $i) < $total - 1} {
+                lappend line [list $i $j]
+            }
+        }
+        if {$j % 2} {
+            set line [lreverse $line]
+        }
+        lappend half {*}$line
+    }
+
+    set pairs [expr {$total / 2}]
+    set assigned [dict create]
+    foreach group $groups {
+        dict set assigned $group 0
+    }
+    set kind [dict create]
+    set step 0
+    foreach cell $half {
+        incr step
+        set best ""
+        set best_lag 0.0
+        foreach group $groups count $ratios {
+            set share [expr {$count / 2}]
+            set lag [expr {double($share) * $step / $pairs - [dict get $assigned $group]}]
+            if {$share > [dict get $assigned $group] && ($best eq "" || $lag > $best_lag)} {
+                set best $group
+                set best_lag $lag
+            }
+        }
+        dict incr assigned $best
+        lassign $cell i j
+        dict set kind $i,$j $best
+        dict set kind [expr {$columns - 1 - $i}],[expr {$rows - 1 - $j}] $best
+    }
+    if {[llength $odd] == 1} {
+        dict set kind [expr {($columns - 1) / 2}],[expr {($rows - 1) / 2}] [lindex $odd 0]
+    }
+
+    # full array with the dummy ring, row by row from the bottom
+    set cells {}
+    for {set row 0} {$row < $rows + 2} {incr row} {
+        for {set column 0} {$column < $columns + 2} {incr column} {
+            set key [expr {$column - 1}],[expr {$row - 1}]
+            lappend cells [list $column $row [expr {[dict exists $kind $key] ? [dict get $kind $key] : "DUMMY"}]]
+        }
+    }
+    return [dict create groups $groups columns [expr {$columns + 2}] rows [expr {$rows + 2}] cells $cells]
+}
+
+proc cue::mim_instances {plan} {
+    set count [dict create]
+    set instances {}
+    foreach cell [dict get $plan cells] {
+        set kind [lindex $cell 2]
+        dict incr count $kind
+        set top [expr {$kind eq "DUMMY" ? "BOT" : $kind}]
+        lappend instances [list $kind[dict get $count $kind] mim_unit $top BOT]
+    }
+    return $instances
+}
+
+proc cue::mim_netlist {cell plan} {
+    return [netlist $cell [concat [dict get $plan groups] BOT VSS] [mim_instances $plan]]
+}
+
+# MIM ARRAY
+# The bottom plates share one metal3 sheet (BOT). Top plates are joined on
+# metal4 without crossings: A plates tab down and B plates tab up into the
+# channel between rows, whose upper track is A and lower track is B. A tracks
+# meet on a trunk left of the array and B tracks on a trunk right of it.
+# Dummies tie their top plate to the sheet through a via3 on an outward ear.
+
+proc cue::mim {name ratios} {
+    variable clearance_nm
+    variable mim_gap_nm
+    variable mim_space_nm
+    variable mim_track_nm
+    variable mim_tab_nm
+    variable mim_ear_nm
+    variable mim_ear_via_nm
+
+    set plan [mim_plan $ratios]
+    set groups [dict get $plan groups]
+    if {[llength $groups] > 2} {
+        error "cue::mim: top plates of at most two groups can be routed on metal4, got [llength $groups]"
+    }
+    begin $name
+
+    # unit and plate
+    lassign [leaf_bbox mim_unit] ux0 uy0 ux1 uy1
+    lassign [dict get [leaf_ports mim_unit] TOP] layer tx0 ty0 tx1 ty1
+    set unit [expr {$ux1 - $ux0}]
+    set inset [expr {$tx0 - $ux0}]
+    set plate [expr {$ty1 - $ty0}]
+    set half_track [expr {$mim_track_nm / 2}]
+    set half_tab [expr {$mim_tab_nm / 2}]
+    set slots [llength $groups]
+    set channel [expr {$mim_space_nm + $slots * ($mim_track_nm + $mim_space_nm)}]
+    set pitch_x [expr {$unit + $mim_gap_nm}]
+    set pitch_y [expr {$plate + $channel}]
+    set columns [dict get $plan columns]
+    set rows [dict get $plan rows]
+
+    # trunk A on the grid just inside the ring, then the array
+    set inner [expr {[ring_thickness] + $clearance_nm}]
+    set reach [expr {$mim_ear_nm - $inset}]
+    set trunk_a [grid_above metal4 [expr {$inner + $half_track}]]
+    set x0 [expr {$trunk_a + $half_track + $mim_space_nm + $reach}]
+    set y0 [expr {$inner + $reach + 40}]
+    set x_last [expr {$x0 + ($columns - 1) * $pitch_x}]
+    set y_last [expr {$y0 + ($rows - 1) * $pitch_y}]
+    set sheet [list [expr {$x0 - $reach - 40}] [expr {$y0 - $reach - 40}] \
+        [expr {$x_last + $unit + $reach + 40}] [expr {$y_last + $unit + $reach + 40}]]
+    set trunk_b [grid_above metal4 [expr {$x_last + $unit + $reach + $mim_space_nm + $half_track}]]
+
+    paint_nm metal3 {*}$sheet
+
+    # track centre of a group in the channel above row r
+    set slot [dict create A [expr {$slots - 1}] B 0]
+    set track_y {}
+    foreach group $groups {
+        for {set r 0} {$r < $rows - 1} {incr r} {
+            set base [expr {$y0 + $r * $pitch_y + $inset + $plate}]
+            dict lappend track_y $group [expr {$base + $mim_space_nm \
+                + [dict get $slot $group] * ($mim_track_nm + $mim_space_nm) + $half_track}]
+        }
+    }
+
+    # units, tabs and dummy ears
+    foreach cell [dict get $plan cells] {
+        lassign $cell column row kind
+        set x [expr {$x0 + $column * $pitch_x}]
+        set y [expr {$y0 + $row * $pitch_y}]
+        place mim_unit $x $y
+        set px0 [expr {$x + $inset}]
+        set py0 [expr {$y + $inset}]
+        set px1 [expr {$px0 + $plate}]
+        set py1 [expr {$py0 + $plate}]
+        set cx [expr {($px0 + $px1) / 2}]
+        set cy [expr {($py0 + $py1) / 2}]
+        switch -- $kind {
+            A {
+                set ty [lindex [dict get $track_y A] [expr {$row - 1}]]
+                paint_nm metal4 [expr {$cx - $half_tab}] [expr {$ty - $half_track}] \
+                    [expr {$cx + $half_tab}] $py0
+            }
+            B {
+                set ty [lindex [dict get $track_y B] $row]
+                paint_nm metal4 [expr {$cx - $half_tab}] $py1 \
+                    [expr {$cx + $half_tab}] [expr {$ty + $half_track}]
+            }
+            DUMMY {
+                if {$row == 0} {
+                    set ear [list [expr {$cx - $half_tab}] [expr {$py0 - $mim_ear_nm}] [expr {$cx + $half_tab}] $py0]
+                    set via [list $cx [expr {$py0 - $mim_ear_via_nm}]]
+                } elseif {$row == $rows - 1} {
+                    set ear [list [expr {$cx - $half_tab}] $py1 [expr {$cx + $half_tab}] [expr {$py1 + $mim_ear_nm}]]
+                    set via [list $cx [expr {$py1 + $mim_ear_via_nm}]]
+                } elseif {$column == 0} {
+                    set ear [list [expr {$px0 - $mim_ear_nm}] [expr {$cy - $half_tab}] $px0 [expr {$cy + $half_tab}]]
+                    set via [list [expr {$px0 - $mim_ear_via_nm}] $cy]
+                } else {
+                    set ear [list $px1 [expr {$cy - $half_tab}] [expr {$px1 + $mim_ear_nm}] [expr {$cy + $half_tab}]]
+                    set via [list [expr {$px1 + $mim_ear_via_nm}] $cy]
+                }
+                paint_nm metal4 {*}$ear
+                square via3 {*}$via 320
+            }
+        }
+    }
+
+    # tracks, trunks and pins; a lone group's tracks run the whole array
+    set left [expr {$trunk_a + $half_track + $mim_space_nm}]
+    set right [expr {$slots == 2 ? $trunk_b - $half_track - $mim_space_nm : $x_last + $inset + $plate}]
+    set ends [dict create A [list [expr {$trunk_a - $half_track}] $right] \
+                          B [list $left [expr {$trunk_b + $half_track}]]]
+    set trunk_x [dict create A $trunk_a B $trunk_b]
+    foreach group $groups {
+        lassign [dict get $ends $group] e0 e1
+        foreach ty [dict get $track_y $group] {
+            paint_nm metal4 $e0 [expr {$ty - $half_track}] $e1 [expr {$ty + $half_track}]
+        }
+        set low [expr {[lindex [dict get $track_y $group] 0] - $half_track}]
+        set high [expr {[lindex [dict get $track_y $group] end] + $half_track}]
+        set tx [dict get $trunk_x $group]
+        paint_nm metal4 [expr {$tx - $half_track}] $low [expr {$tx + $half_track}] $high
+        set pin_y [grid_nearest metal4 [expr {($low + $high) / 2}]]
+        pin $group metal4 $tx $pin_y
+    }
+    lassign $sheet sx0 sy0 sx1 sy1
+    pin BOT metal3 [grid_above metal3 [expr {$sx0 + 340}]] [grid_above metal3 [expr {$sy0 + 340}]]
+
+    set edge [expr {$slots == 2 ? max($sx1, $trunk_b + $half_track) : $sx1}]
+    set thickness [ring_thickness]
+    ring [list $thickness $thickness [expr {$edge + $clearance_nm}] [expr {$sy1 + $clearance_nm}]] VSS
+    finish [mim_netlist $name $plan]
+}
