@@ -131,10 +131,29 @@ proc cue::mim_netlist {cell plan} {
 
 # MIM ARRAY
 # The bottom plates share one metal3 sheet (BOT). Top plates are joined on
-# metal4 without crossings: A plates tab down and B plates tab up into the
-# channel between rows, whose upper track is A and lower track is B. A tracks
-# meet on a trunk left of the array and B tracks on a trunk right of it.
-# Dummies tie their top plate to the sheet through a via3 on an outward ear.
+# metal4 through the channels between rows. Each channel holds one track, and
+# with two groups the tracks alternate B, A, B, ... from the bottom, so each
+# active unit has a track of its own group beside it and tabs into it. A track
+# list of odd length would give B one track more than A, so the middle channel
+# then holds two. A tracks meet on a trunk left of the array and B tracks on a
+# trunk right of it. Dummies tie their top plate to the sheet through a via3 on
+# an outward ear.
+
+proc cue::mim_channels {groups rows} {
+    set channels [expr {$rows - 1}]
+    set doubled [expr {[llength $groups] == 2 && $channels % 2 ? ($channels + 1) / 2 : 0}]
+    set slots [dict create]
+    set turn 0
+    for {set c 1} {$c <= $channels} {incr c} {
+        set list {}
+        for {set k 0} {$k < ($c == $doubled ? 2 : 1)} {incr k} {
+            lappend list [expr {[llength $groups] == 1 ? "A" : [lindex {B A} [expr {$turn % 2}]]}]
+            incr turn
+        }
+        dict set slots $c $list
+    }
+    return $slots
+}
 
 proc cue::mim {name ratios} {
     variable clearance_nm
@@ -160,43 +179,45 @@ proc cue::mim {name ratios} {
     set plate [expr {$ty1 - $ty0}]
     set half_track [expr {$mim_track_nm / 2}]
     set half_tab [expr {$mim_tab_nm / 2}]
-    set slots [llength $groups]
-    set channel [expr {$mim_space_nm + $slots * ($mim_track_nm + $mim_space_nm)}]
     set pitch_x [expr {$unit + $mim_gap_nm}]
-    set pitch_y [expr {$plate + $channel}]
     set columns [dict get $plan columns]
     set rows [dict get $plan rows]
+    set slots [mim_channels $groups $rows]
 
     # trunk A on the grid just inside the ring, then the array
     set inner [expr {[ring_thickness] + $clearance_nm}]
-    set reach [expr {$mim_ear_nm - $inset}]
+    set reach [expr {$mim_ear_nm - $inset + 40}]
     set trunk_a [grid_above metal4 [expr {$inner + $half_track}]]
     set x0 [expr {$trunk_a + $half_track + $mim_space_nm + $reach}]
-    set y0 [expr {$inner + $reach + 40}]
     set x_last [expr {$x0 + ($columns - 1) * $pitch_x}]
-    set y_last [expr {$y0 + ($rows - 1) * $pitch_y}]
-    set sheet [list [expr {$x0 - $reach - 40}] [expr {$y0 - $reach - 40}] \
-        [expr {$x_last + $unit + $reach + 40}] [expr {$y_last + $unit + $reach + 40}]]
-    set trunk_b [grid_above metal4 [expr {$x_last + $unit + $reach + $mim_space_nm + $half_track}]]
 
-    paint_nm metal3 {*}$sheet
-
-    # track centre of a group in the channel above row r
-    set slot [dict create A [expr {$slots - 1}] B 0]
-    set track_y {}
-    foreach group $groups {
-        for {set r 0} {$r < $rows - 1} {incr r} {
-            set base [expr {$y0 + $r * $pitch_y + $inset + $plate}]
-            dict lappend track_y $group [expr {$base + $mim_space_nm \
-                + [dict get $slot $group] * ($mim_track_nm + $mim_space_nm) + $half_track}]
+    # row origins and track centres, bottom to top
+    set row_y [list [expr {$inner + $reach}]]
+    set tracks [dict create]
+    for {set c 1} {$c < $rows} {incr c} {
+        set y [expr {[lindex $row_y end] + $inset + $plate + $mim_space_nm + $half_track}]
+        set centres {}
+        foreach group [dict get $slots $c] {
+            lappend centres $y
+            dict lappend tracks $group $y
+            incr y [expr {$mim_track_nm + $mim_space_nm}]
         }
+        dict set slots $c [list [dict get $slots $c] $centres]
+        lappend row_y [expr {$y - $half_track - $inset}]
     }
+
+    set sx0 [expr {$x0 - $reach}]
+    set sy0 [expr {[lindex $row_y 0] - $reach}]
+    set sx1 [expr {$x_last + $unit + $reach}]
+    set sy1 [expr {[lindex $row_y end] + $unit + $reach}]
+    set trunk_b [grid_above metal4 [expr {$sx1 + $mim_space_nm + $half_track}]]
+    paint_nm metal3 $sx0 $sy0 $sx1 $sy1
 
     # units, tabs and dummy ears
     foreach cell [dict get $plan cells] {
         lassign $cell column row kind
         set x [expr {$x0 + $column * $pitch_x}]
-        set y [expr {$y0 + $row * $pitch_y}]
+        set y [lindex $row_y $row]
         place mim_unit $x $y
         set px0 [expr {$x + $inset}]
         set py0 [expr {$y + $inset}]
@@ -204,59 +225,58 @@ proc cue::mim {name ratios} {
         set py1 [expr {$py0 + $plate}]
         set cx [expr {($px0 + $px1) / 2}]
         set cy [expr {($py0 + $py1) / 2}]
-        switch -- $kind {
-            A {
-                set ty [lindex [dict get $track_y A] [expr {$row - 1}]]
-                paint_nm metal4 [expr {$cx - $half_tab}] [expr {$ty - $half_track}] \
-                    [expr {$cx + $half_tab}] $py0
+        if {$kind ne "DUMMY"} {
+            lassign [dict get $slots $row] below below_y
+            lassign [dict get $slots [expr {$row + 1}]] above above_y
+            if {[lindex $below end] eq $kind} {
+                set ty [lindex $below_y end]
+                paint_nm metal4 [expr {$cx - $half_tab}] [expr {$ty - $half_track}] [expr {$cx + $half_tab}] $py0
+            } elseif {[lindex $above 0] eq $kind} {
+                set ty [lindex $above_y 0]
+                paint_nm metal4 [expr {$cx - $half_tab}] $py1 [expr {$cx + $half_tab}] [expr {$ty + $half_track}]
+            } else {
+                error "cue::mim: no $kind track next to row $row"
             }
-            B {
-                set ty [lindex [dict get $track_y B] $row]
-                paint_nm metal4 [expr {$cx - $half_tab}] $py1 \
-                    [expr {$cx + $half_tab}] [expr {$ty + $half_track}]
-            }
-            DUMMY {
-                if {$row == 0} {
-                    set ear [list [expr {$cx - $half_tab}] [expr {$py0 - $mim_ear_nm}] [expr {$cx + $half_tab}] $py0]
-                    set via [list $cx [expr {$py0 - $mim_ear_via_nm}]]
-                } elseif {$row == $rows - 1} {
-                    set ear [list [expr {$cx - $half_tab}] $py1 [expr {$cx + $half_tab}] [expr {$py1 + $mim_ear_nm}]]
-                    set via [list $cx [expr {$py1 + $mim_ear_via_nm}]]
-                } elseif {$column == 0} {
-                    set ear [list [expr {$px0 - $mim_ear_nm}] [expr {$cy - $half_tab}] $px0 [expr {$cy + $half_tab}]]
-                    set via [list [expr {$px0 - $mim_ear_via_nm}] $cy]
-                } else {
-                    set ear [list $px1 [expr {$cy - $half_tab}] [expr {$px1 + $mim_ear_nm}] [expr {$cy + $half_tab}]]
-                    set via [list [expr {$px1 + $mim_ear_via_nm}] $cy]
-                }
-                paint_nm metal4 {*}$ear
-                square via3 {*}$via 320
-            }
+            continue
         }
+        if {$row == 0} {
+            set ear [list [expr {$cx - $half_tab}] [expr {$py0 - $mim_ear_nm}] [expr {$cx + $half_tab}] $py0]
+            set via [list $cx [expr {$py0 - $mim_ear_via_nm}]]
+        } elseif {$row == $rows - 1} {
+            set ear [list [expr {$cx - $half_tab}] $py1 [expr {$cx + $half_tab}] [expr {$py1 + $mim_ear_nm}]]
+            set via [list $cx [expr {$py1 + $mim_ear_via_nm}]]
+        } elseif {$column == 0} {
+            set ear [list [expr {$px0 - $mim_ear_nm}] [expr {$cy - $half_tab}] $px0 [expr {$cy + $half_tab}]]
+            set via [list [expr {$px0 - $mim_ear_via_nm}] $cy]
+        } else {
+            set ear [list $px1 [expr {$cy - $half_tab}] [expr {$px1 + $mim_ear_nm}] [expr {$cy + $half_tab}]]
+            set via [list [expr {$px1 + $mim_ear_via_nm}] $cy]
+        }
+        paint_nm metal4 {*}$ear
+        square via3 {*}$via 320
     }
 
-    # tracks, trunks and pins; a lone group's tracks run the whole array
-    set left [expr {$trunk_a + $half_track + $mim_space_nm}]
-    set right [expr {$slots == 2 ? $trunk_b - $half_track - $mim_space_nm : $x_last + $inset + $plate}]
-    set ends [dict create A [list [expr {$trunk_a - $half_track}] $right] \
-                          B [list $left [expr {$trunk_b + $half_track}]]]
+    # tracks, trunks and pins
+    set stop_a [expr {[llength $groups] == 2 ? $trunk_b - $half_track - $mim_space_nm : $sx1}]
+    set ends [dict create A [list [expr {$trunk_a - $half_track}] $stop_a] \
+        B [list [expr {$trunk_a + $half_track + $mim_space_nm}] [expr {$trunk_b + $half_track}]]]
     set trunk_x [dict create A $trunk_a B $trunk_b]
     foreach group $groups {
         lassign [dict get $ends $group] e0 e1
-        foreach ty [dict get $track_y $group] {
+        set ys [dict get $tracks $group]
+        foreach ty $ys {
             paint_nm metal4 $e0 [expr {$ty - $half_track}] $e1 [expr {$ty + $half_track}]
         }
-        set low [expr {[lindex [dict get $track_y $group] 0] - $half_track}]
-        set high [expr {[lindex [dict get $track_y $group] end] + $half_track}]
+        set pin_y [grid_nearest metal4 [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]]
+        set low [expr {min([lindex $ys 0], $pin_y) - $half_track}]
+        set high [expr {max([lindex $ys end], $pin_y) + $half_track}]
         set tx [dict get $trunk_x $group]
         paint_nm metal4 [expr {$tx - $half_track}] $low [expr {$tx + $half_track}] $high
-        set pin_y [grid_nearest metal4 [expr {($low + $high) / 2}]]
         pin $group metal4 $tx $pin_y
     }
-    lassign $sheet sx0 sy0 sx1 sy1
     pin BOT metal3 [grid_above metal3 [expr {$sx0 + 340}]] [grid_above metal3 [expr {$sy0 + 340}]]
 
-    set edge [expr {$slots == 2 ? max($sx1, $trunk_b + $half_track) : $sx1}]
+    set edge [expr {[llength $groups] == 2 ? $trunk_b + $half_track : $sx1}]
     set thickness [ring_thickness]
     ring [list $thickness $thickness [expr {$edge + $clearance_nm}] [expr {$sy1 + $clearance_nm}]] VSS
     finish [mim_netlist $name $plan]
