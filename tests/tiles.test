@@ -87,6 +87,185 @@ test quad-plan-garbled {a non-numeric finger count is refused} -body {
     cue::quad_plan two
 } -returnCodes error -match glob -result {*positive integer*}
 
+# MIM PLAN
+
+# Twice a group's centroid offset from the array centre, in columns and rows
+proc mim_offset {plan group} {
+    set columns [dict get $plan columns]
+    set rows [dict get $plan rows]
+    set dx 0
+    set dy 0
+    foreach cell [dict get $plan cells] {
+        lassign $cell column row kind
+        if {$kind eq $group} {
+            incr dx [expr {2 * $column - ($columns - 1)}]
+            incr dy [expr {2 * $row - ($rows - 1)}]
+        }
+    }
+    return [list $dx $dy]
+}
+
+proc mim_counts {plan} {
+    set count [dict create]
+    foreach cell [dict get $plan cells] {
+        dict incr count [lindex $cell 2]
+    }
+    return [lsort -stride 2 $count]
+}
+
+test mim-plan-centroid {every group of the catalogue arrays is centred exactly} -body {
+    set result {}
+    foreach ratios {{12} {2 2} {8 8}} {
+        set plan [cue::mim_plan $ratios]
+        foreach group [dict get $plan groups] {
+            lappend result $group[mim_offset $plan $group]
+        }
+    }
+    set result
+} -result {{A0 0} {A0 0} {B0 0} {A0 0} {B0 0}}
+
+test mim-plan-centroid-unequal {unequal groups in both orders, and one odd group, are centred exactly} -body {
+    set result {}
+    foreach ratios {{2 6} {6 2} {1 2 2} {4 1 4}} {
+        set plan [cue::mim_plan $ratios]
+        foreach group [dict get $plan groups] {
+            lappend result $group[mim_offset $plan $group]
+        }
+    }
+    set result
+} -result {{A0 0} {B0 0} {A0 0} {B0 0} {A0 0} {B0 0} {C0 0} {A0 0} {B0 0} {C0 0}}
+
+test mim-plan-counts {unit and dummy counts of the catalogue arrays} -body {
+    set result {}
+    foreach ratios {{12} {2 2} {8 8}} {
+        lappend result [mim_counts [cue::mim_plan $ratios]]
+    }
+    set result
+} -result {{A 12 DUMMY 18} {A 2 B 2 DUMMY 12} {A 8 B 8 DUMMY 20}}
+
+test mim-plan-counts-unequal {a 2 : 6 list in either order gets its own counts} -body {
+    list [mim_counts [cue::mim_plan {2 6}]] [mim_counts [cue::mim_plan {6 2}]]
+} -result {{A 2 B 6 DUMMY 16} {A 6 B 2 DUMMY 16}}
+
+test mim-plan-shape {columns and rows with the dummy ring} -body {
+    set result {}
+    foreach ratios {{12} {2 2} {8 8} {1 2}} {
+        set plan [cue::mim_plan $ratios]
+        lappend result [dict get $plan columns]x[dict get $plan rows]
+    }
+    set result
+} -result {6x5 4x4 6x6 5x3}
+
+test mim-plan-dummy-ring {dummies fill the outer ring and nothing else} -body {
+    set wrong {}
+    foreach ratios {{12} {2 2} {8 8}} {
+        set plan [cue::mim_plan $ratios]
+        set last_column [expr {[dict get $plan columns] - 1}]
+        set last_row [expr {[dict get $plan rows] - 1}]
+        foreach cell [dict get $plan cells] {
+            lassign $cell column row kind
+            set edge [expr {$column in [list 0 $last_column] || $row in [list 0 $last_row]}]
+            if {$edge != ($kind eq "DUMMY")} {
+                lappend wrong $ratios/$cell
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test mim-plan-checkerboard {mim_2_2 puts A on one diagonal and B on the other} -body {
+    set plan [cue::mim_plan {2 2}]
+    set result {}
+    foreach cell [dict get $plan cells] {
+        lassign $cell column row kind
+        if {$kind ne "DUMMY"} {
+            lappend result $kind
+        }
+    }
+    set result
+} -result {A B B A}
+
+test mim-plan-one-odd {one odd group takes the centre unit} -body {
+    set plan [cue::mim_plan {2 1 2}]
+    lsearch -inline -index 2 [dict get $plan cells] B
+} -result {3 1 B}
+
+test mim-plan-two-odd {two odd groups cannot both be centred and are refused} -body {
+    cue::mim_plan {3 5}
+} -returnCodes error -match glob -result {*groups A, B have odd unit counts*}
+
+test mim-plan-garbled {a non-integer unit count is refused} -body {
+    cue::mim_plan {2 x}
+} -returnCodes error -match glob -result {*positive integers*}
+
+test mim-plan-fraction {a fractional unit count is refused} -body {
+    cue::mim_plan {2.5 2}
+} -returnCodes error -match glob -result {*positive integers*}
+
+test mim-plan-zero {a zero unit count is refused} -body {
+    cue::mim_plan {2 0}
+} -returnCodes error -match glob -result {*positive integers*}
+
+test mim-plan-negative {a negative unit count is refused} -body {
+    cue::mim_plan {-2 2}
+} -returnCodes error -match glob -result {*positive integers*}
+
+test mim-plan-empty {an empty ratio list is refused} -body {
+    cue::mim_plan {}
+} -returnCodes error -match glob -result {*empty ratio list*}
+
+test mim-three-groups {cue::mim refuses a third group before it draws anything} -body {
+    cue::mim mim_1_4_4 {1 4 4}
+} -returnCodes error -match glob -result {*at most two groups*}
+
+# MIM ROUTING AND NETLIST
+
+test mim-channels {A and B get as many tracks, and every active row has one of each beside it} -body {
+    set result {}
+    foreach rows {4 5 6 7} {
+        set slots [cue::mim_channels {A B} $rows]
+        set all [concat {*}[dict values $slots]]
+        set beside {}
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            lappend beside [lsort [list [lindex [dict get $slots $row] end] [lindex [dict get $slots [expr {$row + 1}]] 0]]]
+        }
+        lappend result [llength [lsearch -all $all A]]/[llength [lsearch -all $all B]]/[lsort -unique $beside]
+    }
+    set result
+} -result {{2/2/{A B}} {2/2/{A B}} {3/3/{A B}} {3/3/{A B}}}
+
+test mim-netlist {mim_2_2 instances and nets, dummies shorted to BOT} -body {
+    set netlist [check::parse_netlist [cue::mim_netlist mim_2_2 [cue::mim_plan {2 2}]]]
+    set result [list [dict get $netlist ports]]
+    set nets [dict create]
+    foreach instance [dict get $netlist instances] {
+        set name [dict get $instance name]
+        regexp {^X([A-Z]+)\d+$} $name -> kind
+        dict lappend nets $kind [join [dict get $instance nets] /]
+    }
+    dict for {kind list} $nets {
+        lappend result $kind [llength $list] [lsort -unique $list]
+    }
+    set result
+} -result {{A B BOT VSS} DUMMY 12 BOT/BOT A 2 A/BOT B 2 B/BOT}
+
+test mim-netlist-devices {mim_12 has twelve 5 x 5 um MiM devices on A and eighteen dummies} -body {
+    set devices [dict get [check::parse_netlist [cue::mim_netlist mim_12 [cue::mim_plan {12}]]] devices]
+    set result [dict create]
+    foreach device $devices {
+        dict incr result [dict get $device model]/[join [dict get $device nodes] /]/[join [dict get $device params] ,]
+    }
+    set result
+} -result {sky130_fd_pr__cap_mim_m3_1/BOT/BOT/w=5,l=5 18 sky130_fd_pr__cap_mim_m3_1/A/BOT/w=5,l=5 12}
+
+test leaf-mim-ports {mim_unit brings out TOP on metal4 and BOT on metal3} -body {
+    set result {}
+    dict for {name rect} [cue::leaf_ports mim_unit] {
+        lappend result $name/[lindex $rect 0]
+    }
+    lsort $result
+} -result {BOT/metal3 TOP/metal4}
+
 # RING PLAN
 
 test ring-empty {a ring round an empty box is refused} -body {

@@ -45,17 +45,16 @@ proc cue::mim_plan {ratios} {
     set groups [mim_groups $ratios]
     set total [tcl::mathop::+ {*}$ratios]
 
-    # an odd group needs the centre unit, which only an odd array has
+    # an odd group needs the centre unit, and there is only one
     set odd {}
     foreach group $groups count $ratios {
         if {$count % 2} {
             lappend odd $group
         }
     }
-    if {[llength $odd] > 1 || ([llength $odd] == 1 && $total % 2 == 0)} {
-        error "cue::mim: ratio list {$ratios} cannot put every centroid at the array centre:\
-            group [join $odd ", "] has an odd unit count, and only one odd group fits, on an\
-            array of an odd number of units"
+    if {[llength $odd] > 1} {
+        error "cue::mim: ratio list {$ratios} cannot be placed about the array centre:\
+            groups [join $odd ", "] have odd unit counts, and only one can take the centre unit"
     }
     lassign [mim_shape $total] rows columns
 
