@@ -58,7 +58,7 @@ proc cue::mim_plan {ratios} {
     }
     lassign [mim_shape $total] rows columns
 
-    # lower-half cells in snake order; the image of cell (i, j) is (columns-1-i, rows-1-j)
+    # lower half in snake order, each cell standing for itself and its image
     set half {}
     for {set j 0} {$j < $rows} {incr j} {
         set line {}
@@ -73,6 +73,7 @@ proc cue::mim_plan {ratios} {
         lappend half {*}$line
     }
 
+    # pairs to the group furthest behind its share
     set pairs [expr {$total / 2}]
     set assigned [dict create]
     foreach group $groups {
@@ -144,12 +145,12 @@ proc cue::mim_channels {groups rows} {
     set slots [dict create]
     set turn 0
     for {set c 1} {$c <= $channels} {incr c} {
-        set list {}
+        set order {}
         for {set k 0} {$k < ($c == $doubled ? 2 : 1)} {incr k} {
-            lappend list [expr {[llength $groups] == 1 ? "A" : [lindex {B A} [expr {$turn % 2}]]}]
+            lappend order [expr {[llength $groups] == 1 ? "A" : [lindex {B A} [expr {$turn % 2}]]}]
             incr turn
         }
-        dict set slots $c $list
+        dict set slots $c $order
     }
     return $slots
 }
