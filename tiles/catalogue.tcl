@@ -14,4 +14,7 @@ set catalogue {
     mirror_nfet_4_4 {cue::mirror nfet {4 4}}        {ring}
     mirror_pfet_1_2_6 {cue::mirror pfet {1 2 6} S}  {ring}
     res_high_4      {cue::resistor res_high_4 4}   {ring}
+    mim_12          {cue::mim mim_12 {12}}  {ring}
+    mim_2_2         {cue::mim mim_2_2 {2 2}} {ring}
+    mim_8_8         {cue::mim mim_8_8 {8 8}} {ring}
 }

@@ -358,3 +358,4 @@ proc cue::quad {fingers {device nfet}} {
 
 source [file join $cue::root tiles matched.tcl]
 source [file join $cue::root tiles resistor.tcl]
+source [file join $cue::root tiles mim.tcl]
