@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles test units checks signoff clean
+.PHONY: all tiles test units checks signoff matching clean
 
 all: tiles
 
@@ -22,12 +22,17 @@ signoff:
 	signoff run signoff/magamp.toml || status=1; \
 	exit $$status
 
+# measured matching sigmas against the Pelgrom estimates, after a signoff run
+matching:
+	tclsh benches/tiles/pelgrom.tcl build/signoff/tiles/spec/values.csv
+
 test: all
 	@status=0; \
 	tclsh tests/all.tcl > build/units.out 2>&1 || status=1; \
 	cat build/units.out; \
 	$(MAKE) --no-print-directory checks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory matching || status=1; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "== tests/misses"; grep -vE '^\s*(#|$$)' tests/misses || true; \
 	echo "== tests"; tail -n 1 build/units.out; \

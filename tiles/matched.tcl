@@ -3,12 +3,14 @@
 # odd rows MX, so that drains and gates of a row pair share the channel between
 # them and sources share the channel beyond. Every column carries one group, so
 # a stub that reaches a channel from above and one from below are on the same
-# net. Sources join on the left, drain and gate tracks on the right; pins sit
-# on the first track of each net.
+# net. With two rows the source tracks join on the left. Pins sit on the
+# lowest track of each net.
 
 proc cue::rows {name device plan nets rail} {
     variable clearance_nm
-    variable track_nm
+    if {[llength $plan] < 1 || [llength $plan] > 2} {
+        error "cue::rows: one or two rows, got [llength $plan]"
+    }
     set tap [expr {$device eq "pfet" ? "ntap" : "ptap"}]
     set unit ${device}_unit
     set dummy ${device}_dummy
@@ -65,19 +67,7 @@ proc cue::rows {name device plan nets rail} {
     set join_s [expr {$inner + 190}]
     set pin_x [grid_above metal3 [expr {$join_s + 500}]]
     set first [expr {$pin_x + 500}]
-    set last_right [expr {$first + ($columns - 1) * $pitch + $width}]
-    set joins [dict create]
-    set x [expr {$last_right + 500}]
-    if {[llength [dict get $tracks [lindex $shared 0]]] > 1} {
-        foreach net $shared {
-            dict set joins $net $x
-            incr x 700
-        }
-    }
-    set right [expr {$x - 700 + 150}]
-    if {[dict size $joins] == 0} {
-        set right [expr {$last_right}]
-    }
+    set right [expr {$first + ($columns - 1) * $pitch + $width}]
 
     # the ring grows to whole segments, so the right-hand straps aim at its real edge
     set ring_box [list $thickness $thickness [expr {$right + $clearance_nm}] \
@@ -114,9 +104,7 @@ proc cue::rows {name device plan nets rail} {
                 if {![inside $rect $sx $sy]} {
                     error "cue::rows: stub for $port misses its pad in row $row, column $column"
                 }
-                # the channel on the far side of the pad from the unit's source
-                set channel [expr {$net eq "S" ? $row / 2 + $row % 2 : $row / 2}]
-                set ty [lindex [dict get $tracks $net] $channel]
+                set ty [lindex [dict get $tracks $net] [expr {$net eq "S" ? $row : 0}]]
                 via1 $sx $sy
                 stub $sx $sy $ty
                 via2 $sx $ty
@@ -124,21 +112,12 @@ proc cue::rows {name device plan nets rail} {
         }
     }
 
-    # tracks, joins and pins
+    # tracks, source join and pins
     set unit_right [expr {$first + ($columns - 2) * $pitch + [dict get $offset S] + 200}]
     foreach net $shared {
-        set end [expr {[dict exists $joins $net] ? [dict get $joins $net] : $unit_right}]
-        foreach ty [dict get $tracks $net] {
-            track $ty $pin_x $end
-        }
-        if {[dict exists $joins $net]} {
-            set ys [dict get $tracks $net]
-            foreach ty $ys {
-                via2 [dict get $joins $net] $ty
-            }
-            stub [dict get $joins $net] [lindex $ys 0] [lindex $ys end]
-        }
-        pin $net metal3 $pin_x [lindex [dict get $tracks $net] 0]
+        set ty [lindex [dict get $tracks $net] 0]
+        track $ty $pin_x $unit_right
+        pin $net metal3 $pin_x $ty
     }
     set source_left [expr {$rail eq "S" ? $thickness / 2 : $join_s}]
     set ys [dict get $tracks S]

@@ -1,6 +1,6 @@
 # cue-tiles
 
-cue-tiles is a Tcl library for Magic that tiles hand-drawn SKY130 leaf cells (sky130_fd_pr nfet_01v8 so far) into matched analog structures. Its first consumer is the MAGAMP, a two-stage op-amp whose mirror load is a cross-coupled quad of split-drain MAGFETs, biased by a generator whose current goes as 1/Kn.
+cue-tiles is a Tcl library for Magic that tiles hand-drawn SKY130 leaf cells (sky130_fd_pr nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po) into matched analog structures. Its first consumer is the MAGAMP, a two-stage op-amp whose mirror load is a cross-coupled quad of split-drain MAGFETs, biased by a generator whose current goes as 1/Kn.
 
 Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a SPICE twin of the same name. The procedures in `tiles/` (namespace `cue`) place the leaves, route them and write, for every tiled cell, a layout, a netlist built from the twins (never from extraction) and a LEF. `make` also writes the GDS.
 
@@ -8,38 +8,59 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
 
     make          # every tile layout, netlist, LEF and GDS, from source, into build/
     make checks   # the own layout checks on every catalogue cell in build/
-    make test     # the tcltest suites, the own checks, then both signoff runs; prints signoff/pending and tests/misses
+    make test     # the tcltest suites, the own checks, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
 The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
 
 Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
 
-The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at most 1.0 mV over 40 fixed-seed mismatch samples at the typical corner, after extraction). Its bench is not written yet, so the row stands open in `signoff/pending`. The mirror error row of mirror_nfet_4_4 is stretch, printed only.
+The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at most 1.0 mV over 40 fixed-seed mismatch samples at the typical corner, after extraction). The mirror error row of mirror_nfet_4_4 is stretch, printed only. Both benches, their mismatch mechanism and the Pelgrom estimates they are held against are described in doc/matching.md. `make matching` compares the sigmas of the last signoff run with those estimates and fails outside a factor of 1.4 either way.
 
 ## Leaves
 
 | Leaf | Content | Ports |
 |---|---|---|
-| nfet_unit | nfet_01v8, one finger, W = 4 um, L = 4 um | D, G, S (metal1) |
-| nfet_split | two nfet_01v8 channels of W = 2.00 um under one L = 4 um gate, 0.27 um notch through the channel and 0.1 um into the shared source | DA, DB, G, S (metal1) |
-| nfet_dummy | nfet_unit geometry with gate, source and drain strapped together | R (metal1) |
-| contact_row | 2.0 um n+ diffusion strip with licon, li1, mcon and metal1; the source and drain of every nfet leaf | T (metal1) |
-| ptap_segment | 1.36 x 0.41 um p+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
-| ptap_corner | 0.41 um square p+ tap, joins the strips at ring corners | T (metal1) |
+| nfet_unit, pfet_unit | nfet_01v8 or pfet_01v8, one finger, W = 4 um, L = 4 um | D, G, S (metal1) |
+| nfet_split, pfet_split | two channels of W = 2.00 um under one L = 4 um gate, 0.27 um notch through the channel and 0.1 um into the shared source | DA, DB, G, S (metal1) |
+| nfet_dummy, pfet_dummy | unit geometry with gate, source and drain strapped together | R (metal1) |
+| contact_row, contact_row_p | 2.0 um n+ or p+ diffusion strip with licon, li1, mcon and metal1, the source and drain of every MOS leaf | T (metal1) |
+| ptap_segment, ntap_segment | 1.36 x 0.41 um p+ or n+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
+| ptap_corner, ntap_corner | 0.41 um square tap, joins the strips at ring corners | T (metal1) |
+| mim_unit | one cap_mim_m3_1 of 5 x 5 um, bottom plate on metal3, top plate through mimcc on metal4 | TOP (metal4), BOT (metal3) |
 | res_high_unit | res_high_po body 1.41 um wide and 39.84 um long between two xpolycontact heads with li1, mcon and metal1, extracted as res_high_po_1p41 with l = 40 | R0 (lower head), R1 (upper head) (metal1) |
 
-With the drain up, a field out of the die deflects electrons moving from source to drain toward the left, which is where the DA half of nfet_split sits. The body of every nfet leaf and of res_high_unit is the substrate, tied by the ring of the tile around it. A res_high_unit is 9.46 kOhm at tt and 27 C, with a slope of +499 ppm/C there (studies/res_high_unit).
+The PMOS leaves are the NMOS geometry in p+ diffusion. They hold no n-well of their own, because the tile draws one well over the devices and their ntap ring. With the drain up, a field out of the die deflects electrons moving from source to drain toward the left, which is where the DA half of nfet_split sits. Holes go the other way. The body of every nfet leaf, mim_unit and res_high_unit is the substrate, tied by the ring of the tile around it.
+
+Figures of the passive units, each from a short ngspice run of the twin at tt:
+
+| Unit | Value at 27 C | Temperature slope | Run |
+|---|---|---|---|
+| mim_unit | 53.0 fF (45.5 fF at cap low, from the model card) | | ac current at 1 MHz |
+| res_high_unit | 9.46 kOhm | +499 ppm/C at 27 C | `tclsh studies/res_high_unit/measure.tcl` |
 
 ## Tiles
 
 | Procedure | Result |
 |---|---|
-| `cue::ring bbox rail` | ptap ring whose inner edge encloses `bbox` (nm), grown to whole segments, with a metal1 pin named `rail` |
-| `cue::quad fingers` | cross-coupled split-drain quad, `fingers` per quadrant, in a ring on VSS |
-| `cue::wrap leaf` | one leaf in a ring on VSS, its ports as metal2 pins |
+| `cue::ring bbox rail ?tap? ?with_pin?` | ptap ring (or ntap ring in an n-well) whose inner edge encloses `bbox` (nm), grown to whole segments, with a metal1 pin named `rail` |
+| `cue::quad fingers ?device?` | cross-coupled split-drain quad, `fingers` per quadrant, nfet in a ring on VSS or pfet in a ring on VDD |
+| `cue::abba device units ?well?` | common-centroid pair of `units` a side, A B B A per row, a dummy at each end of every row |
+| `cue::mirror device ratios ?well?` | interdigitated mirror for a ratio list, one symmetric row, a dummy at each end |
+| `cue::mim name ratios` | MiM array, every group centred on the array's middle, inside a ring of dummy units |
 | `cue::resistor name units` | series string of `units` res_high_unit with a dummy at each end, in a ring on VSS |
+| `cue::wrap leaf` | one MOS leaf in a ring, its ports as metal2 pins |
 
-In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. The lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel and no finger is mirrored. Sources of A and B come out separately as SA and SB. In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS. Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, offset half a pitch from the cell origin).
+NMOS and passive tiles sit in a ptap ring on VSS. PMOS tiles sit in an ntap ring inside one n-well that covers the ring with 0.18 um to spare, on the well net given (VDD by default). A pair or mirror whose well is on S, as the input pair's is on the tail, joins its ring to the lowest source track and has no separate rail pin.
+
+In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. In the NMOS quad the lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel. In the PMOS quad every finger is mirrored in x (MY below, MX above), so that its DA half lies on the side toward which holes are deflected. Sources of A and B come out separately as SA and SB.
+
+The pair and the mirror share one row writer. Every row holds the same sequence, so a column carries the same group in every row and the stubs that meet in a channel from above and below are on one net. Even rows are placed R0 and odd rows MX, so drains and gates of a row pair share the channel between them and the sources share the channels outside. A pair takes two rows when its A B B A groups divide evenly and one row otherwise, because a taller PMOS pair would put its middle beyond 15 um of the ntap ring (LU.3). A mirror's row spreads half of each count evenly over the left half and mirrors it onto the right, and a group with an odd count takes the middle place, so a ratio list may hold one odd count (1 : 2 : 6 becomes C B C C A C C B C). Dummies are strapped in metal1 to the ring.
+
+The MiM array is the most nearly square one that holds the units, with a ring of dummy units around it. Units are placed in pairs mirrored through the centre, and a group with an odd count takes the centre unit. All bottom plates lie on one metal3 sheet (BOT). Top plates reach a metal4 track in the channel beside them, the tracks alternate B and A, and the A tracks meet on a trunk on the left and the B tracks on one on the right. A dummy's top plate is tied to BOT, so the dummies add no capacitance. At most two groups are routed.
+
+In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS.
+
+Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um, offset half a pitch from the cell origin).
 
 ## Own checks
 
