@@ -2,17 +2,31 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval check {
     # Conductors of the sky130A Magic types. A contact type belongs to both of
-    # the layers it joins, so it links their groups.
+    # the layers it joins, so it links their groups. As in Magic, a channel joins
+    # the poly round it, the MiM top plate reaches metal4 through its contact and
+    # the n-well joins the ntap it holds.
     variable conductors {
         ndiff  {ndiff ndiffc}
+        pdiff  {pdiff pdiffc}
         ptap   {psubdiff psubdiffcont}
-        poly   {poly polycont}
-        li     {locali ndiffc psubdiffcont polycont viali}
+        ntap   {nsubdiff nsubdiffcont}
+        nwell  {nwell nsubdiff nsubdiffcont}
+        poly   {poly polycont xpolycontact nmos pmos}
+        li     {locali ndiffc pdiffc psubdiffcont nsubdiffcont polycont xpolycontact viali}
         metal1 {metal1 viali via1}
         metal2 {metal2 via1 via2}
-        metal3 {metal3 via2}
+        metal3 {metal3 via2 via3}
+        mimcap {mimcap mimcapcontact}
+        metal4 {metal4 via3 mimcapcontact}
     }
-    variable channel_types {nmos}
+
+    # device kinds and the types that make up one device's body
+    variable device_types {
+        nfet {nmos}
+        pfet {pmos}
+        mim  {mimcap mimcapcontact}
+        res  {ppolyres}
+    }
 }
 
 # FLAT LAYOUT
@@ -154,15 +168,19 @@ proc check::regions {rects types} {
 
 # CONNECTIVITY
 # Adds to a parsed layout: the net of every conductor rect, the labels of each
-# net, and the channels.
+# net, and the devices.
 
 proc check::connect {layout} {
     variable conductors
-    variable channel_types
+    variable device_types
     set rects [dict get $layout rects]
 
-    set known $channel_types
+    set conducting {}
     dict for {group types} $conductors {
+        lappend conducting {*}$types
+    }
+    set known $conducting
+    dict for {kind types} $device_types {
         lappend known {*}$types
     }
     foreach rect $rects {
@@ -174,7 +192,7 @@ proc check::connect {layout} {
     # nets across every conductor, joined through shared contact rects
     set index 0
     foreach rect $rects {
-        if {[lindex $rect 0] ni $channel_types} {
+        if {[lindex $rect 0] in $conducting} {
             set parent($index) $index
         }
         incr index
@@ -224,7 +242,12 @@ proc check::connect {layout} {
     dict set layout labels $placed
     dict set layout nets $nets
     dict set layout net_labels $net_labels
-    dict set layout channels [channels $rects]
+    set devices [devices $rects]
+    dict set layout devices $devices
+    dict set layout channels [lmap device $devices {
+        if {[dict get $device kind] ni {nfet pfet}} continue
+        set device
+    }]
     return $layout
 }
 
@@ -257,36 +280,47 @@ proc check::layout_ports {layout} {
     return [lsort $names]
 }
 
-# CHANNELS
-# Each channel is one rectangle of a channel type, as poly.11 requires of a
-# transistor; a channel of another shape is an error.
+# DEVICES
+# A device is one touching set of rects of its kind's types. Its weight is its
+# area, and its moments are kept as sums of area times twice the rect centre so
+# that they stay whole numbers. Each channel must be one rectangle, as poly.11
+# requires of a transistor.
 
-proc check::channels {rects} {
-    variable channel_types
-    set roots [regions $rects $channel_types]
-    set members [dict create]
-    dict for {index root} $roots {
-        dict lappend members $root $index
-    }
+proc check::devices {rects} {
+    variable device_types
     set result {}
-    dict for {root indices} $members {
-        set xs {}
-        set ys {}
-        set area 0
-        foreach index $indices {
-            lassign [lindex $rects $index] type x0 y0 x1 y1
-            lappend xs $x0 $x1
-            lappend ys $y0 $y1
-            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    dict for {kind types} $device_types {
+        set members [dict create]
+        dict for {index root} [regions $rects $types] {
+            dict lappend members $root $index
         }
-        set xs [lsort -integer $xs]
-        set ys [lsort -integer $ys]
-        set box [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
-        lassign $box x0 y0 x1 y1
-        if {$area != ($x1 - $x0) * ($y1 - $y0)} {
-            error "layout: channel at ([um $x0], [um $y0]) um is not a rectangle"
+        dict for {root indices} $members {
+            set xs {}
+            set ys {}
+            set area 0
+            set moment_x 0
+            set moment_y 0
+            set boxes {}
+            foreach index $indices {
+                lassign [lindex $rects $index] type x0 y0 x1 y1
+                lappend xs $x0 $x1
+                lappend ys $y0 $y1
+                lappend boxes [list $x0 $y0 $x1 $y1]
+                set piece [expr {($x1 - $x0) * ($y1 - $y0)}]
+                incr area $piece
+                incr moment_x [expr {$piece * ($x0 + $x1)}]
+                incr moment_y [expr {$piece * ($y0 + $y1)}]
+            }
+            set xs [lsort -integer $xs]
+            set ys [lsort -integer $ys]
+            set box [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
+            lassign $box x0 y0 x1 y1
+            if {$kind in {nfet pfet} && $area != ($x1 - $x0) * ($y1 - $y0)} {
+                error "layout: channel at ([um $x0], [um $y0]) um is not a rectangle"
+            }
+            lappend result [dict create kind $kind type $type box $box boxes $boxes root $root \
+                area $area moment_x $moment_x moment_y $moment_y]
         }
-        lappend result [dict create type $type box $box]
     }
     return [lsort -command check::by_position $result]
 }
@@ -300,6 +334,40 @@ proc check::by_position {a b} {
 proc check::centre {box} {
     lassign $box x0 y0 x1 y1
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Diffusion piece on each side of a channel, as a dict side -> rect index of
+# the piece's root. A channel must have diffusion on two opposite sides only.
+proc check::terminals {rects diffusion box} {
+    lassign $box x0 y0 x1 y1
+    set sides [dict create]
+    dict for {index root} $diffusion {
+        lassign [lindex $rects $index] type rx0 ry0 rx1 ry1
+        set dx [expr {min($x1, $rx1) - max($x0, $rx0)}]
+        set dy [expr {min($y1, $ry1) - max($y0, $ry0)}]
+        set side ""
+        if {$dy > 0 && $rx1 == $x0} {
+            set side left
+        } elseif {$dy > 0 && $rx0 == $x1} {
+            set side right
+        } elseif {$dx > 0 && $ry1 == $y0} {
+            set side bottom
+        } elseif {$dx > 0 && $ry0 == $y1} {
+            set side top
+        }
+        if {$side eq ""} {
+            continue
+        }
+        if {[dict exists $sides $side] && [dict get $sides $side] != $root} {
+            error "layout: channel at ([um $x0], [um $y0]) um has two diffusions on its $side side"
+        }
+        dict set sides $side $root
+    }
+    set found [lsort [dict keys $sides]]
+    if {$found ne {bottom top} && $found ne {left right}} {
+        error "layout: channel at ([um $x0], [um $y0]) um has diffusion on {$found}, expected two opposite sides"
+    }
+    return $sides
 }
 
 # ENCLOSURE
@@ -373,8 +441,8 @@ proc check::encloses {rects points} {
 # or half-read layout is an error rather than a pass.
 
 proc check::confirm {layout netlist} {
-    set devices [llength [dict get $netlist devices]]
-    if {$devices == 0} {
+    set devices [dict get $netlist devices]
+    if {[llength $devices] == 0} {
         error "netlist of [dict get $netlist top] holds no device"
     }
     set pins [layout_ports $layout]
@@ -382,8 +450,35 @@ proc check::confirm {layout netlist} {
     if {$pins ne $ports} {
         error "layout pins {$pins} differ from netlist ports {$ports}"
     }
-    set channels [llength [dict get $layout channels]]
-    if {$channels != $devices} {
-        error "layout has $channels channels, netlist $devices devices"
+    set expected [dict create]
+    foreach device $devices {
+        dict incr expected [device_kind [dict get $device model]]
     }
+    set found [dict create]
+    foreach device [dict get $layout devices] {
+        dict incr found [dict get $device kind]
+    }
+    foreach kind [lsort -unique [concat [dict keys $expected] [dict keys $found]]] {
+        set want [expr {[dict exists $expected $kind] ? [dict get $expected $kind] : 0}]
+        set have [expr {[dict exists $found $kind] ? [dict get $found $kind] : 0}]
+        if {$want != $have} {
+            error "layout has $have [noun $kind $have], netlist $want [noun $kind $want]"
+        }
+    }
+}
+
+# Layout kind of a kit model
+proc check::device_kind {model} {
+    switch -regexp -- $model {
+        {^sky130_fd_pr__nfet_01v8$}                 { return nfet }
+        {^sky130_fd_pr__pfet_01v8$}                 { return pfet }
+        {^sky130_fd_pr__cap_mim_m3_1$}              { return mim }
+        {^sky130_fd_pr__res_high_po(_\d+p\d+)?$}    { return res }
+    }
+    error "no layout rule for $model"
+}
+
+proc check::noun {kind count} {
+    set word [dict get {nfet "nfet channel" pfet "pfet channel" mim "MiM capacitor" res "resistor body"} $kind]
+    return [expr {$count == 1 ? $word : "${word}s"}]
 }

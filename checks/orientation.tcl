@@ -137,40 +137,6 @@ proc check::orientation {layout netlist uses} {
     return $failures
 }
 
-# Diffusion piece on each side of a channel, as a dict side -> rect index of
-# the piece's root. A channel must have diffusion on two opposite sides only.
-proc check::terminals {rects diffusion box} {
-    lassign $box x0 y0 x1 y1
-    set sides [dict create]
-    dict for {index root} $diffusion {
-        lassign [lindex $rects $index] type rx0 ry0 rx1 ry1
-        set dx [expr {min($x1, $rx1) - max($x0, $rx0)}]
-        set dy [expr {min($y1, $ry1) - max($y0, $ry0)}]
-        set side ""
-        if {$dy > 0 && $rx1 == $x0} {
-            set side left
-        } elseif {$dy > 0 && $rx0 == $x1} {
-            set side right
-        } elseif {$dx > 0 && $ry1 == $y0} {
-            set side bottom
-        } elseif {$dx > 0 && $ry0 == $y1} {
-            set side top
-        }
-        if {$side eq ""} {
-            continue
-        }
-        if {[dict exists $sides $side] && [dict get $sides $side] != $root} {
-            error "layout: channel at ([um $x0], [um $y0]) um has two diffusions on its $side side"
-        }
-        dict set sides $side $root
-    }
-    set found [lsort [dict keys $sides]]
-    if {$found ne {bottom top} && $found ne {left right}} {
-        error "layout: channel at ([um $x0], [um $y0]) um has diffusion on {$found}, expected two opposite sides"
-    }
-    return $sides
-}
-
 proc check::opposite {side} {
     return [dict get {left right right left bottom top top bottom} $side]
 }

@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] ring.tcl]
 source [file join [file dirname [file normalize [info script]]] orientation.tcl]
+source [file join [file dirname [file normalize [info script]]] grid.tcl]
+source [file join [file dirname [file normalize [info script]]] centroid.tcl]
 
 namespace eval check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -75,6 +77,8 @@ proc check::judge {layout netlist leaves work checks} {
         switch -- $name {
             ring        { set call [list ring $flat $parsed] }
             orientation { set call [list orientation $flat $parsed $uses] }
+            grid        { set call [list grid $flat $parsed] }
+            centroid    { set call [list centroid $flat $parsed] }
             default     { set call [list error "no check named $name"] }
         }
         if {[catch $call failures]} {

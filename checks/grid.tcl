@@ -1,0 +1,55 @@
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
+namespace eval check {
+    # routing pitch of each pin layer in nm; tracks sit half a pitch off the origin
+    variable pin_grid {metal1 340 metal2 460 metal3 680 metal4 920}
+}
+
+# GRID CHECK
+# Every pin's centre must lie on its layer's track grid. A pin on a layer without
+# a grid fails. Returns the failures; an empty list is a pass.
+
+proc check::grid {layout netlist} {
+    variable pin_grid
+    confirm $layout $netlist
+    if {[llength [dict get $netlist ports]] == 0} {
+        error "netlist of [dict get $netlist top] has no port"
+    }
+
+    set failures {}
+    foreach label [dict get $layout labels] {
+        if {![dict get $label port]} {
+            continue
+        }
+        set name [dict get $label name]
+        set layer [dict get $label type]
+        lassign [dict get $label rect] x0 y0 x1 y1
+
+        # twice the centre, so that a centre between two 5 nm steps stays whole
+        set double_x [expr {$x0 + $x1}]
+        set double_y [expr {$y0 + $y1}]
+        set where "pin $name at ([half_um $double_x], [half_um $double_y]) um"
+        if {![dict exists $pin_grid $layer]} {
+            lappend failures "$where is on $layer, which has no track grid"
+            continue
+        }
+        set pitch [dict get $pin_grid $layer]
+        set off {}
+        if {($double_x - $pitch) % (2 * $pitch) != 0} {
+            lappend off x
+        }
+        if {($double_y - $pitch) % (2 * $pitch) != 0} {
+            lappend off y
+        }
+        if {[llength $off] > 0} {
+            lappend failures "$where is off the $layer grid in [join $off { and }] ([um $pitch] um pitch)"
+        }
+    }
+    return $failures
+}
+
+# A doubled nm figure in um, with a fourth decimal only when it is needed
+proc check::half_um {double} {
+    set text [format %.4f [expr {$double / 2000.0}]]
+    return [expr {[string index $text end] eq "0" ? [string range $text 0 end-1] : $text}]
+}
