@@ -51,5 +51,8 @@ proc check::grid {layout netlist} {
 # A doubled nm figure in um, with a fourth decimal only when it is needed
 proc check::half_um {double} {
     set text [format %.4f [expr {$double / 2000.0}]]
-    return [expr {[string index $text end] eq "0" ? [string range $text 0 end-1] : $text}]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+    }
+    return $text
 }

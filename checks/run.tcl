@@ -12,6 +12,7 @@ namespace eval check {
         {Creating new cell}
         {format error}
         {Malformed}
+        {Unrecognized layer}
         {\m[Ee]rror\M}
     }
 }
@@ -46,6 +47,7 @@ proc check::flatten {layout leaves work} {
             }
         }
     }
+    source_lines $layout $leaves
     foreach file {uses cue_flat.mag} {
         if {![file readable [file join $work $file]]} {
             error "magic wrote no $file for $layout"
@@ -58,6 +60,65 @@ proc check::flatten {layout leaves work} {
     set text [read $handle]
     close $handle
     return [list [connect [parse_mag $text]] $uses]
+}
+
+# Magic skips a rect or label line it cannot parse without a word, so the
+# layout and every leaf it uses are read here line by line as well.
+proc check::source_lines {layout leaves {seen {}}} {
+    set handle [open $layout]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "magic" || [lindex $lines end] ne "<< end >>"} {
+        error "layout $layout: not a complete .mag file"
+    }
+    set patterns {
+        {^tech \S+$}
+        {^magscale \d+ \d+$}
+        {^timestamp \d+$}
+        {^<< \S+ >>$}
+        {^rect -?\d+ -?\d+ -?\d+ -?\d+$}
+        {^use \S+ +\S+( \S+)?$}
+        {^transform -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+$}
+        {^box -?\d+ -?\d+ -?\d+ -?\d+$}
+        {^array -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+$}
+        {^rlabel \S+ (s )?-?\d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+$}
+        {^flabel \S+ (s )?-?\d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+ \d+ -?\d+ -?\d+ -?\d+ \S+$}
+        {^port \d+ \S+( \S+)*$}
+        {^string \S+ }
+    }
+    set number 1
+    set cells {}
+    foreach line [lrange $lines 1 end-1] {
+        incr number
+        set known 0
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {
+            error "layout $layout line $number: cannot read '$line'"
+        }
+        if {[regexp {^use (\S+)} $line -> cell] && $cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+
+    # leaves are read once each, from the first folder that holds them
+    foreach cell $cells {
+        foreach folder $leaves {
+            set path [file join $folder $cell.mag]
+            if {[file readable $path]} {
+                if {$path ni $seen} {
+                    lappend seen $path
+                    set seen [source_lines $path $leaves $seen]
+                }
+                break
+            }
+        }
+    }
+    return $seen
 }
 
 # Runs the named checks on one layout and its netlist. Returns a list of

@@ -36,6 +36,13 @@ proc judge_copy {copy cell checks {netlist ""}} {
         [list [file join $copy leaf]] [file join $copy work $cell] $checks]
 }
 
+# A hand-written flat case of tests/cases/checks, judged against one of its netlists
+proc judge_case {layout netlist checks} {
+    global cases scratch
+    return [check::judge [file join $cases $layout] [file join $cases $netlist] {} \
+        [file join $scratch cases [file rootname $layout]] $checks]
+}
+
 # {check pass} or {check count-of-failures}
 proc verdict {results} {
     set result {}
@@ -95,8 +102,8 @@ test geometry-truncated {a flat layout without its end line is refused} -body {
 } -returnCodes error -match glob -result {*not a complete .mag file*}
 
 test geometry-unknown-layer {a layer without a connectivity rule is refused} -body {
-    check::connect [check::parse_mag "magic\ntech sky130A\n<< pmos >>\nrect 0 0 10 10\n<< end >>"]
-} -returnCodes error -match glob -result {*no connectivity rule for layer pmos*}
+    check::connect [check::parse_mag "magic\ntech sky130A\n<< mvnmos >>\nrect 0 0 10 10\n<< end >>"]
+} -returnCodes error -match glob -result {*no connectivity rule for layer mvnmos*}
 
 test geometry-scale {rects of a magscale 1 2 file are read in nm} -body {
     dict get [check::parse_mag "magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 1 3\n<< end >>"] rects
@@ -159,6 +166,30 @@ test ring-dropped {with the ring left out every device of a quad fails} -body {
     verdict [judge_copy [build_copy dropped [file join $faults drop_guard_ring.patch]] quad_nfet_4 ring]
 } -result {ring 8}
 
+test ring-pfet {a pfet in n-well inside an ntap ring on its body net passes} -body {
+    verdict [judge_case pfet_ring/pring.mag pfet_ring/pring.spice ring]
+} -result {ring pass}
+
+test ring-pfet-no-well {a pfet inside an ntap ring but outside n-well fails} -body {
+    failures [judge_case pfet_bare/pring.mag pfet_ring/pring.spice ring]
+} -result {device at (1.450, 2.000) um is not covered by n-well}
+
+test ring-kind-differs {a pfet layout against a netlist of nfets fails} -body {
+    failures [judge_case pfet_ring/pring.mag pfet_ring/as_nfet.spice ring]
+} -result {layout has 0 nfet channels, netlist 1 nfet channel}
+
+test ring-mim {MiM capacitors inside a ptap ring on VSS pass} -body {
+    verdict [judge_case mim_row/mim_row.mag mim_row/abba.spice ring]
+} -result {ring pass}
+
+test ring-resistor {resistor bodies inside a ptap ring on VSS pass} -body {
+    verdict [judge_case res_string/res_string.mag res_string/res_string.spice ring]
+} -result {ring pass}
+
+test ring-resistor-body {a resistor whose body node is not VSS fails} -body {
+    failures [judge_case res_string/res_string.mag res_string/body_out.spice ring]
+} -result {netlist: body of XA1/X0 is on OUT, expected VSS}
+
 # ORIENTATION CHECK
 
 test orientation-built {the orientation check passes on both quads as built} -body {
@@ -204,49 +235,225 @@ test orientation-no-finger {a cell without split-drain fingers fails the orienta
     failures [judge_copy [build_copy clean] ring_nfet_unit orientation]
 } -result {netlist of ring_nfet_unit holds no split-drain finger}
 
+# GRID CHECK
+
+test grid-built {the grid check passes on every catalogue cell as built} -body {
+    set copy [build_copy clean]
+    set result {}
+    foreach cell {quad_nfet_4 quad_nfet_8 ring_nfet_unit ring_nfet_split ring_nfet_dummy} {
+        lappend result {*}[verdict [judge_copy $copy $cell grid]]
+    }
+    set result
+} -result {grid pass grid pass grid pass grid pass grid pass}
+
+test grid-on {pins on the metal1, metal2, metal3 and metal4 grids pass} -body {
+    verdict [judge_case grid_on/pins.mag grid_on/pins.spice grid]
+} -result {grid pass}
+
+test grid-off-x {a metal1 pin 5 nm right of its grid line fails} -body {
+    failures [judge_case grid_off_x/pins.mag grid_on/pins.spice grid]
+} -result {pin D at (0.175, 3.230) um is off the metal1 grid in x (0.340 um pitch)}
+
+test grid-off-y {a metal4 pin 5 nm below its grid line fails} -body {
+    failures [judge_case grid_off_y/pins.mag grid_on/pins.spice grid]
+} -result {pin B at (3.220, 3.215) um is off the metal4 grid in y (0.920 um pitch)}
+
+test grid-no-grid {a pin on li1, which has no track grid, fails} -body {
+    failures [judge_case grid_li/pins.mag grid_on/pins.spice grid]
+} -result {pin D at (0.170, 3.230) um is on locali, which has no track grid}
+
+test grid-quad-off {a quad pin one step off its grid fails in both quads, and the other checks pass} -body {
+    set copy [build_copy pin_off_grid [file join $faults pin_off_grid.patch]]
+    set four [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
+    set eight [judge_copy $copy quad_nfet_8 grid]
+    list [verdict $four] [failures $four] [verdict $eight]
+} -result {{ring pass orientation pass grid 1 centroid pass} {pin Y at (1.700, 9.185) um is off the metal3 grid in y (0.680 um pitch)} {grid 1}}
+
+test grid-quad-next-track {a quad pin moved a whole pitch along its track passes} -body {
+    verdict [judge_copy [build_copy pin_next_track [file join $cases pin_next_track.patch]] quad_nfet_4 grid]
+} -result {grid pass}
+
+# CENTROID CHECK
+
+test centroid-built {the centroid check passes on both quads as built} -body {
+    set copy [build_copy clean]
+    concat [verdict [judge_copy $copy quad_nfet_4 centroid]] [verdict [judge_copy $copy quad_nfet_8 centroid]]
+} -result {centroid pass centroid pass}
+
+test centroid-quad-shifted {a quad whose upper row is shifted by one finger fails by one finger pitch} -body {
+    set copy [build_copy shift_row [file join $faults quad_shift_row.patch]]
+    set four [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
+    set eight [judge_copy $copy quad_nfet_8 centroid]
+    list [verdict $four] [failures $four] [failures $eight]
+} -result {{ring pass orientation pass grid pass centroid 1} {centroids of A and B are 6.000 um apart in x and 0.000 um in y, limit 0.005 um} {centroids of A and B are 6.000 um apart in x and 0.000 um in y, limit 0.005 um}}
+
+test centroid-quad-renamed {the built quad with A and B named the other way round still passes} -body {
+    verdict [judge_copy [build_copy clean] quad_nfet_4 centroid [file join $cases renamed_groups quad_nfet_4.spice]]
+} -result {centroid pass}
+
+test centroid-quad-counts {a quad netlist with three A fingers and one B finger fails on its counts} -body {
+    failures [judge_copy [build_copy clean] quad_nfet_4 centroid [file join $cases regrouped quad_nfet_4.spice]]
+} -result {device counts differ: A has 4 in the layout and 6 in the netlist, B has 4 in the layout and 2 in the netlist}
+
+test centroid-row-abba {four equal fingers as A B B A pass} -body {
+    verdict [judge_case row/row.mag row/abba.spice centroid]
+} -result {centroid pass}
+
+test centroid-row-shifted {the same fingers as A B A B, shifted by one finger, fail} -body {
+    failures [judge_case row/row.mag row/abab.spice centroid]
+} -result {centroids of A and B are 1.000 um apart in x and 0.000 um in y, limit 0.005 um}
+
+test centroid-both-orders {A and B named either way round give the same verdict and offset} -body {
+    list [expr {[judge_case row/row.mag row/abab.spice centroid] eq [judge_case row/row.mag row/baba.spice centroid]}] \
+        [expr {[judge_case three/three.mag three/three.spice centroid] eq [judge_case three/three.mag three/swapped.spice centroid]}] \
+        [expr {[judge_case row/row.mag row/aab.spice centroid] eq [judge_case row/row.mag row/baa.spice centroid]}] \
+        [expr {[judge_case mim_row/mim_row.mag mim_row/abba.spice centroid] eq [judge_case mim_row/mim_row.mag mim_row/baab.spice centroid]}] \
+        [failures [judge_case three/three.mag three/swapped.spice centroid]]
+} -result {1 1 1 1 {centroids of A and B are 0.600 um apart in x and 0.417 um in y, limit 0.005 um}}
+
+test centroid-at-limit {the last finger of A B B A moved 10 nm puts A 5 nm off and passes} -body {
+    verdict [judge_case row_edge/row.mag row/abba.spice centroid]
+} -result {centroid pass}
+
+test centroid-past-limit-x {moved 20 nm in x it puts A 10 nm off and fails} -body {
+    failures [judge_case row_past/row.mag row/abba.spice centroid]
+} -result {centroids of A and B are 0.010 um apart in x and 0.000 um in y, limit 0.005 um}
+
+test centroid-past-limit-y {moved 20 nm in y it fails in y} -body {
+    failures [judge_case row_past_y/row.mag row/abba.spice centroid]
+} -result {centroids of A and B are 0.000 um apart in x and 0.010 um in y, limit 0.005 um}
+
+test centroid-ratio {two A and one B pass as A B A and fail as A A B} -body {
+    list [verdict [judge_case row/row.mag row/aba.spice centroid]] [failures [judge_case row/row.mag row/aab.spice centroid]]
+} -result {{centroid pass} {centroids of A and B are 1.500 um apart in x and 0.000 um in y, limit 0.005 um}}
+
+# Hand calculation for three/three.mag, channels in nm:
+#   A1 x -1500 .. -500, y 0 .. 2000: area 2.0e6, centre (-1000, 1000)
+#   A2 x  1500 .. 2500, y 0 .. 4000: area 4.0e6, centre ( 2000, 2000)
+#   B1 x   100 ..  700, y 0 .. 2500: area 1.5e6, centre (  400, 1250)
+#   A: x = (2 * -1000 + 4 * 2000) / 6 = 1000, y = (2 * 1000 + 4 * 2000) / 6 = 1666.7
+#   offset A - B = (600, 416.7) nm
+test centroid-hand {the area-weighted centroids of three unequal channels match the hand calculation} -body {
+    lassign [check::flatten [file join $cases three three.mag] {} [file join $scratch hand]] flat
+    set centroids [check::centroids $flat [check::load_netlist [file join $cases three three.spice]]]
+    list [lmap value [dict get $centroids A] {format %.1f $value}] [lmap value [dict get $centroids B] {format %.1f $value}] \
+        [failures [judge_case three/three.mag three/three.spice centroid]]
+} -result {{1000.0 1666.7} {400.0 1250.0} {centroids of A and B are 0.600 um apart in x and 0.417 um in y, limit 0.005 um}}
+
+test centroid-dummies {one group between its dummies passes, beside them it fails} -body {
+    list [verdict [judge_case row/row.mag row/dummies_around.spice centroid]] \
+        [failures [judge_case row/row.mag row/dummies_left.spice centroid]]
+} -result {{centroid pass} {centroids of A and the dummies are 2.000 um apart in x and 0.000 um in y, limit 0.005 um}}
+
+test centroid-one-group {one group without dummies has nothing to be held against and fails} -body {
+    failures [judge_case row/row.mag row/one_group.spice centroid]
+} -result {group A is the only group and there are no dummies to hold its centroid against}
+
+test centroid-dummies-only {a netlist of dummies alone fails} -body {
+    failures [judge_case row/row.mag row/dummies_only.spice centroid]
+} -result {netlist of row has dummies only}
+
+test centroid-ambiguous {a device whose nets belong to two groups fails} -body {
+    failures [judge_case row/row.mag row/ambiguous.spice centroid]
+} -result {nfet at (0.450, 1.000) um on gate G and diffusions {D1 S} matches groups {A B}
+nfet at (1.450, 1.000) um on gate G and diffusions {D2 S} matches no netlist device}
+
+test centroid-unmatched {a device whose nets no netlist device has fails} -body {
+    failures [judge_case row/row.mag row/unmatched.spice centroid]
+} -result {nfet at (3.450, 1.000) um on gate G and diffusions {D4 S} matches no netlist device}
+
+test centroid-misnamed {an instance named neither X<group><n> nor XDUMMY<n> fails} -body {
+    failures [judge_case row/row.mag row/misnamed.spice centroid]
+} -result {netlist: instance XREF1 is named neither X<group><n> nor XDUMMY<n>}
+
+test centroid-ring-wrapper {a single leaf in a ring has no groups to match and fails} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit centroid]
+} -result {netlist: instance X1 is named neither X<group><n> nor XDUMMY<n>}
+
+test centroid-mim {MiM capacitors A B B A on one bottom plate pass} -body {
+    verdict [judge_case mim_row/mim_row.mag mim_row/abba.spice centroid]
+} -result {centroid pass}
+
+test centroid-resistor {a resistor string between two dummies is held against them and passes} -body {
+    verdict [judge_case res_string/res_string.mag res_string/res_string.spice centroid]
+} -result {centroid pass}
+
 # BAD INPUTS
 # Each must fail every check it is given, whatever else it holds.
 
-test check-missing-mag {a layout that does not exist fails both checks} -body {
-    set results [check::judge [file join $cases absent ring_nfet_unit.mag] \
-        [file join [build_copy clean] build spice ring_nfet_unit.spice] {} [file join $scratch missing] {ring orientation}]
+test check-missing-mag {a layout that does not exist fails every check} -body {
+    set results [check::judge [file join $cases absent quad_nfet_4.mag] \
+        [file join [build_copy clean] build spice quad_nfet_4.spice] {} [file join $scratch missing] {ring orientation grid centroid}]
     list [verdict $results] [string match "*no readable layout*" [failures $results]]
-} -result {{ring 1 orientation 1} 1}
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
 
 test check-empty-mag {an empty layout fails} -body {
     set results [check::judge [file join $cases empty ring_nfet_unit.mag] \
-        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch empty] ring]
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch empty] {ring grid centroid}]
     list [verdict $results] [string match "*format error*" [failures $results]]
-} -result {{ring 1} 1}
+} -result {{ring 1 grid 1 centroid 1} 1}
 
 test check-truncated-mag {a truncated layout fails} -body {
     set results [check::judge [file join $cases truncated ring_nfet_unit.mag] \
-        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated] ring]
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated] {ring grid centroid}]
     list [verdict $results] [string match "*magic on*" [failures $results]]
-} -result {{ring 1} 1}
+} -result {{ring 1 grid 1 centroid 1} 1}
 
 test check-truncated-labels {a layout cut off cleanly before its pins fails} -body {
     set results [check::judge [file join $cases truncated_labels ring_nfet_unit.mag] \
-        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated_labels] ring]
+        [file join [build_copy clean] build spice ring_nfet_unit.spice] [list [file join $root leaf]] [file join $scratch truncated_labels] {ring grid centroid}]
     list [verdict $results] [string match "*format error*" [failures $results]]
-} -result {{ring 1} 1}
+} -result {{ring 1 grid 1 centroid 1} 1}
 
-test check-missing-leaf {a quad whose split-drain leaf file is gone fails both checks} -body {
+test check-garbled-mag {a quad layout with a rect line of three numbers, which Magic skips silently, fails every check} -body {
+    set copy [build_copy clean]
+    set handle [open [file join $copy build mag quad_nfet_4.mag]]
+    set text [read $handle]
+    close $handle
+    regexp {<< metal1 >>\n(rect -?\d+ -?\d+ -?\d+) -?\d+\n} $text -> short
+    regsub {(<< metal1 >>\n)rect -?\d+ -?\d+ -?\d+ -?\d+\n} $text "\\1$short\n" text
+    file mkdir [file join $scratch garbled_mag]
+    set handle [open [file join $scratch garbled_mag quad_nfet_4.mag] w]
+    puts -nonewline $handle $text
+    close $handle
+    set results [check::judge [file join $scratch garbled_mag quad_nfet_4.mag] [file join $copy build spice quad_nfet_4.spice] \
+        [list [file join $copy leaf]] [file join $scratch garbled_mag work] {ring orientation grid centroid}]
+    list [verdict $results] [string match "*cannot read '$short'*" [failures $results]]
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
+
+test check-missing-leaf {a quad whose split-drain leaf file is gone fails every check} -body {
     set copy [build_copy missing_leaf]
     file delete [file join $copy leaf nfet_split.mag]
-    set results [judge_copy $copy quad_nfet_4 {ring orientation}]
+    set results [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
     list [verdict $results] [string match "*nfet_split*couldn't be read*" [failures $results]]
-} -result {{ring 1 orientation 1} 1}
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
 
-test check-missing-netlist {a netlist that does not exist fails} -body {
-    set results [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases absent ring_nfet_unit.spice]]
+test check-missing-netlist {a netlist that does not exist fails every check} -body {
+    set results [judge_copy [build_copy clean] quad_nfet_4 {ring orientation grid centroid} [file join $cases absent quad_nfet_4.spice]]
     list [verdict $results] [string match "*no readable file*" [failures $results]]
-} -result {{ring 1} 1}
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
+
+test check-empty-netlist {an empty netlist fails every check} -body {
+    file mkdir [file join $scratch empty_netlist]
+    close [open [file join $scratch empty_netlist quad_nfet_4.spice] w]
+    set results [judge_copy [build_copy clean] quad_nfet_4 {ring orientation grid centroid} [file join $scratch empty_netlist quad_nfet_4.spice]]
+    list [verdict $results] [string match "*no .subckt*" [failures $results]]
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
+
+test check-truncated-netlist {a netlist cut off inside a .subckt fails every check} -body {
+    set results [judge_copy [build_copy clean] quad_nfet_4 {ring orientation grid centroid} [file join $cases truncated_netlist quad_nfet_4.spice]]
+    list [verdict $results] [string match "*nfet_split has no .ends*" [failures $results]]
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
 
 test check-garbled-netlist {a netlist with a line the reader cannot place fails} -body {
     set results [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases garbled ring_nfet_unit.spice]]
     list [verdict $results] [string match "*cannot read 'R1 D S 10k'*" [failures $results]]
 } -result {{ring 1} 1}
+
+test check-garbled-quad-netlist {a quad netlist with a capacitor line the reader cannot place fails every check} -body {
+    set results [judge_copy [build_copy clean] quad_nfet_4 {ring orientation grid centroid} [file join $cases garbled_quad quad_nfet_4.spice]]
+    list [verdict $results] [string match "*cannot read 'C1 X Y 1p'*" [failures $results]]
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
 
 test check-pin-count {a netlist with one port more than the layout's pins fails} -body {
     failures [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases extra_port ring_nfet_unit.spice]]
@@ -254,7 +461,7 @@ test check-pin-count {a netlist with one port more than the layout's pins fails}
 
 test check-device-count {a netlist with one device more than the layout's channels fails} -body {
     failures [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases extra_device ring_nfet_unit.spice]]
-} -result {layout has 1 channels, netlist 2 devices}
+} -result {layout has 1 nfet channel, netlist 2 nfet channels}
 
 test check-unknown {a check name that does not exist fails} -body {
     failures [judge_copy [build_copy clean] ring_nfet_unit nokit]
