@@ -41,16 +41,30 @@ In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B 
 
 ## Own checks
 
-signoff cannot judge two properties of these tiles. Extraction does not show a guard ring, and LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces. Two checks of our own cover them. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
+signoff cannot judge four properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces, and neither DRC nor LVS looks at where a pin sits or where a matched device's centroid lies. Four checks of our own cover them. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
 
 | Check | Holds | Cells |
 |---|---|---|
-| ring | every channel lies inside a closed p+ tap ring whose net carries exactly one pin, the rail that the tile's netlist puts on the devices' bodies | all |
+| ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on the body net for nfets, an ntap ring on the body (well) net for pfets, whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors | all |
 | orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | quad_nfet_4, quad_nfet_8 |
+| grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails | all |
+| centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | quad_nfet_4, quad_nfet_8 |
+
+A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only.
 
 Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half is the left one.
 
-Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports and the channels must equal the devices in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "error"), a line that either reader cannot place, or any Tcl error fails the check.
+The centroid check takes its groups from the netlist's instance names. X<GROUP><n> (one uppercase letter, then a number) is a unit of device GROUP and XDUMMY<n> is a dummy. A layout device is one touching set of rects of its body types:
+
+| Kind | Magic types | Weight | Terminals |
+|---|---|---|---|
+| nfet, pfet | nmos, pmos | gate area | the channel's own net (the gate) and the two diffusion pieces that abut it |
+| MiM | mimcap, mimcapcontact | top-plate area | the top plate's net and the metal3 under it |
+| resistor | ppolyres (xhrpoly) | body area | the two contact heads (xpolycontact) that it touches |
+
+A terminal is named by the plain labels on its net, since every internal net of a tile is labelled. Each device takes the group of the netlist devices with the same kind and terminal nets (drain and source in either order). A device that matches no group or more than one fails, and so does a count per group that differs from the netlist. The comparison uses cross-multiplied whole-number moments. It is exact and gives the same figure whichever group is named A.
+
+Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports, and the devices of each kind must equal the netlist's in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "Unrecognized layer", "error"), a line that either reader cannot place, or any Tcl error fails the check. Magic skips a malformed rect line without a word, so the layout and every leaf it uses are also read line by line before the flat copy is judged.
 
 ## Faults
 
@@ -64,7 +78,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | open_guard_ring | one segment of the upper side left out (`ring_missing_segment.patch`) | the ring check alone, since DRC and LVS pass |
 | mirror_finger | the first finger placed mirrored in x, its nets unchanged | the orientation check alone, since DRC and LVS pass |
 
-The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way.
+The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `pin_off_grid.patch` draws the quad's Y pin 5 nm above its grid point and must fail the grid check, and `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x.
 
 ## Catalogue
 
