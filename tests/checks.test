@@ -237,14 +237,23 @@ test orientation-no-finger {a cell without split-drain fingers fails the orienta
 
 # GRID CHECK
 
-test grid-built {the grid check passes on every catalogue cell as built} -body {
+test grid-built {the grid check passes on every catalogue cell that names it, and every cell names it} -body {
     set copy [build_copy clean]
-    set result {}
-    foreach cell {quad_nfet_4 quad_nfet_8 ring_nfet_unit ring_nfet_split ring_nfet_dummy} {
-        lappend result {*}[verdict [judge_copy $copy $cell grid]]
+    source [file join $copy tiles catalogue.tcl]
+    set judged 0
+    set failed {}
+    foreach {cell call checks} $catalogue {
+        if {"grid" ni $checks} {
+            lappend failed "$cell does not name grid"
+            continue
+        }
+        incr judged
+        if {[verdict [judge_copy $copy $cell grid]] ne {grid pass}} {
+            lappend failed $cell
+        }
     }
-    set result
-} -result {grid pass grid pass grid pass grid pass grid pass}
+    list [expr {$judged > 0}] $failed
+} -result {1 {}}
 
 test grid-on {pins on the metal1, metal2, metal3 and metal4 grids pass} -body {
     verdict [judge_case grid_on/pins.mag grid_on/pins.spice grid]
@@ -275,10 +284,24 @@ test grid-quad-next-track {a quad pin moved a whole pitch along its track passes
 
 # CENTROID CHECK
 
-test centroid-built {the centroid check passes on both quads as built} -body {
+test centroid-built {the centroid check passes on every catalogue cell that names it, and ring wrappers do not name it} -body {
     set copy [build_copy clean]
-    concat [verdict [judge_copy $copy quad_nfet_4 centroid]] [verdict [judge_copy $copy quad_nfet_8 centroid]]
-} -result {centroid pass centroid pass}
+    source [file join $copy tiles catalogue.tcl]
+    set judged {}
+    set failed {}
+    foreach {cell call checks} $catalogue {
+        if {[string match ring_* $cell] == ("centroid" in $checks)} {
+            lappend failed "$cell names the wrong checks"
+        }
+        if {"centroid" in $checks} {
+            lappend judged $cell
+            if {[verdict [judge_copy $copy $cell centroid]] ne {centroid pass}} {
+                lappend failed $cell
+            }
+        }
+    }
+    list [expr {"quad_nfet_4" in $judged && "quad_nfet_8" in $judged}] $failed
+} -result {1 {}}
 
 test centroid-quad-shifted {a quad whose upper row is shifted by one finger fails by one finger pitch} -body {
     set copy [build_copy shift_row [file join $faults quad_shift_row.patch]]
@@ -426,6 +449,20 @@ test check-missing-leaf {a quad whose split-drain leaf file is gone fails every 
     file delete [file join $copy leaf nfet_split.mag]
     set results [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
     list [verdict $results] [string match "*nfet_split*couldn't be read*" [failures $results]]
+} -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
+
+test check-garbled-leaf {a quad whose split-drain leaf holds a rect line of three numbers fails every check} -body {
+    set copy [build_copy garbled_leaf]
+    set path [file join $copy leaf nfet_split.mag]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub {(<< nmos >>\n)rect (-?\d+ -?\d+ -?\d+) -?\d+\n} $text "\\1rect \\2\n" text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set results [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
+    list [verdict $results] [string match "*nfet_split.mag line *: cannot read 'rect * * *'*" [failures $results]]
 } -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
 
 test check-missing-netlist {a netlist that does not exist fails every check} -body {
