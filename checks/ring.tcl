@@ -26,7 +26,7 @@ proc check::ring {layout netlist} {
             mim         { set body VSS }
             res         { set body [expr {[llength $nodes] > 2 ? [lindex $nodes 2] : "VSS"}] }
         }
-        if {$kind in {mim res} && $body ni {VSS}} {
+        if {$kind in {mim res} && $body ne "VSS"} {
             error "netlist: body of [dict get $device path] is on $body, expected VSS"
         }
         if {$body ni $rails} {
