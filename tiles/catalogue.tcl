@@ -1,20 +1,20 @@
 # cell name, the call that draws it, and the own checks that judge it
 set catalogue {
-    quad_nfet_4     {cue::quad 1}           {ring orientation}
-    quad_nfet_8     {cue::quad 2}           {ring orientation}
-    quad_pfet_4     {cue::quad 1 pfet}      {ring}
-    ring_nfet_unit  {cue::wrap nfet_unit}   {ring}
-    ring_nfet_split {cue::wrap nfet_split}  {ring}
-    ring_nfet_dummy {cue::wrap nfet_dummy}  {ring}
-    ring_pfet_unit  {cue::wrap pfet_unit}   {ring}
-    ring_pfet_split {cue::wrap pfet_split}  {ring}
-    ring_pfet_dummy {cue::wrap pfet_dummy}  {ring}
-    abba_nfet_4     {cue::abba nfet 4}      {ring}
-    abba_pfet_8     {cue::abba pfet 8 S}    {ring}
-    mirror_nfet_4_4 {cue::mirror nfet {4 4}}        {ring}
-    mirror_pfet_1_2_6 {cue::mirror pfet {1 2 6} S}  {ring}
-    res_high_4      {cue::resistor res_high_4 4}   {ring}
-    mim_12          {cue::mim mim_12 {12}}  {ring}
-    mim_2_2         {cue::mim mim_2_2 {2 2}} {ring}
-    mim_8_8         {cue::mim mim_8_8 {8 8}} {ring}
+    quad_nfet_4       {cue::quad 1}                   {ring orientation grid centroid}
+    quad_nfet_8       {cue::quad 2}                   {ring orientation grid centroid}
+    quad_pfet_4       {cue::quad 1 pfet}              {ring grid centroid}
+    ring_nfet_unit    {cue::wrap nfet_unit}           {ring grid}
+    ring_nfet_split   {cue::wrap nfet_split}          {ring grid}
+    ring_nfet_dummy   {cue::wrap nfet_dummy}          {ring grid}
+    ring_pfet_unit    {cue::wrap pfet_unit}           {ring grid}
+    ring_pfet_split   {cue::wrap pfet_split}          {ring grid}
+    ring_pfet_dummy   {cue::wrap pfet_dummy}          {ring grid}
+    abba_nfet_4       {cue::abba nfet 4}              {ring grid centroid}
+    abba_pfet_8       {cue::abba pfet 8 S}            {ring grid centroid}
+    mirror_nfet_4_4   {cue::mirror nfet {4 4}}        {ring grid centroid}
+    mirror_pfet_1_2_6 {cue::mirror pfet {1 2 6} S}    {ring grid centroid}
+    res_high_4        {cue::resistor res_high_4 4}    {ring grid centroid}
+    mim_12            {cue::mim mim_12 {12}}          {ring grid centroid}
+    mim_2_2           {cue::mim mim_2_2 {2 2}}        {ring grid centroid}
+    mim_8_8           {cue::mim mim_8_8 {8 8}}        {ring grid centroid}
 }
