@@ -47,9 +47,30 @@ proc check::orientation {layout netlist uses} {
         error "layout places $placed instances of {$leaves}, netlist $count"
     }
 
+    # one carrier for the whole quad: electrons in nfet, holes in pfet
+    set kinds {}
+    foreach device [dict get $netlist devices] {
+        if {![regexp {^sky130_fd_pr__([np]fet)_} [dict get $device model] -> kind]} {
+            error "netlist: no carrier rule for [dict get $device path] ([dict get $device model])"
+        }
+        if {$kind ni $kinds} {
+            lappend kinds $kind
+        }
+    }
+    if {[llength $kinds] != 1} {
+        error "netlist: a quad of one device kind expected, got {$kinds}"
+    }
+    set kind [lindex $kinds 0]
+    foreach channel [dict get $layout channels] {
+        if {[dict get $channel kind] ne $kind} {
+            lassign [centre [dict get $channel box]] x y
+            error "layout: channel at ([um $x], [um $y]) um is [dict get $channel kind], netlist $kind"
+        }
+    }
+
     # fingers: channels grouped by the diffusion piece they share
     set rects [dict get $layout rects]
-    set diffusion [regions $rects [dict get $conductors ndiff]]
+    set diffusion [regions $rects [dict get $conductors [dict get {nfet ndiff pfet pdiff} $kind]]]
     set halves {}
     set users [dict create]
     foreach channel [dict get $layout channels] {
@@ -95,7 +116,7 @@ proc check::orientation {layout netlist uses} {
             lappend failures "$where: its halves carry current in different directions"
             continue
         }
-        lassign [deflection [dict get $first source]] dx dy
+        lassign [deflection [dict get $first source] $kind] dx dy
         set lead [expr {($x0 - $x1) * $dx + ($y0 - $y1) * $dy}]
         if {$lead == 0} {
             lappend failures "$where: its halves are not side by side across the current"
@@ -141,11 +162,13 @@ proc check::opposite {side} {
     return [dict get {left right right left bottom top top bottom} $side]
 }
 
-# Side toward which a field out of the die pushes electrons that run from the
-# source side of a channel to its drain side. The Lorentz force on an electron
-# is -q v x B, which turns the direction of travel by +90 degrees.
-proc check::deflection {source} {
+# Side toward which a field out of the die pushes the carriers that run from
+# the source side of a channel to its drain side. The Lorentz force on an
+# electron is -q v x B, which turns its direction of travel by +90 degrees; a
+# hole travelling the same way is pushed to the other side.
+proc check::deflection {source {kind nfet}} {
     set travel [dict get {bottom {0 1} top {0 -1} left {1 0} right {-1 0}} $source]
     lassign $travel vx vy
-    return [list [expr {-$vy}] $vx]
+    set sign [dict get {nfet 1 pfet -1} $kind]
+    return [list [expr {-$sign * $vy}] [expr {$sign * $vx}]]
 }

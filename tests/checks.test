@@ -197,6 +197,31 @@ test orientation-built {the orientation check passes on both quads as built} -bo
     concat [verdict [judge_copy $copy quad_nfet_4 orientation]] [verdict [judge_copy $copy quad_nfet_8 orientation]]
 } -result {orientation pass orientation pass}
 
+test orientation-pfet-built {the orientation check passes on the PMOS quad as built, under the hole rule} -body {
+    verdict [judge_copy [build_copy clean] quad_pfet_4 orientation]
+} -result {orientation pass}
+
+test orientation-pfet-mirror-first {the PMOS quad's first finger mirrored with its nets unchanged fails, alone} -body {
+    set results [judge_copy [build_copy mirror_first [file join $faults mirror_finger.patch]] quad_pfet_4 orientation]
+    list [verdict $results] [failures $results]
+} -result {{orientation 1} {finger at (5.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+
+test orientation-pfet-electron-side {a PMOS quad placed as the NMOS one fails on every finger} -body {
+    set results [judge_copy [build_copy electron_side [file join $faults pfet_quad_electron_side.patch]] quad_pfet_4 orientation]
+    list [verdict $results] [failures $results]
+} -result {{orientation 4} {finger at (5.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (11.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (4.465, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (10.465, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+
+test deflection-carriers {electrons and holes from a lower source go to opposite sides, in every direction} -body {
+    set result {}
+    foreach source {bottom top left right} {
+        lappend result $source [check::deflection $source nfet] [check::deflection $source pfet]
+    }
+    set result
+} -result {bottom {-1 0} {1 0} top {1 0} {-1 0} left {0 1} {0 -1} right {0 -1} {0 1}}
+
 test orientation-mirror-first {the first finger mirrored with its nets unchanged fails, alone} -body {
     set results [judge_copy [build_copy mirror_first [file join $faults mirror_finger.patch]] quad_nfet_4 {ring orientation}]
     list [verdict $results] [failures $results]
@@ -309,6 +334,22 @@ test centroid-quad-shifted {a quad whose upper row is shifted by one finger fail
     set eight [judge_copy $copy quad_nfet_8 centroid]
     list [verdict $four] [failures $four] [failures $eight]
 } -result {{ring pass orientation pass grid pass centroid 1} {centroids of A and B are 6.000 um apart in x and 0.000 um in y, limit 0.005 um} {centroids of A and B are 6.000 um apart in x and 0.000 um in y, limit 0.005 um}}
+
+test centroid-pair-shifted {an ABBA pair rotated by one unit fails by two unit pitches, on both pairs} -body {
+    set copy [build_copy abba_shift [file join $faults abba_shift_finger.patch]]
+    set pfet [judge_copy $copy abba_pfet_8 {ring grid centroid}]
+    set nfet [judge_copy $copy abba_nfet_4 centroid]
+    list [verdict $pfet] [failures $pfet] [failures $nfet]
+} -result {{ring pass grid pass centroid 1} {centroids of A and B are 11.460 um apart in x and 0.000 um in y, limit 0.005 um} {centroids of A and B are 11.460 um apart in x and 0.000 um in y, limit 0.005 um}}
+
+test centroid-catalogue-pair {the built pair and mirrors pass the centroid check} -body {
+    set copy [build_copy clean]
+    set result {}
+    foreach cell {abba_nfet_4 abba_pfet_8 mirror_nfet_4_4 mirror_pfet_1_2_6 quad_pfet_4} {
+        lappend result {*}[verdict [judge_copy $copy $cell centroid]]
+    }
+    set result
+} -result {centroid pass centroid pass centroid pass centroid pass centroid pass}
 
 test centroid-quad-renamed {the built quad with A and B named the other way round still passes} -body {
     verdict [judge_copy [build_copy clean] quad_nfet_4 centroid [file join $cases renamed_groups quad_nfet_4.spice]]

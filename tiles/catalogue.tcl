@@ -2,7 +2,7 @@
 set catalogue {
     quad_nfet_4       {cue::quad 1}                   {ring orientation grid centroid}
     quad_nfet_8       {cue::quad 2}                   {ring orientation grid centroid}
-    quad_pfet_4       {cue::quad 1 pfet}              {ring grid centroid}
+    quad_pfet_4       {cue::quad 1 pfet}              {ring orientation grid centroid}
     ring_nfet_unit    {cue::wrap nfet_unit}           {ring grid}
     ring_nfet_split   {cue::wrap nfet_split}          {ring grid}
     ring_nfet_dummy   {cue::wrap nfet_dummy}          {ring grid}
