@@ -69,13 +69,13 @@ signoff cannot judge four properties of these tiles. Extraction does not show a 
 | Check | Holds | Cells |
 |---|---|---|
 | ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on the body net for nfets, an ntap ring on the body (well) net for pfets, whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors | all |
-| orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | quad_nfet_4, quad_nfet_8 |
+| orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | the three quads |
 | grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails | all |
-| centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | quad_nfet_4, quad_nfet_8 |
+| centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers |
 
 A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only.
 
-Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half is the left one.
+Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half of an nfet finger is the left one. Holes are pushed to the right, and the check takes the carrier from the quad's netlist.
 
 The centroid check takes its groups from the netlist's instance names. X<GROUP><n> (one uppercase letter, then a number) is a unit of device GROUP and XDUMMY<n> is a dummy. A layout device is one touching set of rects of its body types:
 
@@ -99,9 +99,12 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | uncross_drains | both halves of every A finger on X and of every B finger on Y, in the layout only | lvs:quad_nfet_4 |
 | drop_guard_ring | no tap pieces in any ring, the rail pin kept | the ring check (LVS and Magic's LU.2 fail as well) |
 | open_guard_ring | one segment of the upper side left out (`ring_missing_segment.patch`) | the ring check alone, since DRC and LVS pass |
-| mirror_finger | the first finger placed mirrored in x, its nets unchanged | the orientation check alone, since DRC and LVS pass |
+| mirror_finger | the first finger of every quad placed mirrored in x, its nets unchanged | the orientation check alone, since DRC and LVS pass |
+| pfet_quad_electron_side | the PMOS quad placed as the NMOS one, so every finger's DA half lies on the electrons' side | the orientation check alone |
+| pin_off_grid | the quads' Y pin drawn 5 nm above its grid point | the grid check |
+| shift_pair_pattern | every row of the ABBA pairs rotated by one unit, netlist alike (`abba_shift_finger.patch`) | the centroid check (11.460 um in x on both pairs) |
 
-The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `pin_off_grid.patch` draws the quad's Y pin 5 nm above its grid point and must fail the grid check, and `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x.
+The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x.
 
 ## Catalogue
 
@@ -109,12 +112,19 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 |---|---|---|---|
 | quad_nfet_4 | MAGAMP quad, one finger a quadrant | X, Y, G, SA, SB, VSS | 300.56 |
 | quad_nfet_8 | two fingers a quadrant | X, Y, G, SA, SB, VSS | 530.06 |
-| ring_nfet_unit | nfet_unit in a ring | D, G, S, VSS | 61.94 |
-| ring_nfet_split | nfet_split in a ring | DA, DB, G, S, VSS | 61.94 |
-| ring_nfet_dummy | nfet_dummy in a ring | R, VSS | 61.94 |
+| quad_pfet_4 | PMOS counterpart of quad_nfet_4 | X, Y, G, SA, SB, VDD | 304.40 |
+| abba_nfet_4 | 4 + 4 nfet_unit, two rows of A B B A | DA, DB, GA, GB, S, VSS | 657.17 |
+| abba_pfet_8 | 8 + 8 pfet_unit, two rows of A B B A A B B A, well and ring on S | DA, DB, GA, GB, S | 1067.80 |
+| mirror_nfet_4_4 | 4 : 4 nfet_unit, A B A B B A B A | DA, DB, G, S, VSS | 645.04 |
+| mirror_pfet_1_2_6 | 1 : 2 : 6 pfet_unit (generator, tail, second-stage load), well and ring on S | DA, DB, DC, G, S | 801.51 |
+| mim_12 | Miller capacitor, 12 units in a 4 x 3 array and a ring of 18 dummies | A, BOT, VSS | 1420.70 |
+| mim_2_2 | 2 : 2 checkerboard and a ring of 12 dummies | A, B, BOT, VSS | 877.94 |
+| mim_8_8 | 8 : 8 checkerboard and a ring of 20 dummies | A, B, BOT, VSS | 1753.10 |
 | res_high_4 | Rb, four res_high_unit in series (37.8 kOhm at tt, 27 C) and two dummies | R0, R1, VSS | 694.04 |
+| ring_nfet_unit, ring_nfet_split, ring_nfet_dummy | one nfet leaf in a ring on VSS | the leaf's ports, VSS | 61.94 |
+| ring_pfet_unit, ring_pfet_split, ring_pfet_dummy | one pfet leaf in a ring on VDD | the leaf's ports, VDD | 63.68 |
 
-The areas are `signoff run signoff/tiles.toml` figures (report.json) at commit 6d59800, and for res_high_4 from a run with `--only drc,lvs,pex,lef` on the commit that added it. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
+The areas are figures of `signoff run signoff/tiles.toml` (report.json) at commit 0baf7de, which ended SIGNOFF PASS. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## Known limits
 
