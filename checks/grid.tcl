@@ -6,8 +6,10 @@ namespace eval check {
 }
 
 # GRID CHECK
-# Every pin's centre must lie on its layer's track grid. A pin on a layer without
-# a grid fails. Returns the failures; an empty list is a pass.
+# Every pin's centre must lie on its layer's track grid, and the cell's lower-left
+# corner must sit at the origin, since a tile is placed by that corner and any
+# offset moves every pin off the grid of the block. A pin on a layer without a
+# grid fails. Returns the failures; an empty list is a pass.
 
 proc check::grid {layout netlist} {
     variable pin_grid
@@ -17,6 +19,19 @@ proc check::grid {layout netlist} {
     }
 
     set failures {}
+    set xs {}
+    set ys {}
+    foreach rect [dict get $layout rects] {
+        lassign $rect type x0 y0 x1 y1
+        lappend xs $x0
+        lappend ys $y0
+    }
+    set left [tcl::mathfunc::min {*}$xs]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    if {$left != 0 || $bottom != 0} {
+        lappend failures "the cell's lower-left corner is at ([um $left], [um $bottom]) um, not at the origin"
+    }
+
     foreach label [dict get $layout labels] {
         if {![dict get $label port]} {
             continue

@@ -37,7 +37,7 @@ The review of the architecture found nine serious failing cases, and the design 
    * - With the pair's n-well on VDD, body effect raises Vsg to 1.25 to 1.31 V. At ss, 0 C, 1.62 V and res low the tail has 0.166 V where it needs 0.183 V, and at ss, 85 C and res low it has 0.218 V against 0.244 V. M5 is then in triode, the quad current is 7 % low and the 1/Kn law is lost.
      - Serious, fixed in the design
      - The pair's n-well is tied to the tail net, which leaves 0.20 and 0.27 V against the 0.18 and 0.24 V needed. The two crossings, ss_cold and ff_hot, are locked corners and run in CI.
-     - ss_cold and ff_hot are already in signoff/magamp.limits.toml. The benches that run there come later (``todo:bench:*``), and the pair's well on the tail net comes with cue::abba (``todo:tile:abba``).
+     - ss_cold and ff_hot are already in signoff/magamp.limits.toml. The benches that run there come later (``todo:bench:*``), and abba_pfet_8 has its n-well and ring on S, the tail net, as built by ``cue::abba pfet 8 S``.
    * - LVS flattens the layout and merges parallel devices, so with a common source a crossed and an uncrossed quad extract alike and the uncross_drains fault is never caught. As a 'tool:' row it would stand open at every release, which signoff refuses. Planting the fault in a crossing table would change the netlist as well.
      - Serious, covered now
      - The quad tile brings out the A and B sources as SA and SB, which magamp_core joins to VSSQ. Merged per source, a crossed quad is 4 um on X and 4 um on Y and an uncrossed one is 8 um on one net, so the tile fails LVS. The fault's patch changes the layout writer only.
@@ -71,7 +71,7 @@ The review also found five minor cases.
      - The noise bench (``todo:bench:noise``).
    * - A centroid check weighted by gate area cannot judge MiM or resistor tiles.
      - The check weighs top-plate area in MiM tiles and body area in resistor tiles.
-     - The centroid check (``todo:check:centroid``).
+     - The centroid check (checks/centroid.tcl), which passes on mim_12, mim_2_2, mim_8_8 and res_high_4 in ``make checks``, and its cases in tests/checks.test.
    * - With the strong-inversion M1b, the input common mode of OP1 rises to about 0.99 V and vbp must reach down to about 0.36 V at ss, 0 C and 1.62 V.
      - OP1's input and output range are checked at that point.
      - The sizing of the hand analysis (``todo:analysis:sizing``).

@@ -204,15 +204,15 @@ test orientation-pfet-built {the orientation check passes on the PMOS quad as bu
 test orientation-pfet-mirror-first {the PMOS quad's first finger mirrored with its nets unchanged fails, alone} -body {
     set results [judge_copy [build_copy mirror_first [file join $faults mirror_finger.patch]] quad_pfet_4 orientation]
     list [verdict $results] [failures $results]
-} -result {{orientation 1} {finger at (5.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+} -result {{orientation 1} {finger at (5.915, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
 
 test orientation-pfet-electron-side {a PMOS quad placed as the NMOS one fails on every finger} -body {
     set results [judge_copy [build_copy electron_side [file join $faults pfet_quad_electron_side.patch]] quad_pfet_4 orientation]
     list [verdict $results] [failures $results]
-} -result {{orientation 4} {finger at (5.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
-finger at (11.235, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
-finger at (4.465, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
-finger at (10.465, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
+} -result {{orientation 4} {finger at (5.915, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (11.915, 5.500) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (5.145, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y
+finger at (11.145, 13.100) um: the favoured half drains into {Y} and the other into {X}, expected X and Y}}
 
 test deflection-carriers {electrons and holes from a lower source go to opposite sides, in every direction} -body {
     set result {}
@@ -295,6 +295,23 @@ test grid-off-y {a metal4 pin 5 nm below its grid line fails} -body {
 test grid-no-grid {a pin on li1, which has no track grid, fails} -body {
     failures [judge_case grid_li/pins.mag grid_on/pins.spice grid]
 } -result {pin D at (0.170, 3.230) um is on locali, which has no track grid}
+
+test grid-origin-x {a cell whose lower-left corner lies 5 nm left of the origin fails} -body {
+    failures [judge_case grid_origin_x/pins.mag grid_on/pins.spice grid]
+} -result {the cell's lower-left corner is at (-0.005, 0.000) um, not at the origin}
+
+test grid-origin-y {a cell whose lower-left corner lies 5 nm below the origin fails} -body {
+    failures [judge_case grid_origin_y/pins.mag grid_on/pins.spice grid]
+} -result {the cell's lower-left corner is at (0.000, -0.005) um, not at the origin}
+
+test grid-well-below-origin {PMOS tiles whose n-well reaches below the origin fail, NMOS tiles pass} -body {
+    set copy [build_copy well_below_origin [file join $faults well_below_origin.patch]]
+    set result {}
+    foreach cell {ring_pfet_unit abba_pfet_8 quad_pfet_4 ring_nfet_unit} {
+        lappend result $cell [failures [judge_copy $copy $cell grid]]
+    }
+    set result
+} -result {ring_pfet_unit {the cell's lower-left corner is at (-0.180, -0.180) um, not at the origin} abba_pfet_8 {the cell's lower-left corner is at (-0.180, -0.180) um, not at the origin} quad_pfet_4 {the cell's lower-left corner is at (-0.180, -0.180) um, not at the origin} ring_nfet_unit {}}
 
 test grid-quad-off {a quad pin one step off its grid fails in both quads, and the other checks pass} -body {
     set copy [build_copy pin_off_grid [file join $faults pin_off_grid.patch]]

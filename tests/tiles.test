@@ -194,6 +194,23 @@ test mirror-plan-garbled {a single entry, a zero, a negative or a word is refuse
     set result
 } -result {1 1 1 1}
 
+test well-rail {an nfet tile sits on VSS, a pfet well on VDD or S} -body {
+    list [cue::well_rail nfet ""] [cue::well_rail nfet VSS] [cue::well_rail pfet ""] \
+        [cue::well_rail pfet VDD] [cue::well_rail pfet S]
+} -result {VSS VSS VDD VDD S}
+
+test well-rail-low {a pfet well on VSS or a drain, and an nfet tile on S, are refused before drawing} -body {
+    set result {}
+    foreach call {{cue::abba pfet 4 VSS} {cue::mirror pfet {1 2} DA} {cue::abba nfet 4 S} {cue::well_rail nokit ""}} {
+        catch $call message
+        lappend result $message
+    }
+    join $result \n
+} -result {cue: a pfet well must be on VDD or S, got 'VSS'
+cue: a pfet well must be on VDD or S, got 'DA'
+cue: an nfet tile sits on VSS, got well 'S'
+cue: device must be nfet or pfet, got 'nokit'}
+
 test abba-netlist {abba_pfet_8 has 8 units on DA and GA, 8 on DB and GB, and four dummies, all bodies on S} -body {
     set plan [cue::abba_plan 8]
     set text [cue::netlist abba_pfet_8 [cue::rows_ports [cue::pair_nets] S] \

@@ -173,6 +173,14 @@ proc cue::finish {netlist} {
     gds write [file join $build gds $cell.gds]
 }
 
+# Outer edge of a ring from the cell origin. An ntap ring's n-well reaches past
+# the ring, so the ring moves in by the well's enclosure to keep the cell's
+# lower-left corner, and with it the pin grid, at the origin.
+proc cue::ring_edge {tap} {
+    variable well_enclosure_nm
+    return [expr {$tap eq "ntap" ? $well_enclosure_nm : 0}]
+}
+
 # RING
 # Draws a tap ring whose inner edge encloses bbox, on the named rail, in the
 # cell being edited: ptap on the substrate, or ntap in an n-well that covers
@@ -238,8 +246,8 @@ proc cue::wrap {leaf} {
     set pitch [pitch metal2]
 
     # place the leaf so that the centre of G, its narrowest port, lands on the metal2 grid
-    set thickness [ring_thickness $tap]
-    set origin [expr {$thickness + $clearance_nm}]
+    set base [expr {[ring_edge $tap] + [ring_thickness $tap]}]
+    set origin [expr {$base + $clearance_nm}]
     set anchor [expr {[dict exists $ports G] ? "G" : [lindex [dict keys $ports] 0]}]
     lassign [dict get $ports $anchor] layer ax0 ay0 ax1 ay1
     set x [expr {[grid_above metal2 $origin] - (($ax0 + $ax1) / 2 - $bx0) % $pitch}]
@@ -248,7 +256,7 @@ proc cue::wrap {leaf} {
     while {$y < $origin} { incr y $pitch }
     place $leaf $x $y
 
-    ring [list $thickness $thickness [expr {$x + $bx1 - $bx0 + $clearance_nm}] \
+    ring [list $base $base [expr {$x + $bx1 - $bx0 + $clearance_nm}] \
         [expr {$y + $by1 - $by0 + $clearance_nm}]] $rail $tap
 
     foreach port [dict keys $ports] {
@@ -291,9 +299,9 @@ proc cue::quad {fingers {device nfet}} {
         1 {G 4980 DA 2900 DB 850 S 2600}]
 
     # tracks on the metal3 grid, bottom to top
-    set thickness [ring_thickness $tap]
+    set base [expr {[ring_edge $tap] + [ring_thickness $tap]}]
     set step [pitch metal3]
-    set inner [expr {$thickness + $clearance_nm}]
+    set inner [expr {$base + $clearance_nm}]
     set track_sb_low [grid_above metal3 [expr {$inner + 200}]]
     set track_sa_low [expr {$track_sb_low + $step}]
     set row0 [expr {$track_sa_low + 520}]
@@ -351,7 +359,7 @@ proc cue::quad {fingers {device nfet}} {
         pin $net metal3 $pin_x $y
     }
 
-    ring [list $thickness $thickness [expr {$join_sb + 150 + $clearance_nm}] \
+    ring [list $base $base [expr {$join_sb + 150 + $clearance_nm}] \
         [expr {$track_sb_high + 170 + $clearance_nm}]] $rail $tap
     finish [quad_netlist $name $fingers $device]
 }

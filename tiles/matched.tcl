@@ -38,8 +38,10 @@ proc cue::rows {name device plan nets rail} {
 
     # channels and rows, bottom to top
     set thickness [ring_thickness $tap]
+    set ring_inner [expr {[ring_edge $tap] + $thickness}]
+    set ring_left [expr {[ring_edge $tap] + $thickness / 2}]
     set step [pitch metal3]
-    set inner [expr {$thickness + $clearance_nm}]
+    set inner [expr {$ring_inner + $clearance_nm}]
     set tracks [dict create]
     set row_y {}
     set y [grid_above metal3 [expr {$inner + 200}]]
@@ -70,7 +72,7 @@ proc cue::rows {name device plan nets rail} {
     set right [expr {$first + ($columns - 1) * $pitch + $width}]
 
     # the ring grows to whole segments, so the right-hand straps aim at its real edge
-    set ring_box [list $thickness $thickness [expr {$right + $clearance_nm}] \
+    set ring_box [list $ring_inner $ring_inner [expr {$right + $clearance_nm}] \
         [expr {$top + 170 + $clearance_nm}]]
     set ring_right [expr {[lindex [dict get [ring_plan $ring_box $tap] inner] 2] + $thickness / 2}]
 
@@ -88,7 +90,7 @@ proc cue::rows {name device plan nets rail} {
                 place $dummy $x $y $orient
                 lassign [placed_port $dummy $x $y $orient R] layer px0 py0 px1 py1
                 set strap_y [expr {($py0 + $py1) / 2}]
-                set ring_x [expr {$flip_x ? $ring_right : $thickness / 2}]
+                set ring_x [expr {$flip_x ? $ring_right : $ring_left}]
                 paint_nm metal1 [expr {min($px0, $ring_x)}] [expr {$strap_y - 150}] \
                     [expr {max($px1, $ring_x)}] [expr {$strap_y + 150}]
                 continue
@@ -119,7 +121,7 @@ proc cue::rows {name device plan nets rail} {
         track $ty $pin_x $unit_right
         pin $net metal3 $pin_x $ty
     }
-    set source_left [expr {$rail eq "S" ? $thickness / 2 : $join_s}]
+    set source_left [expr {$rail eq "S" ? $ring_left : $join_s}]
     set ys [dict get $tracks S]
     foreach ty $ys {
         track $ty $source_left $unit_right
@@ -135,8 +137,8 @@ proc cue::rows {name device plan nets rail} {
     # ring; a well on S is joined to the lowest source track
     if {$rail eq "S"} {
         ring $ring_box S $tap 0
-        via1 [expr {$thickness / 2}] [lindex $ys 0]
-        via2 [expr {$thickness / 2}] [lindex $ys 0]
+        via1 $ring_left [lindex $ys 0]
+        via2 $ring_left [lindex $ys 0]
     } else {
         ring $ring_box $rail $tap
     }
@@ -145,21 +147,15 @@ proc cue::rows {name device plan nets rail} {
 
 # COMMON-CENTROID PAIR
 
-proc cue::abba {device units {well VDD}} {
-    if {$device ni {nfet pfet}} {
-        error "cue::abba: device must be nfet or pfet, got '$device'"
-    }
-    set rail [expr {$device eq "nfet" ? "VSS" : $well}]
+proc cue::abba {device units {well ""}} {
+    set rail [well_rail $device $well]
     rows abba_${device}_$units $device [abba_plan $units] [pair_nets] $rail
 }
 
 # INTERDIGITATED MIRROR
 
-proc cue::mirror {device ratios {well VDD}} {
-    if {$device ni {nfet pfet}} {
-        error "cue::mirror: device must be nfet or pfet, got '$device'"
-    }
-    set rail [expr {$device eq "nfet" ? "VSS" : $well}]
+proc cue::mirror {device ratios {well ""}} {
+    set rail [well_rail $device $well]
     set plan [mirror_plan $ratios]
     rows mirror_${device}_[join $ratios _] $device $plan [mirror_nets $plan] $rail
 }

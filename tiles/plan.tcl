@@ -330,6 +330,30 @@ proc cue::rows_instances {device plan nets rail} {
     return $instances
 }
 
+# Body rail of a pair or mirror. An nfet tile sits on VSS. A pfet well may be on
+# VDD or on the tiles' own source net S, never on a low net that would
+# forward-bias the sources.
+proc cue::well_rail {device well} {
+    switch -- $device {
+        nfet {
+            if {$well ni {"" VSS}} {
+                error "cue: an nfet tile sits on VSS, got well '$well'"
+            }
+            return VSS
+        }
+        pfet {
+            if {$well eq ""} {
+                return VDD
+            }
+            if {$well ni {VDD S}} {
+                error "cue: a pfet well must be on VDD or S, got '$well'"
+            }
+            return $well
+        }
+    }
+    error "cue: device must be nfet or pfet, got '$device'"
+}
+
 proc cue::pair_nets {} {
     return {A {DA GA} B {DB GB}}
 }
