@@ -99,3 +99,39 @@ These cases were found by reading the architecture and the specification, with n
      - Serious, not built yet
      - The startup bench must print the largest absolute error over a 10 us and a 10 ms supply ramp, and fail its run when the DC bias current is below 2 uA. The rule stands in the reason of the bench's pending row until the bench is written.
      - ``todo:bench:startup`` in signoff/pending.
+
+Review of the tile library
+--------------------------
+
+The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, MiM arrays, the resistor string, the grid and centroid checks and the matching benches) was reviewed once it passed signoff, by a reviewer who had no part in it. The reviewer worked in a clone, with Magic extraction of built cells, ngspice runs, patched copies of tiles and crafted inputs to the checks. Nothing serious was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Every PMOS tile had its lower-left corner at (-0.18, -0.18) um, because the n-well reaches 0.18 um past the ntap ring, and its LEF said ORIGIN 0.180 0.180. A tile placed by that corner moves every pin 0.18 um off its grid, and the grid check, which measured pins in the tile's own frame, passed.
+     - Minor, fixed
+     - An ntap ring now starts 0.18 um in from the origin (``cue::ring_edge``), so every tile's corner sits at the origin. The grid check also fails a cell whose lower-left corner is not at the origin.
+     - ``grid-origin-x``, ``grid-origin-y`` and ``grid-well-below-origin`` (with ``well_below_origin.patch``) in tests/checks.test. Every LEF in build/lef says ORIGIN 0.000 0.000.
+   * - The Pelgrom cross-check accepts a mirror bench run at 20 uA instead of 10 uA (sigma ratio 0.875 against a band of 1/1.4 to 1.4), and a pair of 4 + 4 units would sit on the band's edge. The estimate also takes the unit counts and the current from constants rather than from the bench.
+     - Minor
+     - A deterministic check runs each bench with a known threshold shift on the A units, mismatch off, and holds the change of its figure to the first-order prediction.
+     - See doc/matching.md.
+   * - ``cue::abba`` and ``cue::mirror`` accepted any well net. ``cue::abba pfet 4 VSS`` built a pair whose sources would forward-bias into the n-well, and ring, grid, centroid and LVS all passed it.
+     - Minor, fixed
+     - A pfet well is taken on VDD or S only, and an nfet tile only on VSS (``cue::well_rail``).
+     - ``well-rail`` and ``well-rail-low`` in tests/tiles.test.
+   * - The generator's two equal PMOS sources (M3b and M4b, one unit each) cannot be drawn as a mirror, because a symmetric row allows one odd count and ``{1 1}`` or ``{1 1 2 6}`` is refused. mirror_pfet_1_2_6 holds one generator branch, the tail and the second-stage load, so it would straddle magamp_bias and magamp_core.
+     - Minor, open
+     - The ratio lists of the blocks come from the sizing of the hand analysis (``todo:analysis:sizing``). The block layouts then use lists that a row can hold, for example ``{2 2}`` for M3b and M4b at twice the area, or a list in which at most one count is odd. mirror_pfet_1_2_6 stays in the catalogue as the uneven-ratio example.
+     - ``mirror-plan-two-odd`` in tests/tiles.test asserts the refusal. ``todo:layout:magamp_bias`` and ``todo:layout:magamp_core`` in signoff/pending.
+   * - The README did not say which MiM plate faces the substrate. In mim_12 a flat extraction gives 26.7 fF from BOT to VSS and 1.45 fF from A to VSS, and 66.9 fF of wiring between A and BOT on top of 12 x 53 fF.
+     - Minor, documented
+     - The README says that BOT goes on the low-impedance node (the amplifier's output) and A on the first-stage output.
+     - None needed.
+
+The reviewer also found these sound: the hole rule of the PMOS quad, the pair's n-well on the tail (reverse-biased to the substrate and the drains at the operating point), MiM dummies tied to BOT, the A and B wiring parasitics of mim_8_8, mim_2_2 and abba_pfet_8 (the largest difference is 4.1 fF, between GA to DB and GB to DA of abba_pfet_8, which does not move the offset at DC), the source IR drop of abba_pfet_8 (about 0.5 uV between A and B), the exactness of the centroid check, and the benches' null loops. The reviewer did not read tests/tiles.test or tests/res_high_unit.test, and did not look at the resistor's value, LEF obstructions, or a Monte Carlo run on the extracted netlists.

@@ -56,7 +56,7 @@ In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B 
 
 The pair and the mirror share one row writer. Every row holds the same sequence, so a column carries the same group in every row and the stubs that meet in a channel from above and below are on one net. Even rows are placed R0 and odd rows MX, so drains and gates of a row pair share the channel between them and the sources share the channels outside. A pair takes two rows when its A B B A groups divide evenly and one row otherwise, because a taller PMOS pair would put its middle beyond 15 um of the ntap ring (LU.3). A mirror's row spreads half of each count evenly over the left half and mirrors it onto the right, and a group with an odd count takes the middle place, so a ratio list may hold one odd count (1 : 2 : 6 becomes C B C C A C C B C). Dummies are strapped in metal1 to the ring.
 
-The MiM array is the most nearly square one that holds the units, with a ring of dummy units around it. Units are placed in pairs mirrored through the centre, and a group with an odd count takes the centre unit. All bottom plates lie on one metal3 sheet (BOT). Top plates reach a metal4 track in the channel beside them, the tracks alternate B and A, and the A tracks meet on a trunk on the left and the B tracks on one on the right. A dummy's top plate is tied to BOT, so the dummies add no capacitance. At most two groups are routed.
+The MiM array is the most nearly square one that holds the units, with a ring of dummy units around it. Units are placed in pairs mirrored through the centre, and a group with an odd count takes the centre unit. All bottom plates lie on one metal3 sheet (BOT). Top plates reach a metal4 track in the channel beside them, the tracks alternate B and A, and the A tracks meet on a trunk on the left and the B tracks on one on the right. A dummy's top plate is tied to BOT, so the dummies add no capacitance. At most two groups are routed. BOT lies over the substrate (26.7 fF from BOT to VSS in mim_12, against 1.45 fF from A), so BOT goes on the low-impedance node, in the MAGAMP the output, and A on the first-stage output.
 
 In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS.
 
