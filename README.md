@@ -124,7 +124,7 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 | ring_nfet_unit, ring_nfet_split, ring_nfet_dummy | one nfet leaf in a ring on VSS | the leaf's ports, VSS | 61.94 |
 | ring_pfet_unit, ring_pfet_split, ring_pfet_dummy | one pfet leaf in a ring on VDD | the leaf's ports, VDD | 63.68 |
 
-The areas are figures of `signoff run signoff/tiles.toml` (report.json) at commit 0baf7de, which ended SIGNOFF PASS. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
+The areas are figures of `signoff run signoff/tiles.toml` (report.json) at commit 2b24a27, which ended SIGNOFF PASS. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## Known limits
 
