@@ -142,6 +142,18 @@ proc cue::pin {name layer x y} {
     port make $port_count
 }
 
+# metal2 pin on the grid point nearest the centre of a leaf's port rectangle
+proc cue::port_pin {name rect} {
+    lassign $rect layer px0 py0 px1 py1
+    set cx [grid_nearest metal2 [expr {($px0 + $px1) / 2}]]
+    set cy [grid_nearest metal2 [expr {($py0 + $py1) / 2}]]
+    if {![inside $rect $cx $cy]} {
+        error "cue: no metal2 grid point on the pad of pin $name"
+    }
+    via1 $cx $cy
+    pin $name metal2 $cx $cy
+}
+
 # CELLS
 
 proc cue::begin {name} {
@@ -260,15 +272,7 @@ proc cue::wrap {leaf} {
         [expr {$y + $by1 - $by0 + $clearance_nm}]] $rail $tap
 
     foreach port [dict keys $ports] {
-        set rect [placed_port $leaf $x $y R0 $port]
-        lassign $rect layer px0 py0 px1 py1
-        set cx [grid_nearest metal2 [expr {($px0 + $px1) / 2}]]
-        set cy [grid_nearest metal2 [expr {($py0 + $py1) / 2}]]
-        if {![inside $rect $cx $cy]} {
-            error "cue::wrap: no metal2 grid point on port $port of $leaf"
-        }
-        via1 $cx $cy
-        pin $port metal2 $cx $cy
+        port_pin $port [placed_port $leaf $x $y R0 $port]
     }
     finish [wrap_netlist $name $leaf]
 }

@@ -25,16 +25,7 @@ proc cue::rows {name device plan nets rail} {
     set row_count [llength $plan]
 
     # drain and gate nets in track order
-    set shared {}
-    foreach group [lsort [dict keys $nets]] {
-        lappend shared [lindex [dict get $nets $group] 0]
-    }
-    foreach group [lsort [dict keys $nets]] {
-        set gate [lindex [dict get $nets $group] 1]
-        if {$gate ni $shared} {
-            lappend shared $gate
-        }
-    }
+    set shared [rows_signals $nets]
 
     # channels and rows, bottom to top
     set thickness [ring_thickness $tap]

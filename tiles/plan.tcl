@@ -366,17 +366,23 @@ proc cue::mirror_nets {plan} {
     return $nets
 }
 
-proc cue::rows_ports {nets rail} {
-    set ports {}
+# drains by group, then the gates that differ
+proc cue::rows_signals {nets} {
+    set signals {}
     foreach group [lsort [dict keys $nets]] {
-        lappend ports [lindex [dict get $nets $group] 0]
+        lappend signals [lindex [dict get $nets $group] 0]
     }
     foreach group [lsort [dict keys $nets]] {
         set gate [lindex [dict get $nets $group] 1]
-        if {$gate ni $ports} {
-            lappend ports $gate
+        if {$gate ni $signals} {
+            lappend signals $gate
         }
     }
+    return $signals
+}
+
+proc cue::rows_ports {nets rail} {
+    set ports [rows_signals $nets]
     lappend ports S
     if {$rail ne "S"} {
         lappend ports $rail

@@ -109,15 +109,7 @@ proc cue::resistor {name units} {
             if {$net ni {R0 R1}} {
                 continue
             }
-            set rect [dict get $heads $index $side]
-            lassign $rect layer px0 py0 px1 py1
-            set cx [grid_nearest metal2 [expr {($px0 + $px1) / 2}]]
-            set cy [grid_nearest metal2 [expr {($py0 + $py1) / 2}]]
-            if {![inside $rect $cx $cy]} {
-                error "cue::resistor: no metal2 grid point on the $net head"
-            }
-            via1 $cx $cy
-            pin $net metal2 $cx $cy
+            port_pin $net [dict get $heads $index $side]
         }
     }
     finish [resistor_netlist $name $units]
