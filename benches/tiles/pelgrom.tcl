@@ -238,12 +238,24 @@ proc pelgrom::read_gm_over_id {output} {
     return $value
 }
 
-# gm/Id of the mirror's unit at its own current, with the kit's typical models
-proc pelgrom::gm_over_id {kit work} {
+# gm/Id of the mirror's unit with the kit's typical models, at the deck's own
+# 2.5 uA or at CURRENT in A
+proc pelgrom::gm_over_id {kit work {current ""}} {
     variable here
     set library [file join $kit sky130.lib.spice]
     slurp $library
     set lines [split [slurp [file join $here unit_op.sp]] \n]
+    if {$current ne ""} {
+        if {![is_number $current] || $current <= 0} {
+            error "pelgrom: bad unit current '$current'"
+        }
+        set index [lsearch -regexp $lines {^Iunit\s}]
+        if {$index < 0} {
+            error "pelgrom: unit_op.sp has no Iunit source"
+        }
+        set source [regexp -all -inline {\S+} [lindex $lines $index]]
+        lset lines $index [join [lreplace $source 3 end $current] " "]
+    }
 
     file mkdir $work
     set handle [open [file join $work .spiceinit] w]
