@@ -22,9 +22,13 @@ signoff:
 	signoff run signoff/magamp.toml || status=1; \
 	exit $$status
 
-# measured matching sigmas against the Pelgrom estimates, after a signoff run
+# measured matching sigmas against the Pelgrom estimates, after a signoff run,
+# then the benches' response to a known gate offset
 matching:
-	tclsh benches/tiles/pelgrom.tcl build/signoff/tiles/spec/values.csv
+	@status=0; \
+	tclsh benches/tiles/pelgrom.tcl build/signoff/tiles/spec/values.csv || status=1; \
+	tclsh benches/tiles/sensitivity.tcl || status=1; \
+	exit $$status
 
 test: all
 	@status=0; \

@@ -206,12 +206,15 @@ proc sensitivity::simulate {deck netlist cell figure variants work} {
     puts $handle [join $lines \n]
     close $handle
 
-    if {[catch {exec env SPICE_USERINIT_DIR=$work ngspice -b $path 2>@1} output]} {
-        error "sensitivity: ngspice failed on $path: [lindex [split [string trim $output] \n] end]"
-    }
+    set failed [catch {exec env SPICE_USERINIT_DIR=$work ngspice -b $path 2>@1} output]
     set handle [open [file join $work ngspice.log] w]
     puts -nonewline $handle $output
     close $handle
+    if {$failed} {
+        set lines [split [string trim $output] \n]
+        set index [lsearch -regexp $lines {(?i)error|undefined|cannot|unknown}]
+        error "sensitivity: ngspice failed on $path: [string trim [lindex $lines [expr {$index < 0 ? "end" : $index}]]]"
+    }
     return [read_figures $output $figure [dict keys $variants]]
 }
 
@@ -309,6 +312,9 @@ proc sensitivity::check {bench built work deck netlist} {
     set cell [dict get $setting cell]
     set figure [dict get $setting figure]
     set reference [file join $built $cell.spice]
+    if {![file isfile $reference]} {
+        error "sensitivity: no built netlist $reference, run make tiles"
+    }
 
     if {$bench eq "pair"} {
         set cases [pair_cases $reference]
