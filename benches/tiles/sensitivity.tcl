@@ -186,7 +186,7 @@ proc sensitivity::simulate {deck netlist cell figure variants work} {
     set units [shifted_netlist $netlist $cell $shifted]
     set instance [dict get $parts instance]
 
-    set lines [list [dict get $parts title] ".lib $library tt" ".param vdd=$vdd" ".include $shifted"]
+    set lines [list [dict get $parts title] ".lib $library tt" ".temp 27" ".param vdd=$vdd" ".include $shifted"]
     lappend lines {*}[dict get $parts netlist] .control
     foreach {name shifted_units} $variants {
         lappend lines "echo sensitivity variant $name"
@@ -253,7 +253,9 @@ proc sensitivity::read_figures {output figure names} {
 
 # PREDICTIONS
 # Every shifted unit sees its gate dVt above the cell's gate net, which to
-# first order is a delvto of -dVt.
+# first order is a delvto of -dVt. The offset is not applied through delvto
+# because the pfet unit's current responds about 2 % more to delvto than to
+# its gate, which would use up the band.
 
 # gm/Id of one nfet unit at I, cached for the run
 proc sensitivity::gm_over_id {current work} {
@@ -268,9 +270,9 @@ proc sensitivity::gm_over_id {current work} {
 # Variants and predicted changes of the pair: {name units change ...}. The
 # loop holds I(DA) = I(DB), so an offset on every A unit moves gate B by
 # exactly dVt and one unit of NA moves it by dVt / NA.
-proc sensitivity::pair_cases {built} {
+proc sensitivity::pair_cases {built cell} {
     variable offset
-    set groups [dict get [read_cell $built abba_pfet_8] groups]
+    set groups [dict get [read_cell $built $cell] groups]
     set a [lsort -dictionary [dict get $groups A]]
     set b [dict get $groups B]
     set units [llength $a]
@@ -282,9 +284,10 @@ proc sensitivity::pair_cases {built} {
 
 # Variants and predicted changes of the mirror. An offset on the input units
 # lowers v(G) by dVt to first order, so the output current falls by gm/Id dVt.
-proc sensitivity::mirror_cases {built current work} {
+# DB is held at v(DA), so gds moves both halves alike and drops out.
+proc sensitivity::mirror_cases {built cell current work} {
     variable offset
-    set groups [dict get [read_cell $built mirror_nfet_4_4] groups]
+    set groups [dict get [read_cell $built $cell] groups]
     set a [dict get $groups A]
     set b [dict get $groups B]
     set gm [gm_over_id [expr {$current / [llength $a]}] $work]
@@ -304,7 +307,8 @@ proc sensitivity::agrees {predicted measured} {
 
 # MAIN
 
-# Runs one bench and prints its changes; returns the number that disagree
+# One bench, printed change by change. Returns the number of changes that
+# disagree with their predictions.
 proc sensitivity::check {bench built work deck netlist} {
     variable benches
     variable offset
@@ -317,10 +321,10 @@ proc sensitivity::check {bench built work deck netlist} {
     }
 
     if {$bench eq "pair"} {
-        set cases [pair_cases $reference]
+        set cases [pair_cases $reference $cell]
     } else {
         set current [dict get $setting current]
-        set cases [mirror_cases $reference $current [file join $work op]]
+        set cases [mirror_cases $reference $cell $current [file join $work op]]
         set unit_current [expr {$current / [count $reference $cell A]}]
         puts [format "%-7s gm/Id %.3f /V at %.4g uA a unit" $bench \
             [gm_over_id $unit_current [file join $work op]] [expr {1e6 * $unit_current}]]
@@ -351,8 +355,14 @@ proc sensitivity::check {bench built work deck netlist} {
         if {$verdict ne "agrees"} {
             incr failures
         }
+        set shifted 0
+        foreach unit $units {
+            if {[dict exists $present $unit]} {
+                incr shifted
+            }
+        }
         puts [format "%-7s %-4s %d unit(s) at %+g mV: change %+.6f, predicted %+.6f, ratio %.4f, %s" \
-            $bench $name [llength $units] [expr {1e3 * $offset}] $measured $change \
+            $bench $name $shifted [expr {1e3 * $offset}] $measured $change \
             [expr {$measured / $change}] $verdict]
     }
     return $failures
