@@ -66,3 +66,45 @@ The schematic and layout runs draw the same seeds, but the extracted netlist ord
         build/signoff/tiles.sim.mirror/spec/values.csv build/signoff/tiles/spec/values.csv
 
 The results come from these commands at commit deea295, after `make tiles`. The 300-sample column comes from the same `signoff sim` commands with `--samples 300`.
+
+## Sensitivity check
+
+The Pelgrom comparison needs a wide band because of sampling noise, so it cannot tell a bench at the wrong current or on the wrong cell from a lucky draw. A second check therefore runs without mismatch. benches/tiles/sensitivity.tcl runs each bench with the kit's typical models at 27 C, vdd = 1.8 V and the cell netlist from build/spice, first as built and then with a gate offset of dVt = +1 mV on chosen units. The offset is applied in a copy of the netlist under build/sensitivity, in which the gate of every A and B unit is fed through its own zero-volt source. All variants are set by `alter` in one ngspice session, and the bench's own control block is repeated for each of them.
+
+A unit whose gate sits dVt above the gate net behaves, to first order, like one with a delvto of -dVt. We apply the offset at the gate and not through delvto, because the current of the pfet unit responds 1.8 % more strongly to delvto than to its gate, which would use most of the band.
+
+The predicted changes follow from the definitions of the figures:
+
+- Pair, every A unit: the loop restores I(DB) = I(DA) by raising gate B by exactly dVt, so `vos_mv` rises by 1000 dVt.
+- Pair, every B unit: `vos_mv` falls by 1000 dVt.
+- Pair, XA1 alone: one of NA units carries the offset, so `vos_mv` rises by 1000 dVt / NA.
+- Mirror, every A unit: v(G) falls by dVt at the fixed input current, so the output current and `error_pct` fall by 100 gm/Id dVt.
+- Mirror, every B unit: `error_pct` rises by 100 gm/Id dVt.
+
+NA is the number of XA instances in the built netlist. gm/Id is that of one unit at the row's 10 uA divided by NA, from benches/tiles/unit_op.sp run at that current (13.017 /V at 2.5 uA). DB is held at v(DA), so the drain conductance moves both halves alike and drops out of the mirror prediction.
+
+| Bench | Units offset | Predicted | Simulated | Ratio |
+|---|---|---|---|---|
+| pair (mV) | 8 A | +1.000000 | +0.999984 | 1.0000 |
+| pair (mV) | 8 B | -1.000000 | -0.999984 | 1.0000 |
+| pair (mV) | XA1 | +0.125000 | +0.124534 | 0.9963 |
+| mirror (%) | 4 A | -1.301727 | -1.295662 | 0.9953 |
+| mirror (%) | 4 B | +1.301727 | +1.306090 | 1.0034 |
+
+Both figures are zero as built, to within 1e-6 of their units. The check fails when any change lies outside 2 % of its prediction. The differences above are the second-order term of the 1 mV step. They reverse with the sign of dVt (at -1 mV the ratios are 1.0037, 1.0034 and 0.9953) and scale with its size, and they stay below 1.5 % even at the weak-inversion limit of gm/Id. The band is four times the largest of them and refuses the wrong benches below by a wide margin.
+
+| Input (tests/cases/sensitivity) | Ratios of simulated to predicted change |
+|---|---|
+| mirror bench at 20 uA | 0.736 (A), 0.740 (B) |
+| pair bench printing V | 0.0010 (all three) |
+| pair bench with v(ga) - v(gb) | -1.000, -1.000, -0.996 |
+| mirror bench with I(DA) / I(DB) | -1.008 (A), -0.990 (B) |
+| abba_pfet_8 with 4 + 4 units | 1.000, 1.000, 1.996 (XA1) |
+
+At 20 uA every unit carries 5 uA, where gm/Id is 9.61 /V, and 9.61 / 13.02 = 0.738. Note that the changes of a whole pair side depend neither on the unit count nor on the current, so a 4 + 4 pair is refused by XA1 alone, and the 5 uA of the pair bench is not checked. A missing netlist, an ngspice error, a missing or non-numeric figure, and a deck that places the cell more than once or brings its own netlist all stop the script with exit 1.
+
+    make tiles
+    tclsh benches/tiles/sensitivity.tcl
+    tclsh tests/sensitivity.test
+
+The tables come from these commands at commit 1f88172. The script also runs at the end of `make matching` and takes about 12 s in three single-threaded ngspice sessions.
