@@ -91,7 +91,7 @@ NA is the number of XA instances in the built netlist. gm/Id is that of one unit
 | mirror (%) | 4 A | -1.301727 | -1.295662 | 0.9953 |
 | mirror (%) | 4 B | +1.301727 | +1.306090 | 1.0034 |
 
-Both figures are zero as built, to within 1e-6 of their units. The check fails when any change lies outside 2 % of its prediction. The differences above are the second-order term of the 1 mV step. They reverse with the sign of dVt (at -1 mV the ratios are 1.0037, 1.0034 and 0.9953) and scale with its size, and they stay below 1.5 % even at the weak-inversion limit of gm/Id. The band is four times the largest of them and refuses the wrong benches below by a wide margin.
+As built, the pair prints 1.1e-9 mV and the mirror 1.0e-10 %. The check fails when any change lies outside 2 % of its prediction. The differences above are the second-order term of the 1 mV step. They reverse with the sign of dVt (at -1 mV the ratios of XA1, mirror A and mirror B are 1.0037, 1.0034 and 0.9953) and scale with its size. The term is close to gm/Id dVt / 2, so it would stay below 1.5 % even at the weak-inversion limit of gm/Id (about 28 /V). The band is four times the largest difference seen and refuses the wrong benches below by a wide margin.
 
 | Input (tests/cases/sensitivity) | Ratios of simulated to predicted change |
 |---|---|
