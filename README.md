@@ -14,7 +14,7 @@ The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sk
 
 Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
 
-The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at most 1.0 mV over 40 fixed-seed mismatch samples at the typical corner, after extraction). The mirror error row of mirror_nfet_4_4 is stretch, printed only. Both benches, their mismatch mechanism and the Pelgrom estimates they are held against are described in doc/matching.md. `make matching` compares the sigmas of the last signoff run with those estimates and fails outside a factor of 1.4 either way.
+The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at most 1.0 mV over 40 fixed-seed mismatch samples at the typical corner, after extraction). The mirror error row of mirror_nfet_4_4 is stretch, printed only. Both benches, their mismatch mechanism and the Pelgrom estimates they are held against are described in doc/matching.md. `make matching` compares the sigmas of the last signoff run with those estimates and fails outside a factor of 1.4 either way. It then runs both benches without mismatch, with a 1 mV gate offset on chosen units, and fails when a figure's change lies more than 2 % from its first-order prediction, which refuses a bench at the wrong current, in the wrong unit or with the wrong sign.
 
 ## Leaves
 

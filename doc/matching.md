@@ -52,7 +52,7 @@ Given signoff's values.csv files, the script compares each measured sigma with i
 
 | Row | Limit | Estimate | Schematic, 40 samples | Layout, 40 samples | Schematic, 300 samples |
 |---|---|---|---|---|---|
-| pair_offset_sigma (mV) | 1.0 | 0.732 | 0.885 | 0.707 | 0.744 |
+| pair_offset_sigma (mV) | 1.0 | 0.732 | 0.885 | 0.771 | 0.744 |
 | mirror_error_sigma (%) | 1.0, stretch | 0.801 | 0.945 | 0.785 | 0.834 |
 
 The schematic and layout runs draw the same seeds, but the extracted netlist orders its devices differently, so each device receives another draw. The 300-sample runs agree with the estimates to within 2 % and 4 %. Taking the 300-sample 0.744 mV as the true sigma, a 40-sample run would exceed the 1.0 mV limit with a probability of about 0.2 %.
@@ -65,7 +65,7 @@ The schematic and layout runs draw the same seeds, but the extracted netlist ord
     tclsh benches/tiles/pelgrom.tcl build/signoff/tiles.sim.pair/spec/values.csv \
         build/signoff/tiles.sim.mirror/spec/values.csv build/signoff/tiles/spec/values.csv
 
-The results come from these commands at commit deea295, after `make tiles`. The 300-sample column comes from the same `signoff sim` commands with `--samples 300`.
+The results come from these commands at commit deea295, after `make tiles`, except the layout figure of the pair. That one comes from `signoff run signoff/tiles.toml` at commit 2b24a27, after the PMOS tiles moved in by the n-well's enclosure. The extraction then numbered the pair's devices differently, so the same seeds gave other draws, and the figure moved from 0.707 to 0.771 mV (ratio 1.053 to the estimate). The 300-sample column comes from the same `signoff sim` commands with `--samples 300`.
 
 ## Sensitivity check
 
