@@ -118,9 +118,9 @@ The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, Mi
      - An ntap ring now starts 0.18 um in from the origin (``cue::ring_edge``), so every tile's corner sits at the origin. The grid check also fails a cell whose lower-left corner is not at the origin.
      - ``grid-origin-x``, ``grid-origin-y`` and ``grid-well-below-origin`` (with ``well_below_origin.patch``) in tests/checks.test. Every LEF in build/lef says ORIGIN 0.000 0.000.
    * - The Pelgrom cross-check accepts a mirror bench run at 20 uA instead of 10 uA (sigma ratio 0.875 against a band of 1/1.4 to 1.4), and a pair of 4 + 4 units would sit on the band's edge. The estimate also takes the unit counts and the current from constants rather than from the bench.
-     - Minor
-     - A deterministic check runs each bench with a known threshold shift on the A units, mismatch off, and holds the change of its figure to the first-order prediction.
-     - See doc/matching.md.
+     - Minor, fixed
+     - A deterministic check runs each bench without mismatch and with a 1 mV gate offset on chosen units, and holds the change of its figure within 2 % of the first-order prediction. A mirror bench at 20 uA gives ratios of 0.736 and 0.740 there and is refused. The pair's own 5 uA is still not checked, because a pair's offset does not depend on its current.
+     - benches/tiles/sensitivity.tcl in ``make matching``, and tests/sensitivity.test with the wrong benches in tests/cases/sensitivity.
    * - ``cue::abba`` and ``cue::mirror`` accepted any well net. ``cue::abba pfet 4 VSS`` built a pair whose sources would forward-bias into the n-well, and ring, grid, centroid and LVS all passed it.
      - Minor, fixed
      - A pfet well is taken on VDD or S only, and an nfet tile only on VSS (``cue::well_rail``).
