@@ -103,7 +103,7 @@ These cases were found by reading the architecture and the specification, with n
 Review of the tile library
 --------------------------
 
-The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, MiM arrays, the resistor string, the grid and centroid checks and the matching benches) was reviewed once it passed signoff, by a reviewer who had no part in it. The reviewer worked in a clone, with Magic extraction of built cells, ngspice runs, patched copies of tiles and crafted inputs to the checks. Nothing serious was found.
+The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, MiM arrays, the resistor string, the grid and centroid checks and the matching benches) was reviewed once it passed signoff. The review was run apart from the work that built the library, in a clone of the project, with Magic extraction of built cells, ngspice runs, patched copies of tiles and crafted inputs to the checks, and it reported only faults that it could show. Nothing serious was found.
 
 .. list-table::
    :header-rows: 1
@@ -134,4 +134,4 @@ The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, Mi
      - The README says that BOT goes on the low-impedance node (the amplifier's output) and A on the first-stage output.
      - None needed.
 
-The reviewer also found these sound: the hole rule of the PMOS quad, the pair's n-well on the tail (reverse-biased to the substrate and the drains at the operating point), MiM dummies tied to BOT, the A and B wiring parasitics of mim_8_8, mim_2_2 and abba_pfet_8 (the largest difference is 4.1 fF, between GA to DB and GB to DA of abba_pfet_8, which does not move the offset at DC), the source IR drop of abba_pfet_8 (about 0.5 uV between A and B), the exactness of the centroid check, and the benches' null loops. The reviewer did not read tests/tiles.test or tests/res_high_unit.test, and did not look at the resistor's value, LEF obstructions, or a Monte Carlo run on the extracted netlists.
+The review also found these sound: the hole rule of the PMOS quad, the pair's n-well on the tail (reverse-biased to the substrate and the drains at the operating point), MiM dummies tied to BOT, the A and B wiring parasitics of mim_8_8, mim_2_2 and abba_pfet_8 (the largest difference is 4.1 fF, between GA to DB and GB to DA of abba_pfet_8, which does not move the offset at DC), the source IR drop of abba_pfet_8 (about 0.5 uV between A and B), the exactness of the centroid check, and the benches' null loops. The review did not read tests/tiles.test or tests/res_high_unit.test, and did not look at the resistor's value, LEF obstructions, or a Monte Carlo run on the extracted netlists.

@@ -185,6 +185,11 @@ proc cue::finish {netlist} {
     gds write [file join $build gds $cell.gds]
 }
 
+# tap ring of a device kind
+proc cue::tap_of {device} {
+    return [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+}
+
 # Outer edge of a ring from the cell origin. An ntap ring's n-well reaches past
 # the ring, so the ring moves in by the well's enclosure to keep the cell's
 # lower-left corner, and with it the pin grid, at the origin.
@@ -227,8 +232,6 @@ proc cue::ring {bbox rail {tap ptap} {with_pin 1}} {
         set margin $well_enclosure_nm
         paint_nm nwell [expr {$ox0 - $margin}] [expr {$oy0 - $margin}] \
             [expr {$ox1 + $margin}] [expr {$oy1 + $margin}]
-        dict set plan well [list [expr {$ox0 - $margin}] [expr {$oy0 - $margin}] \
-            [expr {$ox1 + $margin}] [expr {$oy1 + $margin}]]
     }
     if {!$with_pin} {
         return $plan
@@ -250,7 +253,9 @@ proc cue::ring {bbox rail {tap ptap} {with_pin 1}} {
 proc cue::wrap {leaf} {
     variable clearance_nm
     set name ring_$leaf
-    lassign [expr {[string match pfet_* $leaf] ? {ntap VDD} : {ptap VSS}}] tap rail
+    set device [lindex [split $leaf _] 0]
+    set tap [tap_of $device]
+    set rail [well_rail $device ""]
     begin $name
 
     lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
@@ -285,8 +290,8 @@ proc cue::wrap {leaf} {
 
 proc cue::quad {fingers {device nfet}} {
     variable clearance_nm
-    set rail [quad_rail $device]
-    set tap [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+    set rail [well_rail $device ""]
+    set tap [tap_of $device]
     set leaf ${device}_split
     set name quad_${device}_[expr {4 * $fingers}]
     begin $name

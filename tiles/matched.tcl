@@ -11,7 +11,7 @@ proc cue::rows {name device plan nets rail} {
     if {[llength $plan] < 1 || [llength $plan] > 2} {
         error "cue::rows: one or two rows, got [llength $plan]"
     }
-    set tap [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+    set tap [tap_of $device]
     set unit ${device}_unit
     set dummy ${device}_dummy
     begin $name

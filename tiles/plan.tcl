@@ -148,7 +148,7 @@ proc cue::quad_plan {fingers {device nfet}} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "cue::quad: fingers per quadrant must be a positive integer, got '$fingers'"
     }
-    quad_rail $device
+    well_rail $device ""
     lassign [expr {$device eq "pfet" ? {MY MX} : {R0 R180}}] lower upper
     set plan {}
     for {set column 0} {$column < 2 * $fingers} {incr column} {
@@ -194,16 +194,8 @@ proc cue::netlist {cell ports instances} {
     return $text
 }
 
-# body rail of each device kind in the quad
-proc cue::quad_rail {device} {
-    if {![dict exists {nfet VSS pfet VDD} $device]} {
-        error "cue::quad: device must be nfet or pfet, got '$device'"
-    }
-    return [dict get {nfet VSS pfet VDD} $device]
-}
-
 proc cue::quad_instances {fingers {device nfet}} {
-    set rail [quad_rail $device]
+    set rail [well_rail $device ""]
     set instances {}
     set count [dict create A 0 B 0]
     foreach finger [quad_plan $fingers $device] {
@@ -215,7 +207,7 @@ proc cue::quad_instances {fingers {device nfet}} {
 }
 
 proc cue::quad_netlist {cell fingers {device nfet}} {
-    return [netlist $cell [list X Y G SA SB [quad_rail $device]] [quad_instances $fingers $device]]
+    return [netlist $cell [list X Y G SA SB [well_rail $device ""]] [quad_instances $fingers $device]]
 }
 
 proc cue::wrap_netlist {cell leaf} {
