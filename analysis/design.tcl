@@ -1,0 +1,15 @@
+namespace eval design {
+    variable bias 5e-6              ;# generator branch current at tt, A
+    variable pair_units 4           ;# M1, M2: pfet_unit each side
+    variable quad_fingers 2         ;# M3, M4: split-drain fingers each
+    variable source_units 10        ;# M3b, M4b: pfet_unit each
+    variable tail_ratio 2           ;# M5 over M3b
+    variable load_ratio 6           ;# M7 over M3b
+    variable generator_width 4      ;# M1b, um
+    variable generator_length 18    ;# M1b and M2b, um
+    variable generator_ratio 4      ;# A, M2b over M1b
+    variable rb_units 4             ;# res_high_unit in series
+    variable miller_units 12        ;# mim_unit
+    variable op1_units 1            ;# OP1 pair and load: nfet_unit and pfet_unit each side
+    variable startup_pullup {0.42 20 3} ;# start-up pull-up: W, L in um, devices in series
+}
