@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles test units checks signoff matching clean
+.PHONY: all tiles test units checks signoff matching analysis kit clean
 
 all: tiles
 
@@ -30,11 +30,25 @@ matching:
 	tclsh benches/tiles/sensitivity.tcl || status=1; \
 	exit $$status
 
+# hand analysis on the committed kit fit, after checking that the fit is what
+# its generator gives today
+analysis:
+	@mkdir -p build/analysis
+	@tclsh analysis/kit_fit.tcl -o build/analysis/kit.txt > /dev/null
+	@cmp -s analysis/kit.txt build/analysis/kit.txt || \
+		{ echo "analysis/kit.txt differs from a fresh run of analysis/kit_fit.tcl"; exit 1; }
+	tclsh analysis/magamp.tcl
+
+# refit the kit after a change to analysis/design.tcl
+kit:
+	tclsh analysis/kit_fit.tcl
+
 test: all
 	@status=0; \
 	tclsh tests/all.tcl > build/units.out 2>&1 || status=1; \
 	cat build/units.out; \
 	$(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory analysis || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \

@@ -590,6 +590,9 @@ proc hand::sizing {kit corners} {
     for {set length 4} {$length <= 20} {incr length} {
         set ratio [expr {double($design::generator_width) / $length}]
         if {[catch {bias $kit tt 27 $ratio [dict get $chosen rb_units]} current]} {
+            if {![string match "*no operating point*" $current]} {
+                error $current
+            }
             continue
         }
         set error [expr {abs($current - $design::bias)}]
