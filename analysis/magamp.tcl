@@ -45,7 +45,7 @@ namespace eval hand {
         op1_tail_mv     "minor: OP1 input range at ss, 0 C, 1.62 V"
         pair_vov_mv     "none: architecture rule for M1 and M2"
         m1b_vov_mv      "serious: generator in moderate inversion"
-        startup_ua      "second review: startup bench"
+        startup_ua      "none: architecture rule for the start-up branch"
     }
 }
 source [file join $hand::here design.tcl]

@@ -25,11 +25,11 @@ The review of the architecture found nine serious failing cases, and the design 
    * - The body value of res_xhigh_po is an expression of its own voltage, so ngspice handles it as a behavioural resistor and drops the card's -2470 ppm/C. A plain resistor with the same card reads 31.9, 29.9 and 25.8 kOhm at 0, 27 and 85 C, while the kit part stays at 30.0 kOhm. A generator tuned on it passes CI and misses the drift row by the kit's own card (1332 to 2100 ppm/C with the coefficient applied).
      - Serious, fixed in the design
      - Rb is res_high_po, whose +514 ppm/C ngspice does apply. res_xhigh_po is not used, and the design notes give the reason.
-     - The kit-exponent script of the hand analysis, which fits Rb's coefficient from the kit (``todo:analysis:equations``), then the field bench at every corner (``todo:bench:field``).
+     - The kit fit of the hand analysis (``make analysis``), which gives res_high_unit +495.7 ppm/C against +498.5 ppm/C from the res_high_unit study, then the field bench at every corner (``todo:bench:field``).
    * - The field-offset formula was low by a factor of 2, and the field source's direction was stated so that it flipped the sign. The current taken from X is mirrored into Y, so the pair's currents differ by theta B Iq. At tt a short run gave 67.1 mV/T at the output against 33.5 mV/T from the old formula. The drift row is a ratio of magnitudes and sees neither error.
      - Serious, fixed in the design
      - Vosm = theta(T) B Iq / gm1. The field source is written in node terms and draws current out of X into Y.
-     - One field-bench point at B = +1 T at tt against 11 theta Iq / gm1 from the hand analysis, within 5 % and with the predicted sign (``todo:analysis:equations``, ``todo:bench:field``).
+     - The hand analysis predicts +68.7 mV/T at the output at tt (doc/hand_analysis.md, and the test field-point-output in tests/analysis.test). One field-bench point at B = +1 T at tt must meet it within 5 % and with its sign (``todo:bench:field``).
    * - Cc was sized at the slowest corner, but the least phase margin is at ff_cold, where a MiM unit is 46 fF and gm1 is 56 uS. Six units give 49.8 degrees there. With R1 = 100 kOhm and R2 = 1 MOhm the pole at the input costs another 9 degrees, and 8 units give 48.1 to 48.3 degrees.
      - Serious, fixed in the design
      - Cc is sized at ff_cold and at the crossings in steps of 4 units, which gives 12 units and about 66 degrees at ff_cold. The benches use R1 = 10 kOhm and R2 = 100 kOhm. A quarter of the array (3 units) gives about 30 degrees, so the quarter_miller fault still fails the phase-margin row.
@@ -74,7 +74,7 @@ The review also found five minor cases.
      - The centroid check (checks/centroid.tcl), which passes on mim_12, mim_2_2, mim_8_8 and res_high_4 in ``make checks``, and its cases in tests/checks.test.
    * - With the strong-inversion M1b, the input common mode of OP1 rises to about 0.99 V and vbp must reach down to about 0.36 V at ss, 0 C and 1.62 V.
      - OP1's input and output range are checked at that point.
-     - The sizing of the hand analysis (``todo:analysis:sizing``).
+     - The OP1 budgets of the hand analysis (``make analysis``), which moved OP1's output onto a level shifter (see the review of the hand analysis below), then the block netlists (``todo:netlist:magamp_bias``).
 
 The offset sigma of 1.6 to 1.9 mV (40 and 80 samples at tt), the DC gain of about 91 dB at tt, the tail headroom at ss, 0 C and 1.62 V with nominal res, and the quarter_miller fault (7 to 30 degrees) came out as the design expected.
 
@@ -127,7 +127,7 @@ The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, Mi
      - ``well-rail`` and ``well-rail-low`` in tests/tiles.test.
    * - The generator's two equal PMOS sources (M3b and M4b, one unit each) cannot be drawn as a mirror, because a symmetric row allows one odd count and ``{1 1}`` or ``{1 1 2 6}`` is refused. mirror_pfet_1_2_6 holds one generator branch, the tail and the second-stage load, so it would straddle magamp_bias and magamp_core.
      - Minor, open
-     - The ratio lists of the blocks come from the sizing of the hand analysis (``todo:analysis:sizing``). The block layouts then use lists that a row can hold, for example ``{2 2}`` for M3b and M4b at twice the area, or a list in which at most one count is odd. mirror_pfet_1_2_6 stays in the catalogue as the uneven-ratio example.
+     - The sizing of the hand analysis gives M3b and M4b 10 units each, M5 20 and M7 60, which a row can hold (``{10 10}``, or ``{10 10 20 60}`` across the blocks). The single units that feed MD and MB make two odd counts, so they are drawn as a pair of their own or grown to 2 units each. mirror_pfet_1_2_6 stays in the catalogue as the uneven-ratio example.
      - ``mirror-plan-two-odd`` in tests/tiles.test asserts the refusal. ``todo:layout:magamp_bias`` and ``todo:layout:magamp_core`` in signoff/pending.
    * - The README did not say which MiM plate faces the substrate. In mim_12 a flat extraction gives 26.7 fF from BOT to VSS and 1.45 fF from A to VSS, and 66.9 fF of wiring between A and BOT on top of 12 x 53 fF.
      - Minor, documented

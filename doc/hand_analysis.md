@@ -1,0 +1,163 @@
+# Hand analysis of the MAGAMP
+
+The MAGAMP turns a field normal to the die into input offset. The field model draws theta(T) B Iq / 2 out of X and delivers it into Y, the mirror copies the loss on X into Y, and the pair sees a current difference of theta B Iq. Referred to the input,
+
+    Vosm = theta(T) B Iq / gm1,   theta(T) = 0.03 /T x (T / 300 K)^-1.5
+
+With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
+
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit b0b40d7. The design variants come from the same code, with the design table's values overridden in a separate Tcl session and the kit refitted for each.
+
+## Equations
+
+The amplifier paper's Equations 1 to 3 are coded as printed (`hand::equation1` to `hand::equation3`), with the paper's gain factor K = kn / 2 and its constants C1 and C3. Our own forms use kn = mu Cox.
+
+| Paper | Our form | They agree when |
+|---|---|---|
+| Equation 1, Vosm = C1 Kn B sqrt(Ids) / (2 sqrt(Kp) (W/L)m1) | Vosm = theta B Iq / gm1, gm1 = sqrt(2 kp (W/L)1 Iq / 2) | C1 Kn = 2 theta, Ids = Iq / 2, Kp = kp / 2 and W/L = 1 |
+| Equation 2, Vosm = C3 B sqrt(Kn Ids) | the same with Kn = Kp | C3 = C1 / (2 W/L) |
+| Equation 3, Ibias = ((sqrt A - 1) / sqrt A)^2 / (Rb^2 Kn (W/L)) | Ibias = 2 (1 - 1/sqrt A)^2 / (kn (W/L)1b Rb^2) | W/L is that of the narrower device, M1b |
+
+The printed Equation 1 has (W/L)m1 outside the square root. At the paper's unity W/L the two readings coincide, and our form takes gm1 from the square law.
+
+Equation 3 ignores thresholds. M2b's source sits at Ibias Rb above VSS, and its threshold rises with it (0.218 V/V at tt, from two fits at Vsb = 0.19 and 0.29 V). The analysis therefore solves
+
+    Ibias Rb = Vgs1 - Vgs2,   Vgs = Vt + sqrt(2 I / (k W/L)),   Vt2 = Vt2(0.19 V) + 0.218 (Ibias Rb - 0.19 V)
+
+which is a quadratic in sqrt(Ibias), and takes its larger root. Against an ngspice run of the generator at tt with an ideal OP1 and the same devices, it gives 4.513, 5.083 and 6.384 uA at 0, 27 and 85 C where the simulation gives 4.494, 5.081 and 6.359 uA. The test generator-second-simulation repeats the comparison at 27 C on every run of the suites.
+
+## Kit fit
+
+Each device is diode-connected and fed its own share of the design current at each corner's process, supply, res and cap, at 0, 27, 55 and 85 C. From gm and Vgs the script takes k = gm^2 / (2 I W/L) and Vt = Vgs - 2 I / gm, and fits k as a power of T and Vt as a line. It also records gds, Cgg and the gate-referred noise from 1 Hz to 100 kHz, the current of the start-up pull-up, one res_high_unit and one mim_unit.
+
+| Device (tt) | W/L (um) | Current | k at 27 C (uA/V^2) | k exponent | Vt at 27 C (V) | Vt slope (mV/C) |
+|---|---|---|---|---|---|---|
+| M1, M2 | 16/4 | 5 uA | 58.3 | -1.195 | 1.014 | -1.75 |
+| quad half | 2/4 | 1.25 uA | 204.9 | -1.208 | 0.533 | -0.74 |
+| M6 unit | 4/4 | 2.5 uA | 211.8 | -1.266 | 0.527 | -0.75 |
+| M3b, M4b, M5, M7 unit | 4/4 | 0.5 uA | 42.4 | -1.398 | 0.969 | -1.86 |
+| M1b | 4/18 | 5 uA | 205.4 | -1.705 | 0.505 | -1.01 |
+| M2b, Vsb = 0.19 V | 16/18 | 5 uA | 233.1 | -1.342 | 0.562 | -0.75 |
+
+The pair's gm rises as I^0.604 between 2.5 and 10 uA, where a square-law device would give I^0.5. A res_high_unit is 9490 ohm at 27 C with tc1 = +495.7 ppm/C and tc2 = +1.19 ppm/C^2. The res_high_unit study gives +498.5 ppm/C from a parabola through 0, 27 and 85 C, so the two calculations of the coefficient agree within 0.6 %. A mim_unit is 53.0 fF (45.5 fF at cap low, 61.3 fF at cap high).
+
+## Predictions
+
+| Case | Exponent of Vosm in T | Slope at 300 K (ppm/C) | Box, 0 to 85 C (ppm/C) |
+|---|---|---|---|
+| bare MAGFET, theta alone | -1.5 | 5000 | 4526 |
+| fixed bias, paper's assumption (Kp as T^-1.5) | -0.75 | 2500 | 2322 |
+| fixed bias, kit exponents | -0.902 to -0.903 | 3007 to 3010 | 2777 to 2780 |
+| compensated, paper's assumption (Iq as 1/Kn) | 0 | 0 | 0 |
+| compensated, kit exponents | -0.362 (ss_cold) to -0.426 (ff_hot) | 1207 to 1421 | 1142 to 1343 |
+
+| Law | Paper | Kit, tt | Kit, other corners |
+|---|---|---|---|
+| Vosm against Iq | Iq^0.5 | Iq^0.396 | Iq^0.395 to Iq^0.397 |
+| Ibias from Equation 3 with kn and Rb | T^1.5 | T^1.374 | T^1.373 to T^1.376 |
+| Ibias from the generator solve | T^1.5 | T^1.284 | T^1.204 (ff_hot) to T^1.361 (ss_cold) |
+| Iq needed for zero drift | T^1.5 | T^2.277 | T^2.272 to T^2.283 |
+
+The fixed-bias exponent is exactly half of the bare MAGFET's under the paper's assumption, so a fixed bias halves the slope at 300 K. The box figure of a power law is not linear in the exponent, and the box figures are 2322 against 4526 ppm/C.
+
+### Where the kit moves the paper's conclusions
+
+- The pair sits between moderate and strong inversion (2 I / gm = 0.208 V at tt), so gm goes as I^0.60 and the sensitivity as Iq^0.40, not as the square root of the bias current.
+- kp falls as T^-1.19, not T^-1.5, so a fixed bias leaves 2778 ppm/C (box) rather than 2322.
+- Because the sensitivity follows only 0.40 of the current's exponent, zero drift needs Iq as T^2.28. The 1/Kn generator gives T^1.20 to T^1.36, because Rb's +496 ppm/C takes 0.33 from the exponent and M2b's body effect takes about another 0.1. The compensated drift is therefore 1142 to 1343 ppm/C, where the paper expects near zero. This is in line with the first review's schematic figure of 1130 to 1200 ppm/C at tt, ss and ff.
+- A longer M1b makes the law steeper (kn goes as T^-1.71 at Vov = 0.47 V in 4/18, against T^-1.21 in the quad), which is why M1b is long and driven hard.
+
+## Sizing
+
+The sizing recomputes every choice below from the fits and fails when analysis/design.tcl holds another value, because the kit fit is only valid at the table's sizes.
+
+| Device | Size | Rule |
+|---|---|---|
+| M1, M2 | 4 pfet_unit each (16/4), n-well on the tail | kept from the architecture, checked by noise, offset and inversion |
+| M3, M4 | 2 split-drain fingers each (quad_nfet_4) | kept, checked by noise |
+| M5 | 20 pfet_unit (10 uA) | 2 x M3b |
+| M6 | 12 nfet_unit (48/4, 30 uA) | same current density as the quad, for zero systematic offset |
+| M7 | 60 pfet_unit (30 uA) | 6 x M3b |
+| M3b, M4b | 10 pfet_unit each | fewest (even) units that leave 50 mV of tail and OP1 headroom at every corner |
+| M1b | nfet 4/18 | length, in whole um up to the models' 20 um, whose current at tt lies nearest 5 uA |
+| M2b | nfet 16/18, A = 4 | |
+| Rb | 4 res_high_unit (37.96 kOhm at tt) | the only string length inside 35 to 40 kOhm |
+| Cc | 12 mim_unit | fewest units, in steps of 4, with 60 degrees at every corner |
+| OP1 pair, load | 1 nfet_unit and 1 pfet_unit a side (1.25 uA a side) | checked by OP1 headroom |
+| OP1 tail | 5 nfet_unit (2.5 uA), gate on MB | |
+| MB | 1 nfet_unit, diode-connected, fed by 1 pfet_unit on vbp | |
+| MN, MD | 1 nfet_unit from OP1's output onto vbp, 1 pfet_unit diode on vbp | |
+| start-up pull-up | 3 pfet 0.42/20 in series, gates on VSS | at most 0.4 uA at every corner |
+
+Three changes against the architecture come out of the sizing:
+
+- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.442 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. The loop's sign flips, so OP1's inputs are swapped in the netlist.
+- OP1's tail needs a gate voltage of its own, because a tail mirrored from M1b's gate would carry M1b's 0.47 V of overdrive and sit in triode. MB provides it from one more unit on vbp.
+- The closed-loop benches bias INP at 0.10 V instead of 0.15 V. With res low at ss_cold, Ibias is 6.6 uA, and at 0.15 V M5 is left only 7 mV above its Vdsat even with 10 source units, against the 50 mV we require. At 0.10 V it has 57 mV.
+
+These changes have not been simulated at transistor level yet. They go to the block netlists (`todo:netlist:magamp_bias`, `todo:netlist:magamp_core`).
+
+## Budgets
+
+| Budget | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Worst margin |
+|---|---|---|---|---|---|---|---|
+| Ibias (uA) | | 5.08 | 5.04 | 5.97 | 6.61 | 4.52 | |
+| supply current (uA) | at most 150 | 54.6 | 54.1 | 64.2 | 70.8 | 48.5 | 79.2 uA at ss_cold |
+| DC gain (dB) | at least 60 | 76.5 | 75.4 | 76.9 | 77.0 | 75.2 | 15.2 dB at ff_hot |
+| phase margin (deg) | at least 50 | 73.7 | 76.7 | 69.6 | 69.2 | 77.0 | 19.2 deg at ss_cold |
+| drift (ppm/C) | at most 1500 | 1240 | 1316 | 1160 | 1142 | 1343 | 157 ppm/C (10 %) at ff_hot |
+| offset sigma (mV) | at most 4 | 1.60 | 1.59 | 1.59 | 1.57 | 1.62 | 2.38 mV at ff_hot |
+| noise, 1 to 100 kHz (uVrms) | at most 50 | 37.5 | 39.8 | 35.7 | 35.7 | 39.9 | 10.1 uVrms at ff_hot |
+| M5 headroom above Vdsat (mV) | at least 50 | 322 | 190 | 459 | 57 | 235 | 6.7 mV at ss_cold |
+| OP1 pair saturation at its output (mV) | at least 50 | 177 | 89 | 183 | 190 | 86 | 35.5 mV at ff_hot |
+| OP1 tail above Vdsat (mV) | at least 50 | 184 | 221 | 185 | 202 | 200 | 134 mV at tt |
+| M1, M2 at 2 I / gm (mV) | at least 150 | 208 | 232 | 209 | 219 | 221 | 58 mV at tt |
+| M1b overdrive (mV) | at least 300 | 472 | 552 | 468 | 501 | 513 | 168 mV at ff_cold |
+| start-up branch, running (uA) | at most 0.5 | 0.18 | 0.10 | 0.30 | 0.10 | 0.13 | 0.2 uA at ff_cold |
+
+The field offset is 6.25 mV/T at tt, 68.7 mV/T at the output, and positive for a field out of the die. The first review's run gave 67.1 mV/T.
+
+| Budget | Design-review case it answers |
+|---|---|
+| supply current | minor, supply-current factors |
+| DC gain | minor, the Middlebrook probe returns A beta |
+| phase margin | serious, Cc sized at the slowest corner |
+| drift, M1b overdrive | serious, generator in moderate inversion |
+| noise | minor, the quad halves give most of the noise |
+| M5 headroom | serious, pair n-well on VDD puts M5 in triode |
+| OP1 saturation and tail | minor, OP1's range at ss, 0 C, 1.62 V |
+
+How the budgets are estimated:
+
+- Supply current is Ibias x (2 + 2 + 6 + 0.5 + 2/10) plus the start-up pull-up's current.
+- Gain is gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7 + 1 / (R1 + R2)), with gds at Vds = Vgs in the fit jig.
+- Phase margin comes from the loop gain at its unity crossing, with the dominant and non-dominant poles of Miller compensation, the right half-plane zero gm6 / Cc, the mirror pole and zero at X, and the input pole of R1 || R2 with the pair's gate capacitance. Junction and wiring capacitances are left out.
+- Noise adds the pair's gate noise and the eight quad halves' noise referred through (gm_half / gm1)^2, all at the fit jig's currents.
+- Offset sigma takes the kit's Pelgrom threshold sigma of the pair devices and of the quad halves, referred the same way.
+
+## Unmet sizing target
+
+We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
+
+| Pair units | A | M1b W/L | Rb units | Ibias at tt (uA) | Ibias law | Worst drift (ppm/C) | Worst M5 headroom (mV) | Worst OP1 saturation (mV) | Worst noise (uVrms) |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 | 4 | 4/18 | 4 | 5.08 | T^1.284 | 1343 (ff_hot) | 57 | 86 | 39.9 |
+| 4 | 4 | 4/20 | 4 | 5.73 | T^1.343 | 1259 (ff_hot) | 34 | 27 | 39.4 |
+| 4 | 4 | 3/16 | 4 | 6.56 | T^1.326 | 1269 (ff_hot) | 3 | -44 | 38.9 |
+| 4 | 4 | 2/8 | 4 | 5.09 | T^1.156 | 1506 (ff_hot) | 50 | 95 | 40.1 |
+| 4 | 4 | 4/20 | 5 | 3.54 | T^1.225 | 1445 (ff_hot) | 120 | 134 | 41.3 |
+| 4 | 8 | 4/10 | 4 | 4.67 | T^0.950 | 1706 (ff_hot) | 76 | 224 | 40.3 |
+| 4 | 16 | 4/8 | 4 | 5.33 | T^0.842 | 1803 (ff_hot) | 55 | 244 | 39.8 |
+| 2 | 4 | 4/18 | 4 | 5.08 | T^1.284 | 1247 (ff_hot) | -31 | 86 | 53.7 |
+| 6 | 4 | 4/18 | 4 | 5.08 | T^1.284 | 1400 (ff_hot) | 97 | 86 | 34.7 |
+| 8 | 4 | 4/18 | 4 | 5.08 | T^1.284 | 1443 (ff_hot) | 122 | 86 | 31.9 |
+
+Every variant uses 10 source units. A steeper law needs more overdrive in M1b, which lifts OP1's input and the current at ss_cold, and a pair in stronger inversion costs noise and tail headroom. The architecture's later study of a PTAT share subtracted from the 1/Kn current is the way to more margin, and the stretch row of 500 ppm/C needs it in any case.
+
+## Limits of the analysis
+
+- Every device follows the square law about its own fitted point. Currents away from the jig's use sqrt(I) scaling, except the pair's gm, which uses the kit's I^0.60.
+- gds is taken at Vds = Vgs, and noise at the jig's currents, not at each corner's Ibias.
+- OP1's offset, the finite gain of OP1 and mirror errors from Vds differences are left out.
+- The start-up branch is sized for its running current only. Whether it starts the generator is for the startup bench.
+- Nothing here has been run on a transistor-level amplifier. The studies against these predictions (`todo:study:*`) and the benches come with the block netlists.
