@@ -411,6 +411,21 @@ proc hand::phase_margin {model} {
     return [list [expr {180 + [lindex [loop $model $low] 1]}] $low]
 }
 
+# Input-referred noise or offset of the pair and the quad halves: each pair
+# device adds its own, and each half adds its own through (gm_half / gm1)^2
+proc hand::input_referred {pair half gm_half gm1 halves} {
+    positive gm_half $gm_half gm1 $gm1 halves $halves
+    return [expr {sqrt(2 * $pair ** 2 + 2 * $halves * ($gm_half / $gm1) ** 2 * $half ** 2)}]
+}
+
+# DC gain of the two stages, the second loaded by the feedback network
+proc hand::open_loop_gain {gm1 gds1 gds_half halves gm6 gds6 gds7 rload} {
+    positive gm1 $gm1 gm6 $gm6 Rload $rload
+    set first [expr {1.0 / ($gds1 + $halves * $gds_half)}]
+    set second [expr {1.0 / ($gds6 + $gds7 + 1.0 / $rload)}]
+    return [list [expr {$gm1 * $first * $gm6 * $second}] $first $second]
+}
+
 # Operating-point values of a jig device at a corner, scaled to CURRENT:
 # gm as the square root of the current, gds in proportion
 proc hand::small_signal {kit corner key celsius current} {
@@ -487,16 +502,14 @@ proc hand::budget {kit corner {sizes {}}} {
     lassign [small_signal $kit $name quad $celsius [expr {$ibias / $halves}]] gmh gdsh cggh
     set pair_noise [dict get $kit noise $name pair $celsius]
     set half_noise [dict get $kit noise $name quad $celsius]
-    dict set result noise_uv [expr {1e6 * sqrt(2 * $pair_noise ** 2 \
-        + 2 * $halves * ($gmh / $gm1) ** 2 * $half_noise ** 2)}]
+    dict set result noise_uv [expr {1e6 * [input_referred $pair_noise $half_noise $gmh $gm1 $halves]}]
 
     # offset, Pelgrom threshold sigmas of the kit
     lassign [jig_device $kit pair] - w l
     lassign [jig_device $kit quad] - half_w half_l
     set sigma_pair [threshold_sigma pfet $w $l]
     set sigma_half [threshold_sigma nfet $half_w $half_l]
-    dict set result offset_mv [expr {1e3 * sqrt(2 * $sigma_pair ** 2 \
-        + 2 * $halves * ($gmh / $gm1) ** 2 * $sigma_half ** 2)}]
+    dict set result offset_mv [expr {1e3 * [input_referred $sigma_pair $sigma_half $gmh $gm1 $halves]}]
 
     # gain and phase margin
     lassign $feedback r1 r2
@@ -506,9 +519,7 @@ proc hand::budget {kit corner {sizes {}}} {
     set c1 [expr {$stage_units * $cgg6}]
     lassign [small_signal $kit $name source $celsius [expr {$ibias / $sources}]] - gds7
     set gds7 [expr {$design::load_ratio * $sources * $gds7}]
-    set first [expr {1.0 / ($gds1 + $halves * $gdsh)}]
-    set second [expr {1.0 / ($gds6 + $gds7 + 1.0 / ($r1 + $r2))}]
-    set gain [expr {$gm1 * $first * $gm6 * $second}]
+    lassign [open_loop_gain $gm1 $gds1 $gdsh $halves $gm6 $gds6 $gds7 [expr {$r1 + $r2}]] gain first second
     dict set result dc_gain_db [expr {20 * log10($gain)}]
 
     set cc [expr {[dict get $sizes miller_units] * [dict get $kit mim $name]}]

@@ -238,6 +238,23 @@ test budget-garbled {a budget without a number or without a name fails} -body {
     list [catch {hand::meets supply_ua nan}] [catch {hand::meets supply_ua ""}] [catch {hand::meets nokit 1}]
 } -result {1 1 1}
 
+test input-referred-point {2 x (10 uV)^2 plus 8 halves of 40 uV at a third of gm1 is 40.28 uV} -body {
+    # 2e-10 + 8 x (1/9) x 1.6e-9 = 1.6222e-9
+    close_to [hand::input_referred 10e-6 40e-6 16e-6 48e-6 4] [expr {sqrt(2e-10 + 8 * 1.6e-9 / 9)}]
+} -result 1
+
+test input-referred-halves {doubling the halves at the same gm ratio doubles their share of the power} -body {
+    set two [hand::input_referred 0 40e-6 16e-6 48e-6 2]
+    set four [hand::input_referred 0 40e-6 16e-6 48e-6 4]
+    close_to [expr {($four / $two) ** 2}] 2
+} -result 1
+
+test open-loop-gain-point {gain of 50 uS over 0.25 uS times 400 uS over 10 uS is 8000} -body {
+    # first stage: 0.05 uS + 4 x 0.05 uS; second: 0.5 + 0.5 uS + 1 / 111.1 kOhm
+    lassign [hand::open_loop_gain 50e-6 0.05e-6 0.05e-6 4 400e-6 0.5e-6 0.5e-6 [expr {1 / 9e-6}]] gain first second
+    list [close_to $gain 8000] [close_to $first 4e6] [close_to $second 1e5]
+} -result {1 1 1}
+
 test phase-margin-two-pole {two poles with the second at the gain-bandwidth give 51.8 degrees} -body {
     # crossing x = w / p2 solves x sqrt(1 + x^2) = 1, so x^2 = 0.618
     set model [dict create beta 1.0 gain 1e5 p1 10.0 p2 1e6 zero 1e30 mirror 1e30 input 1e30]
@@ -337,6 +354,19 @@ test fit-resistor {an exact 1 + 500e-6 dT + 1.2e-6 dT^2 is recovered} -body {
     lassign [kit::resistor_fit $result {0 27 55 85}] r27 tc1 tc2
     list [close_to $r27 9000] [close_to $tc1 500e-6 1e-6] [close_to $tc2 1.2e-6 1e-6]
 } -result {1 1 1}
+
+test fit-exponent-two-points {the pair's fitted k exponent at tt agrees with 2 ln(gm85 / gm0) / ln(T85 / T0) from its own rows} -body {
+    set gm0 [lindex [dict get $kit op tt pair 0] 1]
+    set gm85 [lindex [dict get $kit op tt pair 85] 1]
+    set two_point [expr {2 * log($gm85 / $gm0) / log([kit::kelvin 85] / [kit::kelvin 0])}]
+    expr {abs([lindex [dict get $kit fit tt pair] 1] - $two_point) < 0.05}
+} -result 1
+
+test fit-threshold-row {the pair's Vt at 27 C is Vgs - 2 I / gm of its own row} -body {
+    lassign [dict get $kit op tt pair 27] vgs gm
+    set current [lindex [dict get $kit jig pair] 3]
+    close_to [lindex [dict get $kit fit tt pair] 2] [expr {$vgs - 2 * $current / $gm}] 1e-5
+} -result 1
 
 test fit-parse-missing {ngspice output without one device's operating point fails} -body {
     set jig {{pair pfet 16 4 5e-6 0}}
