@@ -10,6 +10,7 @@ namespace eval design {
     variable generator_ratio 4      ;# A, M2b over M1b
     variable rb_units 4             ;# res_high_unit in series
     variable miller_units 12        ;# mim_unit
-    variable op1_units 1            ;# OP1 pair and load: nfet_unit and pfet_unit each side
+    variable op1_units 1            ;# OP1 pair: nfet_unit each side
+    variable op1_load_units 12      ;# OP1 load: pfet_unit each side
     variable startup_pullup {0.42 20 3} ;# start-up pull-up: W, L in um, devices in series
 }

@@ -19,6 +19,7 @@ namespace eval hand {
         noise_uv        {max 50    uVrms  "specification, noise"}
         tail_mv         {min 50    mV     "design, M5 out of triode"}
         op1_out_mv      {min 50    mV     "design, OP1 pair saturated at its output"}
+        op1_in_mv       {min 50    mV     "design, OP1 pair saturated at its diode side"}
         op1_tail_mv     {min 50    mV     "design, OP1 tail out of triode"}
         pair_vov_mv     {min 150   mV     "design, M1 and M2 in strong inversion"}
         m1b_vov_mv      {min 300   mV     "design, M1b in strong inversion"}
@@ -42,7 +43,8 @@ namespace eval hand {
         noise_uv        "minor: quad halves give most of the noise"
         tail_mv         "serious: pair n-well on VDD, M5 in triode"
         op1_out_mv      "minor: OP1 output range at ss, 0 C, 1.62 V"
-        op1_tail_mv     "minor: OP1 input range at ss, 0 C, 1.62 V"
+        op1_in_mv       "minor: OP1 input range at ss, 0 C, 1.62 V (upper end)"
+        op1_tail_mv     "minor: OP1 input range at ss, 0 C, 1.62 V (lower end)"
         pair_vov_mv     "none: architecture rule for M1 and M2"
         m1b_vov_mv      "serious: generator in moderate inversion"
         startup_ua      "none: architecture rule for the start-up branch"
@@ -450,6 +452,7 @@ proc hand::budget {kit corner {sizes {}}} {
     variable load
     set sizes [dict merge [dict create \
         source_units $design::source_units \
+        op1_load_units $design::op1_load_units \
         miller_units $design::miller_units] $sizes]
     set name [dict get $corner name]
     set celsius [dict get $corner temp]
@@ -486,6 +489,8 @@ proc hand::budget {kit corner {sizes {}}} {
     set op1_vov [overdrive $kit $name op1_pair $celsius $op1_current $op1_ratio]
     set tail_node [expr {$input - $op1_vgs}]
     dict set result op1_out_mv [expr {1e3 * ($shifter - ($tail_node + $op1_vov))}]
+    set op1_load [gate_voltage $kit $name op1_load $celsius $op1_current [dict get $sizes op1_load_units]]
+    dict set result op1_in_mv [expr {1e3 * ($vdd - $op1_load - $tail_node - $op1_vov)}]
     set op1_tail_vov [overdrive $kit $name op1_bias $celsius [expr {$ibias / $sources}] 1.0]
     dict set result op1_tail_mv [expr {1e3 * ($tail_node - $op1_tail_vov)}]
     dict set result vbp_v $vbp
@@ -498,7 +503,8 @@ proc hand::budget {kit corner {sizes {}}} {
     dict set result m1b_vov_mv [expr {1e3 * [overdrive $kit $name m1b $celsius $ibias [ratio $kit m1b]]}]
 
     # noise, gate-referred densities of the jig devices at their own currents
-    lassign [small_signal $kit $name pair $celsius $side] - gds1 cgg1
+    lassign [small_signal $kit $name pair $celsius $side] - - cgg1
+    lassign [small_signal $kit $name pair_drain $celsius $side] - gds1
     lassign [small_signal $kit $name quad $celsius [expr {$ibias / $halves}]] gmh gdsh cggh
     set pair_noise [dict get $kit noise $name pair $celsius]
     set half_noise [dict get $kit noise $name quad $celsius]
@@ -511,9 +517,12 @@ proc hand::budget {kit corner {sizes {}}} {
     set sigma_half [threshold_sigma nfet $half_w $half_l]
     dict set result offset_mv [expr {1e3 * [input_referred $sigma_pair $sigma_half $gmh $gm1 $halves]}]
 
-    # gain and phase margin
+    # gain and phase margin, with the output at mid-supply, where R2 takes part
+    # of M7's current from M6
     lassign $feedback r1 r2
-    lassign [small_signal $kit $name stage $celsius [expr {$ibias / $design::quad_fingers}]] gm6 gds6 cgg6
+    set stage_current [expr {$design::load_ratio * $ibias - ($vdd / 2 - $common_mode) / $r2}]
+    positive "M6 current" $stage_current
+    lassign [small_signal $kit $name stage $celsius [expr {$stage_current / $stage_units}]] gm6 gds6 cgg6
     set gm6 [expr {$stage_units * $gm6}]
     set gds6 [expr {$stage_units * $gds6}]
     set c1 [expr {$stage_units * $cgg6}]
@@ -634,6 +643,22 @@ proc hand::sizing {kit corners} {
         error "hand: no PMOS source size leaves the headroom"
     }
 
+    # OP1 load: the fewest units that keep OP1's diode-side device saturated
+    foreach units {1 2 4 6 8 12 16 24} {
+        set good 1
+        foreach corner $corners {
+            set result [budget $kit $corner [dict create op1_load_units $units]]
+            set good [expr {$good && [meets op1_in_mv [dict get $result op1_in_mv]]}]
+        }
+        if {$good} {
+            dict set chosen op1_load_units $units
+            break
+        }
+    }
+    if {![dict exists $chosen op1_load_units]} {
+        error "hand: no OP1 load size keeps its input range"
+    }
+
     # Cc: the fewest units, in steps of 4, with the target margin at every corner
     for {set cc 4} {$cc <= 64} {incr cc 4} {
         set good 1
@@ -701,12 +726,12 @@ proc hand::report {kit corners} {
         Rb "$design::rb_units res_high_unit in series" \
         Cc "$design::miller_units mim_unit" \
         "OP1 pair" "$design::op1_units nfet_unit each" \
-        "OP1 load" "$design::op1_units pfet_unit each" \
+        "OP1 load" "$design::op1_load_units pfet_unit each" \
         "OP1 tail" "[expr {$sources / 2}] nfet_unit, gate on MB" \
         "MB (OP1 bias)" "1 nfet_unit, diode-connected, fed by 1 pfet_unit on vbp" \
         "MN (level shifter)" "1 nfet_unit, gate on OP1's output, drain on vbp" \
         "MD" "1 pfet_unit, diode-connected on vbp" \
-        "start-up pull-up" "[lindex $design::startup_pullup 2] pfet of [lindex $design::startup_pullup 0]/[lindex $design::startup_pullup 1] in series, gates on VSS"] {
+        "start-up" "pull-up of [lindex $design::startup_pullup 2] pfet [lindex $design::startup_pullup 0]/[lindex $design::startup_pullup 1] in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp"] {
         lappend lines [row [list $device $size]]
     }
     set problems [check_table $chosen]
@@ -744,9 +769,11 @@ proc hand::report {kit corners} {
     }
     set misses {}
     foreach {name target} $targets {
-        lassign [worst $results $name] value corner
-        if {![meets $name $value $target]} {
-            lappend misses "$name misses its sizing target $target at $corner: [format %.4g $value]"
+        dict for {corner result} $results {
+            set value [dict get $result $name]
+            if {![meets $name $value $target]} {
+                lappend misses "$name misses its sizing target $target at $corner: [format %.4g $value]"
+            }
         }
     }
     return [list [join $lines \n] [concat $problems $failures] $misses]
