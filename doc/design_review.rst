@@ -135,3 +135,47 @@ The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, Mi
      - None needed.
 
 The review also found these sound: the hole rule of the PMOS quad, the pair's n-well on the tail (reverse-biased to the substrate and the drains at the operating point), MiM dummies tied to BOT, the A and B wiring parasitics of mim_8_8, mim_2_2 and abba_pfet_8 (the largest difference is 4.1 fF, between GA to DB and GB to DA of abba_pfet_8, which does not move the offset at DC), the source IR drop of abba_pfet_8 (about 0.5 uV between A and B), the exactness of the centroid check, and the benches' null loops. The review did not read tests/tiles.test or tests/res_high_unit.test, and did not look at the resistor's value, LEF obstructions, or a Monte Carlo run on the extracted netlists.
+
+Review of the hand analysis
+---------------------------
+
+The hand analysis changed the architecture in three places: OP1 drives vbp through a level shifter (MN into the diode MD), OP1's tail has its own bias diode (MB), and the closed-loop benches bias INP at 0.10 V. It also resized the PMOS sources, M5, M7 and M1b. The review was run apart from the analysis, on the analysis at 5a0b6b0, with transistor-level ngspice decks of the sized generator and amplifier built from the device table (no block netlist exists yet), at tt, ss_hot, ff_cold, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The generator's loop has no compensation. The 102 PMOS units on vbp, driven through MD's 1/gm, make a pole near 150 kHz, and with the poles at M2b's drain and at OP1's output there are three below crossover. At tt the loop has 96.2 dB at DC and crosses unity at 10.7 MHz at -299 degrees, and a transient oscillates with a 1.38 us period, M5's current swinging from 8.3 to 36.5 uA. ss_cold and ff_hot oscillate too. A plain capacitor on OP1's output does not help enough (100 pF leaves -218 degrees at crossover, 20 nF gives 48 degrees).
+     - Serious, open
+     - The block netlist of magamp_bias must carry a compensation that a loop-gain run and a transient hold at every corner. Direct drive of vbp by OP1 with a Miller capacitor from M2b's drain to vbp is the first arrangement to try, with OP1's output range rechecked for it. The hand analysis has no loop model of the generator.
+     - ``todo:netlist:magamp_bias`` and ``todo:bench:startup`` in signoff/pending.
+   * - A start-up pull-down on MN's gate holds MN off, so vbp stays at VDD, M1b's gate stays low and the inverter never releases. At tt M5 carries 10 pA from 90 to 100 us.
+     - Serious, fixed in the design
+     - The start-up's pull-down acts on vbp. With it the generator started at tt, ss_cold and ff_hot on a 10 us ramp, and the inverter output fell to 1 to 3 mV once running.
+     - The sizing table of doc/hand_analysis.md, and the startup bench (``todo:bench:startup``).
+   * - MN inverts the generator's loop, and nothing recorded which input of OP1 takes which node. With the plan's order the loop has a stable zero state, an unstable point at 5.04 uA and a second stable state at 12.4 uA.
+     - Minor, documented
+     - OP1's diode side takes M1b's drain and its output side M2b's drain, as doc/hand_analysis.md now says.
+     - ``todo:netlist:magamp_bias``.
+   * - OP1's diode-side pair device is in triode at ss_cold (Vds 65 mV against Vdsat 126 mV, the two drains 25.7 mV apart), because its input common mode of 1.05 V lies above VDD - Vsg(load) + Vgs(pair). The hand analysis had no budget for it and gives -103 mV there.
+     - Minor, fixed
+     - A budget for OP1's upper input range (``op1_in_mv``, at least 50 mV) and an OP1 load of 12 units a side, which leaves 63 mV at ss_cold.
+     - ``make analysis`` and the test budget-limits in tests/analysis.test.
+   * - The DC gain was 1.0 to 3.4 dB above simulation (ff_hot 75.2 dB against 71.8 dB). The pair's gds came from a diode jig at Vsd of about 1.2 V (27 nS against 66 nS at its real 0.62 V), and M6 was given all of M7's current while R2 takes about 7 uA at a mid-supply output.
+     - Minor, fixed in the analysis
+     - The fit adds the pair device at Vsd = 0.63 V, and M6's current is M7's less R2's share. The estimate is now 73.1 to 75.5 dB, against the review's simulated 71.8 to 76.0 dB on the earlier sizes.
+     - The loop-gain bench (``todo:bench:loopgain``).
+   * - The drift margin is thin at the hot corners. Simulated drift is 1423 ppm/C at ff_hot (5 % margin) and 1365 at ss_hot, and the report named only the worst corner's miss of the 1200 ppm/C target.
+     - Minor, documented
+     - The report prints every corner that misses the target. The target stays unmet, with ten design variants recorded in doc/hand_analysis.md. A PTAT share subtracted from the generator's current is the way to more margin.
+     - The field bench (``todo:bench:field``) and the drift study (``todo:study:drift_vs_bare_magfet``).
+   * - The simulated generator has no zero-current DC state, because with OP1's tail off its output floats to VDD through leakage and the generator starts by itself. A startup bench would then pass without ever using the start-up branch.
+     - Minor, open
+     - The startup bench must also run with a leakage-sized pull-down on MN's gate, so that the branch itself is proven.
+     - ``todo:bench:startup``.
+
+The review found these sound against its simulation: Ibias within 0.7 % of the hand figure at every corner and vbp within 2 mV; OP1, its tail and MN saturated at every corner, with 108 to 248 mV on OP1's output side against the hand's 86 to 190 mV; MB does not trap the generator; M5 at ss_cold with Vds 0.241 V against Vdsat 0.127 V and its current 1.5 % below twice Ibias; the pair with Vsd 0.64 V against 0.19 V; phase margin within 1.4 degrees and crossover within 14 %; noise within 2 %; supply current within 1 %; the bias law T^1.281 against T^1.284 at tt. It did not run Monte Carlo (offset sigma), the 10 ms ramp, PSRR, extraction, the amplifier with the generator in AC, or generator noise on vbp, and it did not re-run the kit fit.

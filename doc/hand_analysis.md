@@ -6,7 +6,7 @@ The MAGAMP turns a field normal to the die into input offset. The field model dr
 
 With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
 
-The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit b0b40d7. The design variants come from the same code, with the design table's values overridden in a separate Tcl session and the kit refitted for each.
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit b4042a8. The design variants come from the same code, with the design table's values overridden in a separate Tcl session and the kit refitted for each.
 
 ## Equations
 
@@ -83,19 +83,21 @@ The sizing recomputes every choice below from the fits and fails when analysis/d
 | M2b | nfet 16/18, A = 4 | |
 | Rb | 4 res_high_unit (37.96 kOhm at tt) | the only string length inside 35 to 40 kOhm |
 | Cc | 12 mim_unit | fewest units, in steps of 4, with 60 degrees at every corner |
-| OP1 pair, load | 1 nfet_unit and 1 pfet_unit a side (1.25 uA a side) | checked by OP1 headroom |
+| OP1 pair | 1 nfet_unit a side (1.25 uA a side) | checked by OP1's output range |
+| OP1 load | 12 pfet_unit a side | fewest units that keep the diode-side pair device 50 mV out of triode at every corner |
 | OP1 tail | 5 nfet_unit (2.5 uA), gate on MB | |
 | MB | 1 nfet_unit, diode-connected, fed by 1 pfet_unit on vbp | |
 | MN, MD | 1 nfet_unit from OP1's output onto vbp, 1 pfet_unit diode on vbp | |
-| start-up pull-up | 3 pfet 0.42/20 in series, gates on VSS | at most 0.4 uA at every corner |
+| start-up | pull-up of 3 pfet 0.42/20 in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp | pull-up at most 0.4 uA at every corner |
 
 Three changes against the architecture come out of the sizing:
 
-- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.442 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. The loop's sign flips, so OP1's inputs are swapped in the netlist.
+- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.442 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. MN inverts the loop, so OP1's diode side takes M1b's drain and its output side M2b's drain.
+- The same common mode squeezes OP1 from above. Its diode-side pair device needs VDD - Vsg(load) - (Vcm - Vgs(pair)) above its own overdrive, which one load unit leaves 103 mV short at ss_cold. A load of 12 units a side, near weak inversion, leaves 63 mV.
 - OP1's tail needs a gate voltage of its own, because a tail mirrored from M1b's gate would carry M1b's 0.47 V of overdrive and sit in triode. MB provides it from one more unit on vbp.
 - The closed-loop benches bias INP at 0.10 V instead of 0.15 V. With res low at ss_cold, Ibias is 6.6 uA, and at 0.15 V M5 is left only 7 mV above its Vdsat even with 10 source units, against the 50 mV we require. At 0.10 V it has 57 mV.
 
-These changes have not been simulated at transistor level yet. They go to the block netlists (`todo:netlist:magamp_bias`, `todo:netlist:magamp_core`).
+The generator's loop is not modelled here. A transistor-level run in the review of this analysis found it unstable as sized, with no compensation, and the start-up pull-down must act on vbp, not on MN's gate (doc/design_review.rst, review of the hand analysis). The compensation, and with it the choice between the level shifter and a direct drive of vbp with a Miller capacitor from M2b's drain, is settled in the block netlist (`todo:netlist:magamp_bias`).
 
 ## Budgets
 
@@ -103,13 +105,14 @@ These changes have not been simulated at transistor level yet. They go to the bl
 |---|---|---|---|---|---|---|---|
 | Ibias (uA) | | 5.08 | 5.04 | 5.97 | 6.61 | 4.52 | |
 | supply current (uA) | at most 150 | 54.6 | 54.1 | 64.2 | 70.8 | 48.5 | 79.2 uA at ss_cold |
-| DC gain (dB) | at least 60 | 76.5 | 75.4 | 76.9 | 77.0 | 75.2 | 15.2 dB at ff_hot |
-| phase margin (deg) | at least 50 | 73.7 | 76.7 | 69.6 | 69.2 | 77.0 | 19.2 deg at ss_cold |
+| DC gain (dB) | at least 60 | 74.6 | 73.4 | 75.1 | 75.5 | 73.1 | 13.1 dB at ff_hot |
+| phase margin (deg) | at least 50 | 71.7 | 75.2 | 67.3 | 67.6 | 75.3 | 17.3 deg at ff_cold |
 | drift (ppm/C) | at most 1500 | 1240 | 1316 | 1160 | 1142 | 1343 | 157 ppm/C (10 %) at ff_hot |
 | offset sigma (mV) | at most 4 | 1.60 | 1.59 | 1.59 | 1.57 | 1.62 | 2.38 mV at ff_hot |
 | noise, 1 to 100 kHz (uVrms) | at most 50 | 37.5 | 39.8 | 35.7 | 35.7 | 39.9 | 10.1 uVrms at ff_hot |
 | M5 headroom above Vdsat (mV) | at least 50 | 322 | 190 | 459 | 57 | 235 | 6.7 mV at ss_cold |
 | OP1 pair saturation at its output (mV) | at least 50 | 177 | 89 | 183 | 190 | 86 | 35.5 mV at ff_hot |
+| OP1 pair saturation at its diode side (mV) | at least 50 | 351 | 199 | 481 | 63 | 262 | 13.4 mV at ss_cold |
 | OP1 tail above Vdsat (mV) | at least 50 | 184 | 221 | 185 | 202 | 200 | 134 mV at tt |
 | M1, M2 at 2 I / gm (mV) | at least 150 | 208 | 232 | 209 | 219 | 221 | 58 mV at tt |
 | M1b overdrive (mV) | at least 300 | 472 | 552 | 468 | 501 | 513 | 168 mV at ff_cold |
@@ -125,19 +128,19 @@ The field offset is 6.25 mV/T at tt, 68.7 mV/T at the output, and positive for a
 | drift, M1b overdrive | serious, generator in moderate inversion |
 | noise | minor, the quad halves give most of the noise |
 | M5 headroom | serious, pair n-well on VDD puts M5 in triode |
-| OP1 saturation and tail | minor, OP1's range at ss, 0 C, 1.62 V |
+| OP1 saturation at both sides and tail | minor, OP1's range at ss, 0 C, 1.62 V |
 
 How the budgets are estimated:
 
 - Supply current is Ibias x (2 + 2 + 6 + 0.5 + 2/10) plus the start-up pull-up's current.
-- Gain is gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7 + 1 / (R1 + R2)), with gds at Vds = Vgs in the fit jig.
+- Gain is gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7 + 1 / (R1 + R2)). The pair's gds is taken at Vsd = 0.63 V, the others at Vds = Vgs in the fit jig. M6 carries M7's current less what R2 takes with the output at mid-supply.
 - Phase margin comes from the loop gain at its unity crossing, with the dominant and non-dominant poles of Miller compensation, the right half-plane zero gm6 / Cc, the mirror pole and zero at X, and the input pole of R1 || R2 with the pair's gate capacitance. Junction and wiring capacitances are left out.
 - Noise adds the pair's gate noise and the eight quad halves' noise referred through (gm_half / gm1)^2, all at the fit jig's currents.
 - Offset sigma takes the kit's Pelgrom threshold sigma of the pair devices and of the quad halves, referred the same way.
 
 ## Unmet sizing target
 
-We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
+We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. The review of this analysis simulated the sized generator and amplifier operating points over 0 to 85 C and found 1240 ppm/C at tt as predicted, but 1423 ppm/C at ff_hot and 1365 at ss_hot, which leaves 5 % at ff_hot. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
 
 | Pair units | A | M1b W/L | Rb units | Ibias at tt (uA) | Ibias law | Worst drift (ppm/C) | Worst M5 headroom (mV) | Worst OP1 saturation (mV) | Worst noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -157,7 +160,8 @@ Every variant uses 10 source units. A steeper law needs more overdrive in M1b, w
 ## Limits of the analysis
 
 - Every device follows the square law about its own fitted point. Currents away from the jig's use sqrt(I) scaling, except the pair's gm, which uses the kit's I^0.60.
-- gds is taken at Vds = Vgs, and noise at the jig's currents, not at each corner's Ibias.
+- gds other than the pair's is taken at Vds = Vgs, and noise at the jig's currents, not at each corner's Ibias.
+- The generator's loop gain and the start-up transient are not modelled.
 - OP1's offset, the finite gain of OP1 and mirror errors from Vds differences are left out.
 - The start-up branch is sized for its running current only. Whether it starts the generator is for the startup bench.
 - Nothing here has been run on a transistor-level amplifier. The studies against these predictions (`todo:study:*`) and the benches come with the block netlists.
