@@ -7,21 +7,7 @@ namespace eval kit {
     variable pair_vsd 0.63              ;# V, tail to X at the operating point
 }
 source [file join $kit::here design.tcl]
-
-# Plain decimal numbers only: Tcl also takes nan, inf and hex as doubles
-proc kit::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc kit::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "kit: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $kit::root benches tiles pelgrom.tcl]
 
 # CORNERS
 # The [[corner]] tables of a limits file, each a dict of its keys
@@ -30,7 +16,7 @@ proc kit::corners {path} {
     set corners {}
     set inside 0
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [pelgrom::slurp $path] \n] {
         incr number
         regsub {#.*$} $line {} line
         set line [string trim $line]
@@ -63,7 +49,7 @@ proc kit::corners {path} {
             }
         }
         foreach key {vdd temp} {
-            if {![is_number [dict get $corner $key]]} {
+            if {![pelgrom::is_number [dict get $corner $key]]} {
                 error "kit: $path: corner [dict get $corner name] has $key '[dict get $corner $key]'"
             }
         }
@@ -129,13 +115,13 @@ proc kit::header {kit corner} {
     foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
             models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
         set path [file join $continuous $name.spice]
-        slurp $path
+        pelgrom::slurp $path
         lappend lines ".include $path"
     }
     foreach name [list corners/$process.spice corners/$process/specialized_cells.spice \
             rescap/$rescap.spice rescap/${rescap}__lin.spice] {
         set path [file join $kit $name]
-        slurp $path
+        pelgrom::slurp $path
         lappend lines ".include $path"
     }
     return $lines
@@ -218,7 +204,7 @@ proc kit::numbers {line count first} {
         error "kit: unparsed ngspice line '$line'"
     }
     foreach field [lrange $fields $first end] {
-        if {![is_number $field]} {
+        if {![pelgrom::is_number $field]} {
             error "kit: unparsed ngspice line '$line'"
         }
     }
@@ -478,17 +464,13 @@ proc kit::run {deck work} {
 proc kit::main {arguments} {
     variable root
     variable temperatures
-    global env
     set target [file join $root analysis kit.txt]
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-o"} {
         set target [lindex $arguments 1]
     } elseif {[llength $arguments] != 0} {
         error "usage: tclsh analysis/kit_fit.tcl ?-o FILE?"
     }
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "kit: PDK_ROOT is not set"
-    }
-    set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    set kit [pelgrom::kit_dir]
     set corners [corners [file join $root signoff magamp.limits.toml]]
     foreach corner $corners {
         if {[dict get $corner temp] ni $temperatures} {

@@ -21,7 +21,7 @@ proc write_file {name text} {
 # committed kit file with one edit
 proc kit_variant {name from to} {
     global committed
-    set text [kit::slurp $committed]
+    set text [pelgrom::slurp $committed]
     if {[string first $from $text] < 0} {
         error "kit_variant: '$from' is not in kit.txt"
     }
@@ -176,7 +176,7 @@ test generator-second-simulation {the generator current at tt, 27 C lies within 
         {echo "IBIAS $&@m.xm1b.msky130_fd_pr__nfet_01v8[id]"} .endc .end
     set deck [write_file generator.sp "[join $lines \n]\n"]
     set output [kit::run $deck [file join $scratch generator]]
-    if {![regexp -line {^IBIAS (\S+)$} $output -> simulated] || ![kit::is_number $simulated]} {
+    if {![regexp -line {^IBIAS (\S+)$} $output -> simulated] || ![pelgrom::is_number $simulated]} {
         error "no IBIAS in the ngspice output"
     }
     set predicted [hand::bias $kit tt 27]
@@ -299,33 +299,33 @@ test kit-unsigned {a kit file that does not say it was generated fails} -body {
 } -returnCodes error -match glob -result {*generated*}
 
 test kit-garbled-number {a kit row with a word for a number fails} -body {
-    set line [lindex [regexp -all -inline -line {^fit tt pair .*$} [kit::slurp $committed]] 0]
+    set line [lindex [regexp -all -inline -line {^fit tt pair .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant garbled.txt $line [regsub {\S+$} $line nan]] $corners
 } -returnCodes error -match glob -result {*not a number*}
 
 test kit-extra-field {a kit row with a field too many fails} -body {
-    set line [lindex [regexp -all -inline -line {^mim tt .*$} [kit::slurp $committed]] 0]
+    set line [lindex [regexp -all -inline -line {^mim tt .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant extra.txt $line "$line 1"] $corners
 } -returnCodes error -match glob -result {*unparsed*}
 
 test kit-truncated {a kit file cut short at a line end loses a corner's rows and fails} -body {
-    set text [kit::slurp $committed]
+    set text [pelgrom::slurp $committed]
     set cut [string last \n $text [expr {[string length $text] / 2}]]
     hand::read_kit [write_file truncated.txt [string range $text 0 $cut]] $corners
 } -returnCodes error -match glob -result {*has no*}
 
 test kit-twice {a kit row given twice fails} -body {
-    set line [lindex [regexp -all -inline -line {^gmlaw tt .*$} [kit::slurp $committed]] 0]
+    set line [lindex [regexp -all -inline -line {^gmlaw tt .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant twice.txt $line "$line\n$line"] $corners
 } -returnCodes error -match glob -result {*twice*}
 
 test kit-other-design {a kit file fitted at other sizes than the design table fails} -body {
-    set line [lindex [regexp -all -inline -line {^jig m1b .*$} [kit::slurp $committed]] 0]
+    set line [lindex [regexp -all -inline -line {^jig m1b .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant other.txt $line [string map [list " $design::generator_length " " 7 "] $line]] $corners
 } -returnCodes error -match glob -result {*design table*}
 
 test kit-missing-exponent {a kit file without a device's fit at one corner fails} -body {
-    set line [lindex [regexp -all -inline -line {^fit ff_hot m2b .*$} [kit::slurp $committed]] 0]
+    set line [lindex [regexp -all -inline -line {^fit ff_hot m2b .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant no_fit.txt "$line\n" ""] $corners
 } -returnCodes error -match glob -result {*fit ff_hot m2b*}
 
