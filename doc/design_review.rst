@@ -157,7 +157,7 @@ The hand analysis changed the architecture in three places: OP1 drives vbp throu
      - Serious, fixed in the design
      - The start-up's pull-down acts on vbp. With it the generator started at tt, ss_cold and ff_hot on a 10 us ramp, and the inverter output fell to 1 to 3 mV once running.
      - The sizing table of doc/hand_analysis.md, and the startup bench (``todo:bench:startup``).
-   * - MN inverts the generator's loop, and nothing recorded which input of OP1 takes which node. With the plan's order the loop has a stable zero state, an unstable point at 5.04 uA and a second stable state at 12.4 uA.
+   * - MN inverts the generator's loop, and nothing recorded which input of OP1 takes which node. With the order of the architecture the loop has a stable zero state, an unstable point at 5.04 uA and a second stable state at 12.4 uA.
      - Minor, documented
      - OP1's diode side takes M1b's drain and its output side M2b's drain, as doc/hand_analysis.md now says.
      - ``todo:netlist:magamp_bias``.
