@@ -66,7 +66,7 @@ proc hand::kelvin {celsius} {
     if {![string is double -strict $celsius] || $celsius <= -273.15} {
         error "hand: bad temperature '$celsius'"
     }
-    return [expr {$celsius + 273.15}]
+    return [kit::kelvin $celsius]
 }
 
 # EQUATIONS
