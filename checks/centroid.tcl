@@ -119,7 +119,8 @@ proc check::match_groups {layout netlist} {
     foreach group [lsort [dict keys $expected]] {
         set found [expr {[dict exists $sums $group] ? [lindex [dict get $sums $group] 0] : 0}]
         if {$found != [dict get $expected $group]} {
-            lappend differ "[group_name $group] has $found in the layout and [dict get $expected $group] in the netlist"
+            set verb [expr {$group eq "DUMMY" ? "have" : "has"}]
+            lappend differ "[group_name $group] $verb $found in the layout and [dict get $expected $group] in the netlist"
         }
     }
     if {[llength $differ] > 0} {

@@ -179,3 +179,49 @@ The hand analysis changed the architecture in three places: OP1 drives vbp throu
      - ``todo:bench:startup``.
 
 The review found these sound against its simulation: Ibias within 0.7 % of the hand figure at every corner and vbp within 2 mV; OP1, its tail and MN saturated at every corner, with 108 to 248 mV on OP1's output side against the hand's 86 to 190 mV; MB does not trap the generator; M5 at ss_cold with Vds 0.241 V against Vdsat 0.127 V and its current 1.5 % below twice Ibias; the pair with Vsd 0.64 V against 0.19 V; phase margin within 1.4 degrees and crossover within 14 %; noise within 2 %; supply current within 1 %; the bias law T^1.281 against T^1.284 at tt. It did not run Monte Carlo (offset sigma), the 10 ms ramp, PSRR, extraction, the amplifier with the generator in AC, or generator noise on vbp, and it did not re-run the kit fit.
+
+Probe of the own layout checks
+------------------------------
+
+An abuse probe of the own layout checks, on main at 3054c52, fed ``make checks`` edited copies of the tile sources and leaves. It found four drawing or generator mistakes that the checks passed, and two cases where the checks' line reader differed from Magic. Each is now a case of tests/checks.test, applied to a copy as the earlier cases are, and each is caught. The probe's other cases were caught before, and no check crashed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A ring whose right side, or three of its four sides, is drawn from a tap segment without tap contacts and mcon passed the ring check, because the tap is one piece and reaches the rail through the cuts that remain. The ring then ties the substrate along one side.
+     - Serious, fixed
+     - Along every side of a ring the ring check asks for tap contacts at most 0.34 um apart, mcon on the ring's net at most 0.68 um apart, and an unbroken metal1 strap (README, Own checks).
+     - ``ring-right-uncut`` (``ring_right_uncut.patch``), ``ring-three-sides-uncut`` (``ring_three_sides_uncut.patch``), ``ring-right-no-strap`` (``ring_right_no_strap.patch``), ``ring-cuts-none``, and the limits in ``ring-cuts-tap-at-limit``, ``ring-cuts-mcon-at-limit``, ``ring-cuts-strap-break`` and ``ring-cuts-widest-both-orders``.
+   * - A rect line in a leaf with x0 > x1 (or y0 > y1) is dropped by Magic without a message. In mim_unit it removed a quarter of the top-plate contact of every unit, and mim_12 and mim_2_2 still passed ring, grid and centroid.
+     - Serious, fixed
+     - The line reader refuses a rect with inverted corners or no area, naming file and line.
+     - ``check-inverted-rect`` (``mim_inverted_rect.patch``) and ``check-rect-corners``.
+   * - A rect line with two blanks between numbers, which Magic reads, was refused by the line reader.
+     - Minor, fixed
+     - The reader takes runs of blanks and tabs between words as one, as Magic's sscanf does.
+     - ``check-double-space`` (``tests/cases/checks/mim_double_space.patch``) and ``check-rect-corners``.
+   * - A PMOS tile whose n-well and ntap ring are on VSS, with layout and netlist agreeing, passed the ring check, which took the rail from the netlist's body node.
+     - Serious, fixed
+     - The ring check holds each device kind to the rails it may sit on: nfet, MiM and resistor on VSS, pfet on VDD or S, the rule that ``cue::well_rail`` applies when a tile is built.
+     - ``ring-pfet-well-on-vss`` (``pfet_well_on_vss.patch``), ``ring-nfet-body-off-vss`` and ``ring-pfet-on-s``.
+   * - A MiM array with 14 active units where its catalogue entry asks for 12, with layout and netlist agreeing, passed every check, since nothing compared the counts with the call.
+     - Serious, fixed
+     - Every catalogue cell's netlist is held to the unit counts of its own call in tiles/catalogue.tcl before any check judges it.
+     - ``units-mim-extra`` (``mim_extra_units.patch``), ``units-one-past``, ``units-wrapper``, ``units-calls``, ``units-refused`` and ``units-catalogue``.
+   * - A quad_nfet_8 drawn as a checkerboard passes every check. It is a valid common centroid, but the README said that A takes the lower-left and upper-right quadrants.
+     - Minor, documented
+     - The README says that the quadrant placement is a convention of the generator and not a checked rule.
+     - None needed.
+   * - The centroid check said "the dummies has".
+     - Minor, fixed
+     - It says "the dummies have".
+     - ``centroid-dummy-count``.
+
+The probe also found that ``make`` printed about 19,000 lines in CI, nearly all of them Magic's "Root cell box" lines. Each step now keeps its tools' full output in a log under build/ and prints a short verdict (README, Set-up).
+
+Weaknesses of the mended ring check that stay open: the sides come from the nearest tap edge seen from the middle of the held devices, which is exact for the rectangular rings that ``cue::ring`` draws but would misplace the sides of a ring with a tap strip joined across its hole; and a tap contact or mcon whose extent lies in a side's band counts toward that side even where it belongs to a neighbouring side near the corner.

@@ -10,10 +10,10 @@ tcltest::configure -testdir $here -file *.test -singleproc 1 \
 tcltest::runAllTests
 
 # RESULTS
+# The full record stays in build/tests.log; only the verdicts are printed.
 set handle [open $log]
 set output [read $handle]
 close $handle
-puts -nonewline $output
 
 set passed {}
 set failed {}
@@ -53,6 +53,8 @@ foreach name $failed {
     if {$name ni $misses} {
         puts "unlisted failure: $name"
         set status 1
+    } else {
+        puts "listed miss: $name"
     }
 }
 foreach name $misses {
@@ -63,5 +65,5 @@ foreach name $misses {
         set status 1
     }
 }
-puts "[llength $passed] passed, [llength $failed] failed"
+puts "[llength $passed] passed, [llength $failed] failed; full record in build/tests.log"
 exit $status

@@ -28,12 +28,82 @@ proc build_copy {name {patch ""}} {
     return $copy
 }
 
-proc judge_copy {copy cell checks {netlist ""}} {
+proc judge_copy {copy cell checks {netlist ""} {call ""}} {
     if {$netlist eq ""} {
         set netlist [file join $copy build spice $cell.spice]
     }
     return [check::judge [file join $copy build mag $cell.mag] $netlist \
-        [list [file join $copy leaf]] [file join $copy work $cell] $checks]
+        [list [file join $copy leaf]] [file join $copy work $cell] $checks $call]
+}
+
+# The catalogue's call for a cell, from the copy's catalogue
+proc catalogue_call {copy cell} {
+    source [file join $copy tiles catalogue.tcl]
+    foreach {name call checks} $catalogue {
+        if {$name eq $cell} {
+            return $call
+        }
+    }
+    error "no catalogue cell $cell"
+}
+
+# A flat ptap ring 5 um square, 0.3 um wide, round one nfet, in 5 nm units,
+# under a metal1 strap as wide. The left, right and upper sides carry a 0.17 um
+# tap contact under an mcon on every 0.34 um pitch. Along the lower side a li
+# strip joins everything, and the tap contacts and mcon stand from the corner
+# with the gaps given (in units), then 34 units apart, the last one at the far
+# corner. The lower side's strap is two pieces that end strap_gap units apart
+# between two mcon.
+proc ring_case {tap_gaps mcon_gaps {strap_gap 0}} {
+    set size 34
+    set cuts {}
+    foreach p [cut_positions {} $size] {
+        lappend cuts [list 13 $p] [list 953 $p] [list $p 953]
+    }
+    set taps $cuts
+    set mcons $cuts
+    foreach p [cut_positions $tap_gaps $size] {
+        lappend taps [list $p 13]
+    }
+    foreach p [cut_positions $mcon_gaps $size] {
+        lappend mcons [list $p 13]
+    }
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+    append text "<< ndiff >>\nrect 300 400 400 600\nrect 600 400 700 600\n<< nmos >>\nrect 400 400 600 600\n"
+    append text "<< poly >>\nrect 400 600 600 660\n"
+    append text "<< psubdiff >>\nrect 0 0 1000 60\nrect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
+    append text "<< locali >>\nrect 0 13 1000 47\n"
+    append text "<< metal1 >>\nrect 0 0 530 60\nrect [expr {530 + $strap_gap}] 0 1000 60\n"
+    append text "rect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
+    foreach {type list} [list psubdiffcont $taps viali $mcons] {
+        append text "<< $type >>\n"
+        foreach cut $list {
+            lassign $cut x y
+            append text "rect $x $y [expr {$x + $size}] [expr {$y + $size}]\n"
+        }
+    }
+    append text "<< labels >>\nrlabel ndiff 300 400 400 600 0 D\nport 1 nsew\nrlabel poly 400 600 600 660 0 G\nport 2 nsew\n"
+    append text "rlabel ndiff 600 400 700 600 0 S\nport 3 nsew\nrlabel psubdiff 0 0 1000 60 0 VSS\nport 4 nsew\n<< end >>\n"
+    set netlist ".subckt ring_case D G S VSS\nX1 D G S VSS unit\n.ends\n.subckt unit D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    return [check::ring [check::connect [check::parse_mag $text]] [check::parse_netlist $netlist]]
+}
+
+# Lower-left corners along a side from 13 to the far corner at 953: the first
+# gaps as given, then 34, and a last cut that ends at the far corner
+proc cut_positions {gaps size} {
+    set positions {13}
+    set p 13
+    while {1} {
+        set gap [expr {[llength $gaps] ? [lindex $gaps 0] : 34}]
+        set gaps [lrange $gaps 1 end]
+        set p [expr {$p + $size + $gap}]
+        if {$p + $size >= 987} {
+            break
+        }
+        lappend positions $p
+    }
+    lappend positions 953
+    return $positions
 }
 
 # A hand-written flat case of tests/cases/checks, judged against one of its netlists
@@ -157,10 +227,10 @@ test ring-wrong-rail {a ring on the source net instead of the bodies' rail fails
     list [verdict $results] [failures $results]
 } -result {{ring 1} {device at (4.190, 3.910) um: its ring is on {S}, not on VSS}}
 
-test ring-uncontacted {a ring without tap contacts fails} -body {
+test ring-uncontacted {a ring without tap contacts fails, on its pin and on every side} -body {
     set results [judge_copy [build_copy no_contact [file join $faults ring_no_contact.patch]] ring_nfet_unit ring]
-    list [verdict $results] [failures $results]
-} -result {{ring 1} {device at (4.190, 3.910) um: its ring reaches no pin, so it is not contacted to VSS}}
+    list [verdict $results] [lindex [split [failures $results] \n] 0] [regexp -all {side has no (?:tap contacts|mcon)} [failures $results]]
+} -result {{ring 13} {device at (4.190, 3.910) um: its ring reaches no pin, so it is not contacted to VSS} 8}
 
 test ring-dropped {with the ring left out every device of a quad fails} -body {
     verdict [judge_copy [build_copy dropped [file join $faults drop_guard_ring.patch]] quad_nfet_4 ring]
@@ -189,6 +259,89 @@ test ring-resistor {resistor bodies inside a ptap ring on VSS pass} -body {
 test ring-resistor-body {a resistor whose body node is not VSS fails} -body {
     failures [judge_case res_string/res_string.mag res_string/body_out.spice ring]
 } -result {netlist: body of XA1/X0 is on OUT, expected VSS}
+
+test ring-pfet-on-s {pfet tiles pass with their well on VDD and on S} -body {
+    set copy [build_copy clean]
+    set result {}
+    foreach cell {quad_pfet_4 ring_pfet_unit abba_pfet_8 mirror_pfet_1_2_6} {
+        lappend result {*}[verdict [judge_copy $copy $cell ring]]
+    }
+    set result
+} -result {ring pass ring pass ring pass ring pass}
+
+test ring-pfet-well-on-vss {pfet tiles whose well and ring are on VSS, in layout and netlist alike, fail} -body {
+    set copy [build_copy well_on_vss [file join $faults pfet_well_on_vss.patch]]
+    list [failures [judge_copy $copy quad_pfet_4 ring]] [failures [judge_copy $copy ring_nfet_unit ring]]
+} -result {{netlist: body of XA1/X0 is on VSS, expected VDD or S} {}}
+
+test ring-nfet-body-off-vss {an nfet whose body is on its source rather than VSS fails} -body {
+    failures [judge_copy [build_copy clean] ring_nfet_unit ring [file join $cases nfet_body_s ring_nfet_unit.spice]]
+} -result {netlist: body of X1/X0 is on S, expected VSS}
+
+# RING CUTS
+
+test ring-cuts-regular {a flat ring with a tap contact and an mcon on every pitch passes} -body {
+    ring_case {} {}
+} -result {}
+
+test ring-cuts-tap-at-limit {tap contacts 0.340 um apart pass, 0.345 um apart fail} -body {
+    list [ring_case {68} {}] [ring_case {69} {}]
+} -result {{} {{the ptap ring's bottom side leaves 0.345 um without tap contacts, x from 0.235 to 0.580 um, limit 0.340 um}}}
+
+test ring-cuts-mcon-at-limit {mcon 0.680 um apart pass, 0.685 um apart fail} -body {
+    list [ring_case {} {136}] [ring_case {} {137}]
+} -result {{} {{the ptap ring's bottom side leaves 0.685 um without mcon, x from 0.235 to 0.920 um, limit 0.680 um}}}
+
+test ring-cuts-widest-both-orders {of two gaps past the limit the wider is given, in either order} -body {
+    list [ring_case {80 34 90} {}] [ring_case {90 34 80} {}]
+} -result {{{the ptap ring's bottom side leaves 0.450 um without tap contacts, x from 1.145 to 1.595 um, limit 0.340 um}} {{the ptap ring's bottom side leaves 0.450 um without tap contacts, x from 0.235 to 0.685 um, limit 0.340 um}}}
+
+test ring-cuts-strap-break {a strap whose two pieces meet passes, one 5 nm apart fails} -body {
+    list [ring_case {} {} 0] [ring_case {} {} 1]
+} -result {{} {{the ptap ring's bottom side leaves 0.005 um without metal1 strap, x from 2.650 to 2.655 um, limit 0.000 um}}}
+
+test ring-hole {the hole of a square ring, with the point on a joint of its left side and with a nearer edge in either order} -body {
+    set split {{0 0 100 10} {0 90 100 100} {0 10 10 50} {0 50 10 90} {90 10 100 90}}
+    list [check::hole $split {50 50}] \
+        [check::hole [concat $square {{20 40 30 60}}] {50 50}] [check::hole [concat {{20 40 30 60}} $square] {50 50}]
+} -result {{10 10 90 90} {30 10 90 90} {30 10 90 90}}
+
+test ring-hole-open {a ring without a left side has no hole and is refused} -body {
+    check::hole {{0 0 100 10} {0 90 100 100} {90 10 100 90}} {50 50}
+} -returnCodes error -result {no ring edge left of (0.050, 0.050) um}
+
+test ring-cuts-widest-gap {the widest uncovered stretch of a line, in either order of the spans, ends included} -body {
+    list [check::widest_gap {{10 20} {50 60}} 0 100] [check::widest_gap {{50 60} {10 20}} 0 100] \
+        [check::widest_gap {{0 30} {40 100}} 0 100] [check::widest_gap {{0 70} {60 100}} 0 100] \
+        [check::widest_gap {} 0 100]
+} -result {{40 60 100} {40 60 100} {10 30 40} {0 0 0} {100 0 100}}
+
+test ring-cuts-none {a ring that closes and reaches its pin through uncut tap fails on every side} -body {
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< ndiff >>\nrect 300 400 400 600\nrect 600 400 700 600\n"
+    append text "<< nmos >>\nrect 400 400 600 600\n<< poly >>\nrect 400 600 600 660\n"
+    append text "<< psubdiff >>\nrect 0 0 1000 60\nrect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
+    append text "<< labels >>\nrlabel ndiff 300 400 400 600 0 D\nport 1 nsew\nrlabel poly 400 600 600 660 0 G\nport 2 nsew\n"
+    append text "rlabel ndiff 600 400 700 600 0 S\nport 3 nsew\nrlabel psubdiff 0 0 1000 60 0 VSS\nport 4 nsew\n<< end >>\n"
+    set netlist ".subckt ring_case D G S VSS\nX1 D G S VSS unit\n.ends\n.subckt unit D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    check::ring [check::connect [check::parse_mag $text]] [check::parse_netlist $netlist]
+} -result {{the ptap ring's bottom side has no tap contacts} {the ptap ring's top side has no tap contacts} {the ptap ring's left side has no tap contacts} {the ptap ring's right side has no tap contacts} {the ptap ring's bottom side has no mcon} {the ptap ring's top side has no mcon} {the ptap ring's left side has no mcon} {the ptap ring's right side has no mcon} {the ptap ring's bottom side has no metal1 strap} {the ptap ring's top side has no metal1 strap} {the ptap ring's left side has no metal1 strap} {the ptap ring's right side has no metal1 strap}}
+
+test ring-right-uncut {rings whose right side has no tap contacts or mcon fail on that side alone} -body {
+    set copy [build_copy right_uncut [file join $faults ring_right_uncut.patch]]
+    set unit [judge_copy $copy ring_nfet_unit ring]
+    list [verdict $unit] [failures $unit] [verdict [judge_copy $copy quad_nfet_4 ring]] [verdict [judge_copy $copy ring_pfet_unit ring]]
+} -result {{ring 2} {the ptap ring's right side leaves 7.040 um without tap contacts, y from 0.290 to 7.330 um, limit 0.340 um
+the ptap ring's right side leaves 7.040 um without mcon, y from 0.290 to 7.330 um, limit 0.680 um} {ring 2} {ring 2}}
+
+test ring-right-no-strap {rings whose right side has no metal1 strap fail on that strap alone} -body {
+    set results [judge_copy [build_copy right_no_strap [file join $faults ring_right_no_strap.patch]] ring_nfet_unit ring]
+    list [verdict $results] [regexp -all -inline {right side leaves [0-9.]+ um without [a-z0-9 ]+,} [failures $results]]
+} -result {{ring 1} {{right side leaves 0.510 um without metal1 strap,}}}
+
+test ring-three-sides-uncut {rings cut along their lower side only fail on each of the other three} -body {
+    set results [judge_copy [build_copy three_uncut [file join $faults ring_three_sides_uncut.patch]] ring_nfet_unit ring]
+    list [verdict $results] [regexp -all -inline {(?:bottom|top|left|right) side} [failures $results]]
+} -result {{ring 6} {{top side} {left side} {right side} {top side} {left side} {right side}}}
 
 # ORIENTATION CHECK
 
@@ -447,6 +600,10 @@ test centroid-misnamed {an instance named neither X<group><n> nor XDUMMY<n> fail
     failures [judge_case row/row.mag row/misnamed.spice centroid]
 } -result {netlist: instance XREF1 is named neither X<group><n> nor XDUMMY<n>}
 
+test centroid-dummy-count {dummies that differ in count from the netlist are named in the plural} -body {
+    failures [judge_copy [build_copy clean] abba_nfet_4 centroid [file join $cases extra_dummy abba_nfet_4.spice]]
+} -result {device counts differ: A has 4 in the layout and 3 in the netlist, the dummies have 4 in the layout and 5 in the netlist}
+
 test centroid-ring-wrapper {a single leaf in a ring has no groups to match and fails} -body {
     failures [judge_copy [build_copy clean] ring_nfet_unit centroid]
 } -result {netlist: instance X1 is named neither X<group><n> nor XDUMMY<n>}
@@ -458,6 +615,56 @@ test centroid-mim {MiM capacitors A B B A on one bottom plate pass} -body {
 test centroid-resistor {a resistor string between two dummies is held against them and passes} -body {
     verdict [judge_case res_string/res_string.mag res_string/res_string.spice centroid]
 } -result {centroid pass}
+
+# CATALOGUE COUNTS
+
+test units-calls {each catalogue procedure gives its groups' unit counts} -body {
+    lmap call {{cue::quad 1} {cue::quad 2 pfet} {cue::abba nfet 4} {cue::abba pfet 8 S} {cue::mirror pfet {1 2 6} S}
+        {cue::mim mim_12 {12}} {cue::mim mim_2_2 {2 2}} {cue::resistor res_high_4 4} {cue::wrap nfet_unit}} {
+        check::call_units $call
+    }
+} -result {{A 2 B 2} {A 4 B 4} {A 4 B 4} {A 8 B 8} {A 1 B 2 C 6} {A 12} {A 2 B 2} {A 4} {* 1}}
+
+test units-refused {a call that names no known procedure, or gives a garbled count, is refused} -body {
+    lmap call {{cue::nokit 4} {cue::abba nfet} {cue::mim m {0}} {cue::mim m {x}} {cue::mirror nfet {}} {cue::quad 1.5} {cue::resistor r 04}} {
+        catch {check::call_units $call} message
+        set message
+    }
+} -result {{catalogue: no unit count for the call {cue::nokit 4}} {catalogue: the call {cue::abba nfet} has 1 arguments, cue::abba takes 2 to 3} {catalogue: the call {cue::mim m {0}} gives the count '0'} {catalogue: the call {cue::mim m {x}} gives the count 'x'} {catalogue: the call {cue::mirror nfet {}} gives 0 groups} {catalogue: the call {cue::quad 1.5} gives the count '1.5'} {catalogue: the call {cue::resistor r 04} gives the count '04'}}
+
+test units-catalogue {every catalogue cell as built holds the units of its call} -body {
+    set copy [build_copy clean]
+    source [file join $copy tiles catalogue.tcl]
+    set failed {}
+    foreach {cell call checks} $catalogue {
+        set result [verdict [judge_copy $copy $cell [lindex $checks 0] "" $call]]
+        if {$result ne [list [lindex $checks 0] pass]} {
+            lappend failed $cell
+        }
+    }
+    set failed
+} -result {}
+
+test units-one-past {mim_12 passes against a call of 12 units and fails against 11 and 13; abba_nfet_4 fails against 6 a side} -body {
+    set copy [build_copy clean]
+    list [verdict [judge_copy $copy mim_12 ring "" {cue::mim mim_12 {12}}]] \
+        [failures [judge_copy $copy mim_12 ring "" {cue::mim mim_12 {11}}]] \
+        [failures [judge_copy $copy mim_12 ring "" {cue::mim mim_12 {13}}]] \
+        [failures [judge_copy $copy abba_nfet_4 ring "" {cue::abba nfet 6}]]
+} -result {{ring pass} {the catalogue's call {cue::mim mim_12 {11}} asks for A 11, the netlist holds A 12} {the catalogue's call {cue::mim mim_12 {13}} asks for A 13, the netlist holds A 12} {the catalogue's call {cue::abba nfet 6} asks for A 6, B 6, the netlist holds A 4, B 4}}
+
+test units-mim-extra {a MiM array drawn with 14 units where its call asks for 12 fails every check, though layout and netlist agree} -body {
+    set copy [build_copy mim_extra [file join $faults mim_extra_units.patch]]
+    set alone [judge_copy $copy mim_12 {ring grid centroid}]
+    set held [judge_copy $copy mim_12 {ring grid centroid} "" [catalogue_call $copy mim_12]]
+    list [verdict $alone] [verdict $held] [lindex [split [failures $held] \n] 0]
+} -result {{ring pass grid pass centroid pass} {ring 1 grid 1 centroid 1} {the catalogue's call {cue::mim mim_12 {12}} asks for A 12, the netlist holds A 14}}
+
+test units-wrapper {a ring wrapper holds one leaf; a netlist with two fails} -body {
+    set copy [build_copy clean]
+    list [verdict [judge_copy $copy ring_nfet_unit ring "" {cue::wrap nfet_unit}]] \
+        [failures [judge_copy $copy ring_nfet_unit ring [file join $cases extra_device ring_nfet_unit.spice] {cue::wrap nfet_unit}]]
+} -result {{ring pass} {the catalogue's call {cue::wrap nfet_unit} asks for 1 leaf, the netlist holds 2 leaves}}
 
 # BAD INPUTS
 # Each must fail every check it is given, whatever else it holds.
@@ -522,6 +729,36 @@ test check-garbled-leaf {a quad whose split-drain leaf holds a rect line of thre
     set results [judge_copy $copy quad_nfet_4 {ring orientation grid centroid}]
     list [verdict $results] [string match "*nfet_split.mag line *: cannot read 'rect * * *'*" [failures $results]]
 } -result {{ring 1 orientation 1 grid 1 centroid 1} 1}
+
+test check-inverted-rect {a leaf rect with inverted corners, which Magic drops silently, fails every check of the tiles that use it} -body {
+    set copy [build_copy inverted_rect [file join $faults mim_inverted_rect.patch]]
+    set results [judge_copy $copy mim_12 {ring grid centroid}]
+    list [verdict $results] [string match "*mim_unit.mag line 16: 'rect 988 528 528 988' has inverted corners, and Magic drops it*" [failures $results]]
+} -result {{ring 1 grid 1 centroid 1} 1}
+
+test check-double-space {a leaf rect line with two blanks between numbers, which Magic reads, passes} -body {
+    set copy [build_copy double_space [file join $cases mim_double_space.patch]]
+    concat [verdict [judge_copy $copy mim_12 {ring grid centroid}]] [verdict [judge_copy $copy mim_2_2 centroid]]
+} -result {ring pass grid pass centroid pass centroid pass}
+
+# a one-rect layout written to the scratch folder, read by the line reader
+proc rect_lines {name rect} {
+    global scratch
+    file mkdir [file join $scratch lines]
+    set path [file join $scratch lines $name.mag]
+    set handle [open $path w]
+    puts $handle "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\n$rect\n<< end >>"
+    close $handle
+    if {[catch {check::source_lines $path {}} message]} {
+        return [regsub {^layout \S+ } $message ""]
+    }
+    return read
+}
+
+test check-rect-corners {a rect one unit wide is read; one of no area, or with x or y inverted, is refused} -body {
+    list [rect_lines wide {rect 0 0 1 1}] [rect_lines flat {rect 0 0 0 10}] [rect_lines x {rect 10 0 0 10}] \
+        [rect_lines y {rect 0 10 10 0}] [rect_lines tabs "rect 0\t0  10 10 "] [rect_lines lead { rect 0 0 10 10}]
+} -result {read {line 6: 'rect 0 0 0 10' has no area, and Magic drops it} {line 6: 'rect 10 0 0 10' has inverted corners, and Magic drops it} {line 6: 'rect 0 10 10 0' has inverted corners, and Magic drops it} read {line 6: cannot read ' rect 0 0 10 10'}}
 
 test check-missing-netlist {a netlist that does not exist fails every check} -body {
     set results [judge_copy [build_copy clean] quad_nfet_4 {ring orientation grid centroid} [file join $cases absent quad_nfet_4.spice]]

@@ -11,6 +11,8 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
     make test     # the tcltest suites, the own checks, the hand analysis, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
+Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log` (one line per cell is printed), the test record in `build/tests.log`, the hand analysis's tables in `build/analysis/magamp.out`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
+
 The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
 
 Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
@@ -53,7 +55,7 @@ Figures of the passive units, each from a short ngspice run of the twin at tt:
 
 NMOS and passive tiles sit in a ptap ring on VSS. PMOS tiles sit in an ntap ring inside one n-well that covers the ring with 0.18 um to spare, on the well net given (VDD by default). A pair or mirror whose well is on S, as the input pair's is on the tail, joins its ring to the lowest source track and has no separate rail pin.
 
-In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. Every finger has DA on X and DB on Y. In the NMOS quad the lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel. In the PMOS quad every finger is mirrored in x (MY below, MX above), so that its DA half lies on the side toward which holes are deflected. Sources of A and B come out separately as SA and SB.
+In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. That placement is a convention of the generator, not a checked rule: the own checks ask for a common centroid and the right facing, so a checkerboard (A B A B over B A B A), which is also a valid common centroid, would pass them. Every finger has DA on X and DB on Y. In the NMOS quad the lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel. In the PMOS quad every finger is mirrored in x (MY below, MX above), so that its DA half lies on the side toward which holes are deflected. Sources of A and B come out separately as SA and SB.
 
 The pair and the mirror share one row writer. Every row holds the same sequence, so a column carries the same group in every row and the stubs that meet in a channel from above and below are on one net. Even rows are placed R0 and odd rows MX, so drains and gates of a row pair share the channel between them and the sources share the channels outside. A pair takes two rows when its A B B A groups divide evenly and one row otherwise, because a taller PMOS pair would put its middle beyond 15 um of the ntap ring (LU.3). A mirror's row spreads half of each count evenly over the left half and mirrors it onto the right, and a group with an odd count takes the middle place, so a ratio list may hold one odd count (1 : 2 : 6 becomes C B C C A C C B C). Dummies are strapped in metal1 to the ring.
 
@@ -69,12 +71,16 @@ signoff cannot judge four properties of these tiles. Extraction does not show a 
 
 | Check | Holds | Cells |
 |---|---|---|
-| ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on the body net for nfets, an ntap ring on the body (well) net for pfets, whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors | all |
+| ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on VSS for nfets, an ntap ring on the well net for pfets (VDD or the tile's own S, never another net), whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors; along every side of the ring, tap contacts at most 0.34 um apart, mcon at most 0.68 um apart and an unbroken metal1 strap | all |
 | orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | the three quads |
 | grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails | all |
 | centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers |
 
 A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only.
+
+The ring's sides are found from its hole, the nearest tap edge in each direction from the middle of the devices it holds. Each side runs from one end of its tap to the other, and a corner piece belongs to both of its sides. Along a side, the widest stretch not covered by a tap contact, from an outer corner to the first contact or between two contacts, may be 0.34 um, one contact pitch; the leaves leave 0.17 um between contacts and 0.205 um beside a corner. The same holds for mcon on the ring's net with 0.68 um, two pitches, since a segment holds an mcon on every other contact (the leaves leave 0.51 um, and 0.545 um beside a corner), and for the metal1 strap with no gap at all. The ring is then tied to its rail along its whole length and not through one side.
+
+Every catalogue cell's netlist is also held to the call that draws it in `tiles/catalogue.tcl`, before any check judges it. The counts come from the call's own arguments, not from the generated netlist: `cue::quad 1` asks for 2 A and 2 B fingers (A holds two quadrants), `cue::abba nfet 4` for 4 units a side, `cue::mirror pfet {1 2 6} S` for A 1, B 2 and C 6, `cue::mim mim_12 {12}` for 12 A units, `cue::resistor res_high_4 4` for 4 units and `cue::wrap` for one leaf. The netlist's top-level instances are counted by group from their names, dummies aside, since their number is the generator's choice. A cell whose units differ fails every check named for it, and so does a call that names no known procedure or gives a count that is not a whole number above zero. The layout is then held to the netlist by kind and by group as below.
 
 Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half of an nfet finger is the left one. Holes are pushed to the right, and the check takes the carrier from the quad's netlist.
 
@@ -88,7 +94,7 @@ The centroid check takes its groups from the netlist's instance names. X<GROUP><
 
 A terminal is named by the plain labels on its net, since every internal net of a tile is labelled. Each device takes the group of the netlist devices with the same kind and terminal nets (drain and source in either order). A device that matches no group or more than one fails, and so does a count per group that differs from the netlist. The comparison uses cross-multiplied whole-number moments. It is exact and gives the same figure whichever group is named A.
 
-Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports, and the devices of each kind must equal the netlist's in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "Unrecognized layer", "error"), a line that either reader cannot place, or any Tcl error fails the check. Magic skips a malformed rect line without a word, so the layout and every leaf it uses are also read line by line before the flat copy is judged.
+Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports, and the devices of each kind must equal the netlist's in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "Unrecognized layer", "error"), a line that either reader cannot place, or any Tcl error fails the check. Magic skips a malformed rect line without a word, and drops a rect whose corners are inverted, so the layout and every leaf it uses are also read line by line before the flat copy is judged. That reader takes runs of blanks between the numbers of a line as one, as Magic does, and refuses a rect with inverted corners or no area, naming the file and line.
 
 ## Faults
 
