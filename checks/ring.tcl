@@ -25,9 +25,10 @@ namespace eval check {
 # pin, the rail of the devices' bodies: the body node of the netlist's MOS, VSS
 # for MiM capacitors and resistors. That rail must be one that the device kind
 # may sit on (ring_rails). A pfet channel must also sit in n-well on that rail.
-# Along every side of each ring the tap contacts, and the mcon that tie them to
-# metal1, may leave no gap wider than their limit (ring_cuts), so that the ring
-# ties the substrate or well all round and not through one side. Returns the
+# Along every side of each ring the tap contacts, the mcon that tie them to
+# metal1 and the metal1 strap may leave no gap wider than their limit
+# (ring_cuts), so that the ring ties the substrate or well all round and not
+# through one side. Returns the
 # failures; an empty list is a pass.
 
 proc check::ring {layout netlist} {
@@ -156,7 +157,8 @@ proc check::ring_gaps {layout tap indices held} {
     set boxes [lmap index $indices {lrange [lindex $rects $index] 1 4}]
     lassign [hole $boxes [centre $held]] hx0 hy0 hx1 hy1
 
-    # each side's rects, and its ends along the side
+    # each side's ends along the side; the rect that gave the hole its edge on a
+    # side lies on that side, so no side is empty
     set ends [dict create]
     foreach side {bottom top left right} {
         set low {}
@@ -167,9 +169,6 @@ proc check::ring_gaps {layout tap indices held} {
                 lappend low $from
                 lappend high $to
             }
-        }
-        if {[llength $low] == 0} {
-            error "the $tap ring round ([um [lindex [centre $held] 0]], [um [lindex [centre $held] 1]]) um has no $side side"
         }
         dict set ends $side [list [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
     }
