@@ -68,11 +68,7 @@ proc ring_case {tap_gaps mcon_gaps {strap_gap 0}} {
     foreach p [cut_positions $mcon_gaps $size] {
         lappend mcons [list $p 13]
     }
-    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
-    append text "<< ndiff >>\nrect 300 400 400 600\nrect 600 400 700 600\n<< nmos >>\nrect 400 400 600 600\n"
-    append text "<< poly >>\nrect 400 600 600 660\n"
-    append text "<< psubdiff >>\nrect 0 0 1000 60\nrect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
-    append text "<< locali >>\nrect 0 13 1000 47\n"
+    set text "<< locali >>\nrect 0 13 1000 47\n"
     append text "<< metal1 >>\nrect 0 0 530 60\nrect [expr {530 + $strap_gap}] 0 1000 60\n"
     append text "rect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
     foreach {type list} [list psubdiffcont $taps viali $mcons] {
@@ -82,6 +78,17 @@ proc ring_case {tap_gaps mcon_gaps {strap_gap 0}} {
             append text "rect $x $y [expr {$x + $size}] [expr {$y + $size}]\n"
         }
     }
+    return [flat_ring $text]
+}
+
+# The ring check on the bare ring of ring_case, its nfet and pins, with the
+# layers given added
+proc flat_ring {layers} {
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+    append text "<< ndiff >>\nrect 300 400 400 600\nrect 600 400 700 600\n<< nmos >>\nrect 400 400 600 600\n"
+    append text "<< poly >>\nrect 400 600 600 660\n"
+    append text "<< psubdiff >>\nrect 0 0 1000 60\nrect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
+    append text $layers
     append text "<< labels >>\nrlabel ndiff 300 400 400 600 0 D\nport 1 nsew\nrlabel poly 400 600 600 660 0 G\nport 2 nsew\n"
     append text "rlabel ndiff 600 400 700 600 0 S\nport 3 nsew\nrlabel psubdiff 0 0 1000 60 0 VSS\nport 4 nsew\n<< end >>\n"
     set netlist ".subckt ring_case D G S VSS\nX1 D G S VSS unit\n.ends\n.subckt unit D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
@@ -317,13 +324,7 @@ test ring-cuts-widest-gap {the widest uncovered stretch of a line, in either ord
 } -result {{40 60 100} {40 60 100} {10 30 40} {0 0 0} {100 0 100}}
 
 test ring-cuts-none {a ring that closes and reaches its pin through uncut tap fails on every side} -body {
-    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< ndiff >>\nrect 300 400 400 600\nrect 600 400 700 600\n"
-    append text "<< nmos >>\nrect 400 400 600 600\n<< poly >>\nrect 400 600 600 660\n"
-    append text "<< psubdiff >>\nrect 0 0 1000 60\nrect 0 940 1000 1000\nrect 0 60 60 940\nrect 940 60 1000 940\n"
-    append text "<< labels >>\nrlabel ndiff 300 400 400 600 0 D\nport 1 nsew\nrlabel poly 400 600 600 660 0 G\nport 2 nsew\n"
-    append text "rlabel ndiff 600 400 700 600 0 S\nport 3 nsew\nrlabel psubdiff 0 0 1000 60 0 VSS\nport 4 nsew\n<< end >>\n"
-    set netlist ".subckt ring_case D G S VSS\nX1 D G S VSS unit\n.ends\n.subckt unit D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
-    check::ring [check::connect [check::parse_mag $text]] [check::parse_netlist $netlist]
+    flat_ring ""
 } -result {{the ptap ring's bottom side has no tap contacts} {the ptap ring's top side has no tap contacts} {the ptap ring's left side has no tap contacts} {the ptap ring's right side has no tap contacts} {the ptap ring's bottom side has no mcon} {the ptap ring's top side has no mcon} {the ptap ring's left side has no mcon} {the ptap ring's right side has no mcon} {the ptap ring's bottom side has no metal1 strap} {the ptap ring's top side has no metal1 strap} {the ptap ring's left side has no metal1 strap} {the ptap ring's right side has no metal1 strap}}
 
 test ring-right-uncut {rings whose right side has no tap contacts or mcon fail on that side alone} -body {
