@@ -77,8 +77,9 @@ proc check::centroids {layout netlist} {
 }
 
 # GROUPS
-# Returns {failures sums}: a failure for every layout device that matches no
-# group or more than one, and for each group {count area moment_x moment_y}.
+# Returns {failures sums placed}: a failure for every layout device that
+# matches no group or more than one, for each group {count area moment_x
+# moment_y}, and each matched layout device with its group, as {device group}.
 # The device counts of every group must agree with the netlist.
 
 proc check::match_groups {layout netlist} {
@@ -87,6 +88,7 @@ proc check::match_groups {layout netlist} {
 
     set failures {}
     set sums [dict create]
+    set placed {}
     foreach device [dict get $layout devices] {
         lassign [centre [dict get $device box]] x y
         set where "[dict get $device kind] at ([um $x], [um $y]) um"
@@ -104,6 +106,7 @@ proc check::match_groups {layout netlist} {
             continue
         }
         set group [lindex $groups 0]
+        lappend placed [list $device $group]
         if {![dict exists $sums $group]} {
             dict set sums $group {0 0 0 0}
         }
@@ -112,7 +115,7 @@ proc check::match_groups {layout netlist} {
             [expr {$moment_x + [dict get $device moment_x]}] [expr {$moment_y + [dict get $device moment_y]}]]
     }
     if {[llength $failures] > 0} {
-        return [list $failures $sums]
+        return [list $failures $sums $placed]
     }
 
     set differ {}
@@ -126,7 +129,7 @@ proc check::match_groups {layout netlist} {
     if {[llength $differ] > 0} {
         error "device counts differ: [join $differ {, }]"
     }
-    return [list {} $sums]
+    return [list {} $sums $placed]
 }
 
 # Signatures of the netlist's devices, as a dict SIGNATURE -> groups, and the

@@ -2,6 +2,8 @@ source [file join [file dirname [file normalize [info script]]] ring.tcl]
 source [file join [file dirname [file normalize [info script]]] orientation.tcl]
 source [file join [file dirname [file normalize [info script]]] grid.tcl]
 source [file join [file dirname [file normalize [info script]]] centroid.tcl]
+source [file join [file dirname [file normalize [info script]]] dummies.tcl]
+source [file join [file dirname [file normalize [info script]]] catalogue.tcl]
 
 namespace eval check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -40,14 +42,18 @@ proc check::flatten {layout leaves work} {
         set reason [lsearch -inline -regexp [split $output \n] {^flatten: }]
         error "magic failed on $layout: [expr {$reason ne "" ? $reason : [string trim $output]}]"
     }
+    set files [dict create]
     foreach line [split $output \n] {
         foreach pattern $magic_faults {
             if {[regexp $pattern $line]} {
                 error "magic on $layout: [string trim $line]"
             }
         }
+        if {[regexp {^Cell (\S+) read from path (\S+)$} [string trim $line] -> cell folder]} {
+            dict set files $cell [file join [file normalize $folder] $cell.mag]
+        }
     }
-    source_lines $layout $leaves
+    source_lines $layout $files $leaves
     foreach file {uses cue_flat.mag} {
         if {![file readable [file join $work $file]]} {
             error "magic wrote no $file for $layout"
@@ -66,8 +72,12 @@ proc check::flatten {layout leaves work} {
 # layout and every leaf it uses are read here line by line as well. Magic reads
 # the numbers of a line with sscanf, so runs of blanks between words count as
 # one, as they do here. It also drops a rect whose corners are inverted, or
-# that has no area, so such a rect is refused.
-proc check::source_lines {layout leaves {seen {}}} {
+# that has no area, so such a rect is refused. Each leaf is read from the file
+# that Magic says it read (files: cell -> path, from its "Cell X read from path
+# P" lines), which may be the path of a use line rather than a leaf folder; a
+# leaf that Magic read from outside the leaf folders, or from no file, is
+# refused.
+proc check::source_lines {layout {files {}} {leaves {}} {seen {}}} {
     set handle [open $layout]
     set lines [split [string trimright [read $handle]] \n]
     close $handle
@@ -112,119 +122,39 @@ proc check::source_lines {layout leaves {seen {}}} {
         }
     }
 
-    # leaves are read once each, from the first folder that holds them
+    # each leaf once, from the file that Magic read
+    set folders [lmap folder $leaves {file normalize $folder}]
     foreach cell $cells {
-        foreach folder $leaves {
-            set path [file join $folder $cell.mag]
-            if {[file readable $path]} {
-                if {$path ni $seen} {
-                    lappend seen $path
-                    set seen [source_lines $path $leaves $seen]
-                }
-                break
-            }
+        if {![dict exists $files $cell]} {
+            error "layout $layout uses $cell, and Magic read it from no file"
+        }
+        set path [dict get $files $cell]
+        if {[file dirname $path] ni $folders} {
+            error "layout $layout uses $cell, which Magic read from [file dirname $path], outside the leaf folders {[join $folders]}"
+        }
+        if {$path ni $seen} {
+            lappend seen $path
+            set seen [source_lines $path $files $leaves $seen]
         }
     }
     return $seen
 }
 
-# CATALOGUE COUNTS
-# The units that a catalogue call asks for, as a dict GROUP -> count, with the
-# groups A, B, C ... in the order of the call's ratios, or * for the one leaf of
-# a ring wrapper. A quad's count is its fingers per quadrant, and A holds two
-# quadrants. Dummies are the generator's choice and are not counted. A call
-# that names no known procedure, or a count that is not a whole number above
-# zero, is refused.
-
-proc check::call_units {call} {
-    set words [lassign $call command]
-    set shapes {
-        cue::quad     {1 2}
-        cue::abba     {2 3}
-        cue::mirror   {2 3}
-        cue::mim      {2 2}
-        cue::resistor {2 2}
-        cue::wrap     {1 1}
-    }
-    if {![dict exists $shapes $command]} {
-        error "catalogue: no unit count for the call {$call}"
-    }
-    lassign [dict get $shapes $command] least most
-    if {[llength $words] < $least || [llength $words] > $most} {
-        error "catalogue: the call {$call} has [llength $words] arguments, $command takes $least to $most"
-    }
-    switch -- $command {
-        cue::quad     { set counts [lrepeat 2 [lindex $words 0]] }
-        cue::abba     { set counts [lrepeat 2 [lindex $words 1]] }
-        cue::mirror   { set counts [lindex $words 1] }
-        cue::mim      { set counts [lindex $words 1] }
-        cue::resistor { set counts [list [lindex $words 1]] }
-        cue::wrap     { return [dict create * 1] }
-    }
-    if {[llength $counts] == 0 || [llength $counts] > 26} {
-        error "catalogue: the call {$call} gives [llength $counts] groups"
-    }
-    set units [dict create]
-    set letter 65
-    foreach count $counts {
-        if {![regexp {^[1-9][0-9]*$} $count]} {
-            error "catalogue: the call {$call} gives the count '$count'"
-        }
-        if {$command eq "cue::quad"} {
-            set count [expr {2 * $count}]
-        }
-        dict set units [format %c $letter] $count
-        incr letter
-    }
-    return $units
-}
-
-# Units of the netlist's top cell by group, dummies left out; an instance named
-# neither X<group><n> nor XDUMMY<n> counts under *
-proc check::netlist_units {netlist} {
-    set units [dict create]
-    foreach instance [dict get $netlist instances] {
-        set name [dict get $instance name]
-        if {[regexp {^XDUMMY\d+$} $name]} {
-            continue
-        }
-        dict incr units [expr {[regexp {^X([A-Z])\d+$} $name -> group] ? $group : "*"}]
-    }
-    return $units
-}
-
-proc check::units_text {units} {
-    set parts {}
-    foreach group [lsort [dict keys $units]] {
-        set count [dict get $units $group]
-        if {$group eq "*"} {
-            lappend parts "$count [expr {$count == 1 ? "leaf" : "leaves"}]"
-        } else {
-            lappend parts "$group $count"
-        }
-    }
-    return [expr {[llength $parts] ? [join $parts {, }] : "no unit"}]
-}
-
-# The netlist must hold the units that the catalogue's call asks for
-proc check::confirm_units {netlist call} {
-    set want [call_units $call]
-    set have [netlist_units $netlist]
-    if {[lsort -stride 2 $want] ne [lsort -stride 2 $have]} {
-        error "the catalogue's call {$call} asks for [units_text $want], the netlist holds [units_text $have]"
-    }
-}
-
 # Runs the named checks on one layout and its netlist, and with a catalogue
-# call holds the netlist's units to it first. Returns a list of
-# {check failures}; a check that cannot judge fails with its error.
+# call holds the netlist's units, dummies and nets to it first. Returns a list
+# of {check failures}; a check that cannot judge fails with its error, and an
+# empty list of checks fails.
 proc check::judge {layout netlist leaves work checks {call ""}} {
+    if {[llength $checks] == 0} {
+        return [list checks [list "no check named for $layout"]]
+    }
     set results {}
     if {[catch {
         lassign [flatten $layout $leaves $work] flat uses
         set parsed [load_netlist $netlist]
         if {$call ne ""} {
             confirm_units $parsed $call
+            confirm_nets $parsed $call
         }
     } message]} {
         foreach name $checks {
@@ -234,13 +164,14 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
     }
     foreach name $checks {
         switch -- $name {
-            ring        { set call [list ring $flat $parsed] }
-            orientation { set call [list orientation $flat $parsed $uses] }
-            grid        { set call [list grid $flat $parsed] }
-            centroid    { set call [list centroid $flat $parsed] }
-            default     { set call [list error "no check named $name"] }
+            ring        { set command [list ring $flat $parsed] }
+            orientation { set command [list orientation $flat $parsed $uses] }
+            grid        { set command [list grid $flat $parsed] }
+            centroid    { set command [list centroid $flat $parsed] }
+            dummies     { set command [list dummies $flat $parsed] }
+            default     { set command [list error "no check named $name"] }
         }
-        if {[catch $call failures]} {
+        if {[catch $command failures]} {
             set failures [list $failures]
         }
         lappend results $name $failures
@@ -269,6 +200,28 @@ proc check::report {cell results} {
     return $failed
 }
 
+# Judges every cell of a catalogue file from the layouts and netlists of a
+# build folder, each by the checks that the catalogue names and by those that
+# its procedure asks for, and the sign-off configuration's cell lists against
+# the catalogue. Prints the report; returns {failed total}.
+proc check::judge_catalogue {file build leaves config} {
+    set failed 0
+    set total 0
+    source $file
+    set cells {}
+    foreach {cell call checks} $catalogue {
+        lappend cells $cell
+        set results [list catalogue [confirm_checks $call $checks]]
+        lappend results {*}[judge [file join $build mag $cell.mag] [file join $build spice $cell.spice] \
+            [list $leaves] [file join $build checks $cell] $checks $call]
+        incr failed [report $cell $results]
+        incr total [expr {[llength $results] / 2}]
+    }
+    incr failed [report [file tail $config] [list lists [confirm_signoff $cells $config]]]
+    incr total
+    return [list $failed $total]
+}
+
 # COMMAND LINE
 # With no arguments, every catalogue cell from build/; otherwise one layout:
 #   tclsh checks/run.tcl -layout F.mag -netlist F.spice -leaves DIR -work DIR ?-call CALL? CHECK ...
@@ -279,13 +232,8 @@ proc check::main {arguments} {
     set failed 0
     set total 0
     if {[llength $arguments] == 0} {
-        source [file join $root tiles catalogue.tcl]
-        foreach {cell call checks} $catalogue {
-            set results [judge [file join $build mag $cell.mag] [file join $build spice $cell.spice] \
-                [list [file join $root leaf]] [file join $build checks $cell] $checks $call]
-            incr failed [report $cell $results]
-            incr total [llength $checks]
-        }
+        lassign [judge_catalogue [file join $root tiles catalogue.tcl] $build [file join $root leaf] \
+            [file join $root signoff tiles.toml]] failed total
     } else {
         set options [dict create -layout "" -netlist "" -leaves [file join $root leaf] -work [file join $build checks one] -call ""]
         while {[string match -* [lindex $arguments 0]]} {

@@ -225,3 +225,45 @@ An abuse probe of the own layout checks, on main at 3054c52, fed ``make checks``
 The probe also found that ``make`` printed about 19,000 lines in CI, nearly all of them Magic's "Root cell box" lines. Each step now keeps its tools' full output in a log under build/ and prints a short verdict (README, Set-up).
 
 Weaknesses of the mended ring check that stay open: the sides come from the nearest tap edge seen from the middle of the held devices, which is exact for the rectangular rings that ``cue::ring`` draws but would misplace the sides of a ring with a tap strip joined across its hole; and a tap contact or mcon whose extent lies in a side's band counts toward that side even where it belongs to a neighbouring side near the corner.
+
+Second probe of the own layout checks
+-------------------------------------
+
+A second abuse probe, on main at 68e9344, edited copies of tiles/matched.tcl, tiles/plan.tcl, tiles/draw.tcl and tiles/catalogue.tcl. It found three generator mistakes that ``make checks`` passed and that drc and lvs also passed, because layout and netlist agreed, two ways for a catalogue cell to be judged by nothing, and a leaf reader that did not read the files that Magic read. Each is now a case of tests/checks.test, applied to a copy of ``tiles/`` and ``leaf/``, and each is caught. The four generator patches and the two catalogue patches are also faults of ``signoff/tiles.toml``, which runs ``make checks`` on a patched copy. The five generator patches of the table (``abba_one_row.patch`` among them) were each applied to a copy of the project and passed ``signoff run signoff/tiles.toml --only drc,lvs`` there, so the own checks alone catch them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The right-hand dummy of a pair's or mirror's lower row left out of layout and netlist alike (three dummies in abba_nfet_4), in all four pairs and mirrors.
+     - Serious, fixed
+     - A dummy check holds every row of devices to a dummy at each end (MiM arrays every column too), and the catalogue's call fixes the dummy count: two per row, one row or two by the pair's rule, 2 for a resistor string, the ring of a MiM array.
+     - ``dummies-row-missing`` (``row_missing_dummy.patch``), ``dummies-one-side`` (``row_dummies_left.patch``, both dummies at the left, counts right), ``dummies-count-one-row`` (``abba_one_row.patch``, a dummy at each end but two short of the call), ``dummies-count-one-past``, ``dummies-ends-both-orders``, ``dummies-mim-columns``, ``dummies-none``, ``dummies-calls``, ``dummies-calls-refused`` and ``dummies-built``.
+   * - A dummy tied to DA in layout and netlist alike.
+     - Serious, fixed
+     - Every terminal of a MOS dummy must be on the call's rail (VSS, VDD or S), of a MiM dummy on BOT, of a resistor dummy on VSS.
+     - ``nets-dummy-on-signal`` (``dummy_on_signal.patch``) and ``nets-dummy-gate-alone`` (tests/cases/checks/dummy_gate, the gate alone on DA).
+   * - The A units of a pair's first column on gate GB in layout and netlist alike; the centroid check takes groups from instance names.
+     - Serious, fixed
+     - Every unit of a group must sit on the nets that the call names for its group, compared at the kit devices; a resistor string's units must form one string from R0 to R1.
+     - ``nets-group-gate-swap`` (``group_gate_swap.patch``), ``nets-mirror-groups``, ``nets-quad``, ``nets-resistor-string``, ``nets-wrapper``, ``nets-refused`` and ``nets-catalogue``.
+   * - A catalogue cell that ``signoff/tiles.toml`` does not list, so that drc, lvs, pex and lef never judge it.
+     - Serious, fixed
+     - ``make checks`` holds the catalogue's cells equal to the sign-off's cell list, and every cell that a spec, bench or drawn fault names to the catalogue.
+     - ``catalogue-signoff-lists`` (``catalogue_unlisted.patch``), ``catalogue-signoff-named`` and ``catalogue-signoff-refused``.
+   * - A catalogue cell with an empty list of checks printed nothing and passed, even with its layout and netlist deleted.
+     - Serious, fixed
+     - Each procedure asks for a set of checks, and a cell whose list lacks one fails; an empty list of checks fails in the check runner itself.
+     - ``catalogue-empty-checks`` (``catalogue_no_checks.patch``, with the files deleted) and ``catalogue-checks``.
+   * - With ``-leaves``, the line reader read leaves from the folder given while Magic loaded them from the path in the layout's ``use`` lines: a copy missing contact_row.mag passed, and a garbled copy that Magic never read failed.
+     - Minor, fixed
+     - The build drops the folders that Magic's save writes into a tile's use lines, so a tile loads its leaves from the folders the check gives. The reader reads each leaf from the file that Magic reports reading, and refuses a leaf that Magic read from outside the leaf folders or from no file. The first sign-off run with this rule showed that the clean copy of every ``make checks`` fault had judged the leaves of the original tree, named by those absolute folders, and not its own.
+     - ``leaves-folder`` (a folder without contact_row.mag fails, a garbled one fails on its line), ``leaves-use-path`` (use lines naming another folder fail) and ``leaves-read-by-magic`` (a leaf that Magic finds on the search path instead of its use line's folder is read from there).
+
+Three more edits of the probe passed ``make checks`` but fail drc or lvs, so the sign-off holds them and no own check was added: the G and D pins of a ring wrapper swapped (lvs), an ntap ring drawn outside its n-well, and n-well painted over every ptap ring (drc and lvs). They were not re-run here.
+
+Weaknesses that stay open: the net rule compares units at their kit devices, where the two halves of a split leaf are alike, so a ring wrapper of a split leaf with DA and DB swapped in its netlist passes it (``nets-wrapper``), and only LVS against the labels holds it; the dummy check finds rows by overlapping boxes, which suits the straight rows that the generators draw, and would merge two rows that a generator staggered into each other.

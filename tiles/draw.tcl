@@ -180,9 +180,23 @@ proc cue::finish {netlist} {
     cd [file join $build mag]
     save $cell
     cd $here
+    drop_use_paths [file join $build mag $cell.mag]
     write_file [file join $build spice $cell.spice] $netlist
     lef write [file join $build lef $cell.lef]
     gds write [file join $build gds $cell.gds]
+}
+
+# Magic's save records in the first use line of each leaf the absolute folder
+# it was read from. The paths are dropped, so that whoever loads the tile finds
+# the leaves on the search path it gives, and a copy of the tree loads its own.
+proc cue::drop_use_paths {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set lines [lmap line $lines {regsub {^(use \S+ +\S+) \S+$} $line {\1}}]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
 }
 
 # tap ring of a device kind

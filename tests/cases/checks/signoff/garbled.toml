@@ -1,0 +1,3 @@
+# the list is cut off
+[library]
+cells = ["pair",

@@ -1,0 +1,6 @@
+# a [[cell]] without a name
+[library]
+cells = ["pair"]
+
+[[cell]]
+row = false

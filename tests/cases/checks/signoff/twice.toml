@@ -1,0 +1,3 @@
+# pair listed twice
+[library]
+cells = ["pair", "mirror", "pair"]

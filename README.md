@@ -7,13 +7,13 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
 ## Set-up
 
     make          # every tile layout, netlist, LEF and GDS, from source, into build/
-    make checks   # the own layout checks on every catalogue cell in build/
+    make checks   # the own layout checks on every catalogue cell in build/, and the catalogue against signoff/tiles.toml
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
     make test     # the tcltest suites, the own checks, the hand analysis, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
 Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log` (one line per cell is printed), the test record in `build/tests.log`, the hand analysis's tables in `build/analysis/magamp.out`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
 
-The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
+The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, Python 3.11 or later (its tomllib reads the sign-off's cell list for `make checks`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
 
 Sign-off is `signoff run signoff/tiles.toml` and `signoff run signoff/magamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failing items, all of them listed in `signoff/pending`, and is not signed off.
 
@@ -67,7 +67,7 @@ Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal
 
 ## Own checks
 
-signoff cannot judge four properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces, and neither DRC nor LVS looks at where a pin sits or where a matched device's centroid lies. Four checks of our own cover them. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
+signoff cannot judge five properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces, neither DRC nor LVS looks at where a pin sits, where a matched device's centroid lies or where the dummies stand, and LVS drops shorted dummies and holds the layout only to a netlist that the same generator wrote. Five checks of our own cover the layout, and the catalogue's calls cover the netlist. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
 
 | Check | Holds | Cells |
 |---|---|---|
@@ -75,12 +75,29 @@ signoff cannot judge four properties of these tiles. Extraction does not show a 
 | orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | the three quads |
 | grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails | all |
 | centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers |
+| dummies | every row of devices (devices whose boxes overlap in y, in order of their centres in x) begins and ends in a dummy; in a MiM array every column (boxes that overlap in x) does too, as its dummies ring it | pairs, mirrors, resistor strings, MiM arrays |
 
 A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only.
 
+Each procedure asks for a set of checks, and a catalogue cell whose list lacks one of them fails under the name `catalogue`, so a cell with an empty list fails too, whatever its files hold:
+
+| Procedure | Checks it asks for |
+|---|---|
+| `cue::quad` | ring, orientation, grid, centroid |
+| `cue::abba`, `cue::mirror`, `cue::resistor`, `cue::mim` | ring, grid, centroid, dummies |
+| `cue::wrap` | ring, grid |
+
+`make checks` also holds the catalogue to the sign-off's cell list: every catalogue cell must be in `library.cells` (or a `[[cell]]`) of `signoff/tiles.toml`, so that drc, lvs, pex and lef judge it, and every cell that the configuration lists, or names in a spec, a bench or a drc, lvs, pex or lef fault, must be a catalogue cell. `checks/signoff_cells.py` reads the configuration and its includes with Python's tomllib and prints the cells; a file it cannot read fails the check.
+
 The ring's sides are found from its hole, the nearest tap edge in each direction from the middle of the devices it holds. Each side runs from one end of its tap to the other, and a corner piece belongs to both of its sides. Along a side, the widest stretch not covered by a tap contact, from an outer corner to the first contact or between two contacts, may be 0.34 um, one contact pitch; the leaves leave 0.17 um between contacts and 0.205 um beside a corner. The same holds for mcon on the ring's net with 0.68 um, two pitches, since a segment holds an mcon on every other contact (the leaves leave 0.51 um, and 0.545 um beside a corner), and for the metal1 strap with no gap at all. The ring is then tied to its rail along its whole length and not through one side.
 
-Every catalogue cell's netlist is also held to the call that draws it in `tiles/catalogue.tcl`, before any check judges it. The counts come from the call's own arguments, not from the generated netlist: `cue::quad 1` asks for 2 A and 2 B fingers (A holds two quadrants), `cue::abba nfet 4` for 4 units a side, `cue::mirror pfet {1 2 6} S` for A 1, B 2 and C 6, `cue::mim mim_12 {12}` for 12 A units, `cue::resistor res_high_4 4` for 4 units and `cue::wrap` for one leaf. The netlist's top-level instances are counted by group from their names, dummies aside, since their number is the generator's choice. A cell whose units differ fails every check named for it, and so does a call that names no known procedure or gives a count that is not a whole number above zero. The layout is then held to the netlist by kind and by group as below.
+Every catalogue cell's netlist is also held to the call that draws it in `tiles/catalogue.tcl`, before any check judges it (`checks/catalogue.tcl`). What the call asks for comes from its own arguments and the tile rules above, not from the generated netlist:
+
+- Units. `cue::quad 1` asks for 2 A and 2 B fingers (A holds two quadrants), `cue::abba nfet 4` for 4 units a side, `cue::mirror pfet {1 2 6} S` for A 1, B 2 and C 6, `cue::mim mim_12 {12}` for 12 A units, `cue::resistor res_high_4 4` for 4 units and `cue::wrap` for one leaf. The netlist's top-level instances are counted by group from their names.
+- Dummies. Two for each row of a pair or a mirror, one at each end: a pair takes two rows when its A B B A groups divide evenly and one otherwise (4 for `cue::abba nfet 4`, 2 for `cue::abba nfet 6`), a mirror one row (2). A resistor string has 2. A MiM array of N units is the most nearly square array of exactly N, in a ring of dummies one unit wide (18 for 12 units in 3 x 4). A quad and a ring wrapper have none.
+- Nets. Every unit of a group must sit on the nets that the call names for that group, so all units of one group share their nets: a pair's A on gate GA and diffusions DA and S, B on GB, DB and S; a mirror's group X on the shared gate G and DX and S; a quad's two halves on X and Y with gate G and source SA (A) or SB (B); a MiM unit of group X from top plate X to BOT; a ring wrapper's leaf on its own port names. The body is on the call's rail: VSS for nfet, VDD for pfet, or S where the call puts the well on S. Units are compared at the kit devices below them, with gate and body fixed and drain and source in either order; the two halves of a split leaf are alike there, and the orientation check tells them apart in a quad. Every terminal of a MOS dummy is on the rail, so a dummy whose gate alone is on a signal net fails; a MiM dummy has both plates on BOT, and a resistor dummy both heads and body on VSS. The units of a resistor string must join end to end into one string from R0 to R1, on VSS.
+
+A cell whose units, dummies or nets differ fails every check named for it, and so does a call that names no known procedure, a count that is not a whole number above zero, a device other than nfet or pfet, a well on another rail, or a pair with an odd count a side. The layout is then held to the netlist by kind and by group as below.
 
 Magic loads the tile with the leaves on its search path and saves a flat copy (`checks/flatten.tcl`). The judging is plain Tcl on that copy (`checks/run.tcl`). Conductors connect where they share an edge or area, as in Magic, and a ring is closed when the space outside it cannot reach a channel, so a 5 nm gap opens it and so do two pieces that meet only at a corner. Electrons that run from source to drain are pushed by a field out of the die to the left of their travel, so with the drain up the favoured half of an nfet finger is the left one. Holes are pushed to the right, and the check takes the carrier from the quad's netlist.
 
@@ -94,7 +111,7 @@ The centroid check takes its groups from the netlist's instance names. X<GROUP><
 
 A terminal is named by the plain labels on its net, since every internal net of a tile is labelled. Each device takes the group of the netlist devices with the same kind and terminal nets (drain and source in either order). A device that matches no group or more than one fails, and so does a count per group that differs from the netlist. The comparison uses cross-multiplied whole-number moments. It is exact and gives the same figure whichever group is named A.
 
-Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports, and the devices of each kind must equal the netlist's in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "Unrecognized layer", "error"), a line that either reader cannot place, or any Tcl error fails the check. Magic skips a malformed rect line without a word, and drops a rect whose corners are inverted, so the layout and every leaf it uses are also read line by line before the flat copy is judged. That reader takes runs of blanks between the numbers of a line as one, as Magic does, and refuses a rect with inverted corners or no area, naming the file and line.
+Before judging, each check holds the layout to the tile's own netlist: the pins must equal the ports, and the devices of each kind must equal the netlist's in number, with at least one device. A Magic message about a file it could not read in full ("couldn't be read", "Creating new cell", "format error", "Malformed", "Unrecognized layer", "error"), a line that either reader cannot place, or any Tcl error fails the check. Magic skips a malformed rect line without a word, and drops a rect whose corners are inverted, so the layout and every leaf it uses are also read line by line before the flat copy is judged. That reader takes runs of blanks between the numbers of a line as one, as Magic does, and refuses a rect with inverted corners or no area, naming the file and line. It reads each leaf from the file that Magic says it read ("Cell X read from path P"), and a leaf that Magic read from outside the leaf folders given, or from no file, fails. Magic's save records in a tile's `use` lines the absolute folder of its leaves, and Magic reads a leaf from that folder before its search path, so the build drops those folders: a tile loads its leaves from the folders that the check gives (`leaf/` of the tree that runs it, or `-leaves`), and a copy of the tree, such as a fault's, judges its own leaves.
 
 ## Faults
 
@@ -110,8 +127,14 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | pfet_quad_electron_side | the PMOS quad placed as the NMOS one, so every finger's DA half lies on the electrons' side | the orientation check alone |
 | pin_off_grid | the quads' Y pin drawn 5 nm above its grid point | the grid check |
 | shift_pair_pattern | every row of the ABBA pairs rotated by one unit, netlist alike (`abba_shift_finger.patch`) | the centroid check (11.460 um in x on both pairs) |
+| row_dummies_left | both dummies of a one-row tile at its left end, netlist unchanged | the dummy check on both mirrors |
+| row_missing_dummy | the right-hand dummy of every pair's and mirror's lower row left out, netlist alike | the catalogue's dummy count on every pair and mirror (the dummy check too, when judged without the call) |
+| dummy_on_signal | the lower row's left-hand dummy of every pair and mirror tied to DA, netlist alike | the catalogue's net rule |
+| group_gate_swap | the A units of every pair's first column on GB, netlist alike | the catalogue's net rule |
+| catalogue_unlisted | a cell abba_nfet_8 added to the catalogue and not to `signoff/tiles.toml` | the sign-off list check |
+| catalogue_no_checks | res_high_4 in the catalogue with no checks | the check list of its procedure |
 
-The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x.
+The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call.
 
 ## Catalogue
 
