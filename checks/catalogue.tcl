@@ -249,6 +249,8 @@ proc check::netlist_units {netlist} {
     return $units
 }
 
+# Group of a top-level instance from its name: X<GROUP><n> is a unit of GROUP,
+# XDUMMY<n> a dummy (DUMMY), and any other name is *
 proc check::instance_group {name} {
     if {[regexp {^XDUMMY\d+$} $name]} {
         return DUMMY

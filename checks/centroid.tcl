@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] catalogue.tcl]
 
 namespace eval check {
     variable centroid_limit_nm 5     ;# one manufacturing step
@@ -139,9 +139,8 @@ proc check::netlist_groups {netlist} {
     set counts [dict create]
     foreach device [dict get $netlist devices] {
         set instance [lindex [split [dict get $device path] /] 0]
-        if {[regexp {^XDUMMY\d+$} $instance]} {
-            set group DUMMY
-        } elseif {![regexp {^X([A-Z])\d+$} $instance -> group]} {
+        set group [instance_group $instance]
+        if {$group eq "*"} {
             error "netlist: instance $instance is named neither X<group><n> nor XDUMMY<n>"
         }
         set kind [device_kind [dict get $device model]]
