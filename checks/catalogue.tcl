@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] ring.tcl]
 
 namespace eval check {
     # arguments that each catalogue procedure takes, least and most
@@ -116,24 +116,21 @@ proc check::call_dummies {call} {
     return 0
 }
 
-# Body rail of the call's device: VSS for an nfet, VDD or S for a pfet well
+# Body rail of the call's device, one of those its ring may sit on
+# (ring_rails): VSS for an nfet, VDD or S for a pfet well, the first by default
 proc check::call_rail {call device well} {
-    switch -- $device {
-        nfet {
-            if {$well in {"" VSS}} {
-                return VSS
-            }
-        }
-        pfet {
-            if {$well in {"" VDD S}} {
-                return [expr {$well eq "" ? "VDD" : $well}]
-            }
-        }
-        default {
-            error "catalogue: the call {$call} names the device '$device', expected nfet or pfet"
-        }
+    variable ring_rails
+    if {$device ni {nfet pfet}} {
+        error "catalogue: the call {$call} names the device '$device', expected nfet or pfet"
     }
-    error "catalogue: the call {$call} puts the body of its $device on '$well'"
+    set allowed [dict get $ring_rails $device]
+    if {$well eq ""} {
+        return [lindex $allowed 0]
+    }
+    if {$well ni $allowed} {
+        error "catalogue: the call {$call} puts the body of its $device on '$well'"
+    }
+    return $well
 }
 
 # The nets of every unit of each group and of every dummy, as a dict with
