@@ -10,7 +10,10 @@ namespace eval design {
     variable generator_ratio 4      ;# A, M2b over M1b
     variable rb_units 4             ;# res_high_unit in series
     variable miller_units 12        ;# mim_unit
-    variable op1_units 1            ;# OP1 pair: nfet_unit each side
+    variable op1_units 2            ;# OP1 pair: nfet_half_unit (2/4) each side
+    variable op1_unit_width 2       ;# um, L = 4
     variable op1_load_units 12      ;# OP1 load: pfet_unit each side
+    variable mb_units 2             ;# MB and its pfet feed: units each
+    variable md_units 1             ;# MD: pfet_unit
     variable startup_pullup {0.42 20 3} ;# start-up pull-up: W, L in um, devices in series
 }

@@ -77,7 +77,7 @@ proc kit::jig {} {
     set width $design::generator_width
     set ratio $design::generator_ratio
     set pair [expr {4 * $design::pair_units}]
-    set op1 [expr {4 * $design::op1_units}]
+    set op1_share [expr {$bias / (4 * $design::op1_units)}]
     set load [expr {4 * $design::op1_load_units}]
 
     # key model w l current vsb
@@ -92,7 +92,7 @@ proc kit::jig {} {
         [list m1b nfet $width $length $bias 0] \
         [list m2b nfet [expr {$ratio * $width}] $length $bias 0.19] \
         [list m2b_body nfet [expr {$ratio * $width}] $length $bias 0.29] \
-        [list op1_pair nfet $op1 4 [expr {$bias / 4}] 0.25] \
+        [list op1_pair nfet $design::op1_unit_width 4 $op1_share 0.25] \
         [list op1_load pfet $load 4 [expr {$bias / 4}] 0] \
         [list op1_bias nfet 4 4 [expr {$bias / $sources}] 0]]
 }

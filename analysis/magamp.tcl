@@ -467,7 +467,8 @@ proc hand::budget {kit corner {sizes {}}} {
     set result [dict create ibias_ua [expr {1e6 * $ibias}]]
 
     # supply
-    set branches [expr {2 + $design::tail_ratio + $design::load_ratio + 0.5 + 2.0 / $sources}]
+    set feeds [expr {double($design::mb_units + $design::md_units) / $sources}]
+    set branches [expr {2 + $design::tail_ratio + $design::load_ratio + 0.5 + $feeds}]
     set pullup [dict get $kit pullup $name $celsius]
     dict set result supply_ua [expr {1e6 * ($branches * $ibias + $pullup)}]
     dict set result startup_ua [expr {1e6 * $pullup}]
@@ -484,7 +485,7 @@ proc hand::budget {kit corner {sizes {}}} {
     set shifter [gate_voltage $kit $name op1_bias $celsius [expr {$ibias / $sources}] 1.0]
     set input [gate_voltage $kit $name m1b $celsius $ibias [ratio $kit m1b]]
     set op1_current [expr {$ibias / 4.0}]
-    set op1_ratio [ratio $kit op1_pair]
+    set op1_ratio [expr {$design::op1_units * [ratio $kit op1_pair]}]
     set op1_vgs [gate_voltage $kit $name op1_pair $celsius $op1_current $op1_ratio]
     set op1_vov [overdrive $kit $name op1_pair $celsius $op1_current $op1_ratio]
     set tail_node [expr {$input - $op1_vgs}]
@@ -725,12 +726,12 @@ proc hand::report {kit corners} {
         M2b "A = $design::generator_ratio, nfet W/L = [expr {$design::generator_ratio * $design::generator_width}]/$design::generator_length" \
         Rb "$design::rb_units res_high_unit in series" \
         Cc "$design::miller_units mim_unit" \
-        "OP1 pair" "$design::op1_units nfet_unit each" \
+        "OP1 pair" "$design::op1_units nfet_half_unit ($design::op1_unit_width/4) each side" \
         "OP1 load" "$design::op1_load_units pfet_unit each" \
         "OP1 tail" "[expr {$sources / 2}] nfet_unit, gate on MB" \
-        "MB (OP1 bias)" "1 nfet_unit, diode-connected, fed by 1 pfet_unit on vbp" \
+        "MB (OP1 bias)" "$design::mb_units nfet_unit, diode-connected, fed by $design::mb_units pfet_unit on vbp" \
         "MN (level shifter)" "1 nfet_unit, gate on OP1's output, drain on vbp" \
-        "MD" "1 pfet_unit, diode-connected on vbp" \
+        "MD" "$design::md_units pfet_unit, diode-connected on vbp" \
         "start-up" "pull-up of [lindex $design::startup_pullup 2] pfet [lindex $design::startup_pullup 0]/[lindex $design::startup_pullup 1] in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp"] {
         lappend lines [row [list $device $size]]
     }

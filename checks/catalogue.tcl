@@ -5,7 +5,8 @@ namespace eval check {
     variable call_shapes {
         cue::quad     {1 2}
         cue::abba     {2 3}
-        cue::mirror   {2 3}
+        cue::mirror   {2 7}
+        cue::array    {2 5}
         cue::mim      {2 2}
         cue::resistor {2 2}
         cue::wrap     {1 1}
@@ -16,6 +17,7 @@ namespace eval check {
         cue::quad     {ring orientation grid centroid}
         cue::abba     {ring grid centroid dummies}
         cue::mirror   {ring grid centroid dummies}
+        cue::array    {ring grid dummies}
         cue::mim      {ring grid centroid dummies}
         cue::resistor {ring grid centroid dummies}
         cue::wrap     {ring grid}
@@ -30,7 +32,15 @@ namespace eval check {
         pfet_unit  {pfet {{D S}}}
         pfet_split {pfet {{DA S} {DB S}}}
         pfet_dummy {pfet {{R R}} R}
+        nfet_half_unit  {nfet {{D S}}}
+        nfet_half_dummy {nfet {{R R}} R}
+        nfet_long_unit  {nfet {{D S}}}
+        nfet_long_dummy {nfet {{R R}} R}
+        pfet_narrow     {pfet {{D S}}}
     }
+
+    # kit device of each family of row leaves that a pair, mirror or array takes
+    variable row_devices {nfet nfet pfet pfet nfet_half nfet nfet_long nfet}
 }
 
 # CATALOGUE CALLS
@@ -57,6 +67,7 @@ proc check::call_units {call} {
         cue::quad     { set counts [lrepeat 2 [lindex $words 0]] }
         cue::abba     { set counts [lrepeat 2 [lindex $words 1]] }
         cue::mirror   { set counts [lindex $words 1] }
+        cue::array    { set counts [list [lindex $words 1]] }
         cue::mim      { set counts [lindex $words 1] }
         cue::resistor { set counts [list [lindex $words 1]] }
         cue::wrap     { return [dict create * 1] }
@@ -79,11 +90,12 @@ proc check::call_units {call} {
     return $units
 }
 
-# The dummies: two for every row of a pair or a mirror, one at each end. A pair
-# takes two rows when its A B B A groups divide evenly and one row otherwise,
-# and a mirror one row. A resistor string has one dummy at each end. A MiM
-# array is the most nearly square one of exactly its units, inside a ring of
-# dummies one unit wide. A quad and a ring wrapper have none.
+# The dummies: two for every row of a pair, a mirror or an array, one at each
+# end. A pair takes two rows when its A B B A groups divide evenly and one row
+# otherwise, and a mirror or an array the rows its call gives (one by default).
+# A resistor string has one dummy at each end. A MiM array is the most nearly
+# square one of exactly its units, inside a ring of dummies one unit wide. A
+# quad and a ring wrapper have none.
 proc check::call_dummies {call} {
     set units [call_units $call]
     set words [lassign $call command]
@@ -95,7 +107,11 @@ proc check::call_dummies {call} {
             }
             return [expr {($side / 2) % 2 ? 2 : 4}]
         }
-        cue::mirror - cue::resistor {
+        cue::mirror - cue::array {
+            lassign [call_options $call] well rows
+            return [expr {2 * $rows}]
+        }
+        cue::resistor {
             return 2
         }
         cue::mim {
@@ -114,6 +130,39 @@ proc check::call_dummies {call} {
         }
     }
     return 0
+}
+
+# The options of a mirror or an array, ?well? ?-rows 1|2? ?-sources shared|split?,
+# as {well rows sources}; a value out of those, an unknown option, or split
+# sources in an array or with a well on S, is refused
+proc check::call_options {call} {
+    set words [lrange $call 3 end]
+    set well ""
+    if {[llength $words] % 2} {
+        set words [lassign $words well]
+        if {[string match -* $well]} {
+            error "catalogue: the call {$call} gives the option '$well' no value"
+        }
+    }
+    set options [dict create -rows 1 -sources shared]
+    foreach {option value} $words {
+        if {![dict exists $options $option]} {
+            error "catalogue: the call {$call} gives the option '$option', expected -rows or -sources"
+        }
+        dict set options $option $value
+    }
+    set rows [dict get $options -rows]
+    set sources [dict get $options -sources]
+    if {$rows ni {1 2}} {
+        error "catalogue: the call {$call} asks for $rows rows, a mirror or array takes one or two"
+    }
+    if {$sources ni {shared split}} {
+        error "catalogue: the call {$call} gives the sources '$sources', expected shared or split"
+    }
+    if {$sources eq "split" && ([lindex $call 0] eq "cue::array" || $well eq "S")} {
+        error "catalogue: the call {$call} splits sources that must be one net S"
+    }
+    return [list $well $rows $sources]
 }
 
 # Body rail of the call's device, one of those its ring may sit on
@@ -145,6 +194,7 @@ proc check::call_rail {call device well} {
 # plates are both on BOT; a resistor dummy is on VSS at both heads.
 proc check::call_nets {call} {
     variable wrap_leaves
+    variable row_devices
     set units [call_units $call]
     set words [lassign $call command]
     set groups [dict create]
@@ -159,12 +209,23 @@ proc check::call_nets {call} {
                     [list $device G [lsort [list Y $source]] $rail]]]
             }
         }
-        cue::abba - cue::mirror {
-            lassign $words device ratios well
+        cue::abba - cue::mirror - cue::array {
+            set family [lindex $words 0]
+            if {![dict exists $row_devices $family]} {
+                error "catalogue: the call {$call} names the device '$family', expected one of [join [dict keys $row_devices] {, }]"
+            }
+            set device [dict get $row_devices $family]
+            set well [lindex $words 2]
+            set sources shared
+            if {$command ne "cue::abba"} {
+                lassign [call_options $call] well rows sources
+            }
             set rail [call_rail $call $device $well]
             dict for {group count} $units {
                 set gate [expr {$command eq "cue::abba" ? "G$group" : "G"}]
-                dict set groups $group [list [list $device $gate [lsort [list D$group S]] $rail]]
+                set drain [expr {$command eq "cue::array" ? "D" : "D$group"}]
+                set source [expr {$sources eq "split" ? "S$group" : "S"}]
+                dict set groups $group [list [list $device $gate [lsort [list $drain $source]] $rail]]
             }
             dict set rule dummy [list $device $rail [list $rail $rail] $rail]
         }

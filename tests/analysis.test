@@ -234,6 +234,36 @@ test budget-targets {a sizing target is tighter than its limit and fails just pa
     set result
 } -result {}
 
+test supply-branches {supply at tt is the sum of every branch's units at Ibias / 10 each, with MB's feed at 2 units and MD at 1, plus the start-up pull-up} -body {
+    set ibias [hand::bias $kit tt 27]
+    set pullup [dict get $kit pullup tt 27]
+    # M3b, M4b, M5, M7, OP1 tail, MB's feed, MD
+    set units [expr {10 + 10 + 20 + 60 + 5 + 2 + 1}]
+    set hand_sum [expr {1e6 * ($units * $ibias / 10 + $pullup)}]
+    set supply [dict get [hand::budget $kit {name tt temp 27 vdd 1.8}] supply_ua]
+    list $units [close_to $supply $hand_sum 1e-9]
+} -result {108 1}
+
+test op1-pair-halves {OP1's pair is fitted as one 2/4 device, and its tail budget at tt takes two of them a side, where one a side would be off by far more than the tolerance} -body {
+    set ibias [hand::bias $kit tt 27]
+    lassign [dict get $kit fit tt m1b] k_m1b - vt_m1b
+    lassign [dict get $kit fit tt op1_pair] k_pair - vt_pair
+    lassign [dict get $kit fit tt op1_bias] k_tail
+    set tolerance 0.01
+
+    # M1b 4/18 at Ibias, tail unit 4/4 at Ibias / 10, Ibias / 4 a side
+    set input [expr {$vt_m1b + sqrt(2 * $ibias / ($k_m1b * 4 / 18.0))}]
+    set tail_vov [expr {sqrt(2 * $ibias / 10 / $k_tail)}]
+    set side [expr {$ibias / 4}]
+
+    # The pair's overdrive cancels out of op1_out_mv and op1_in_mv, which hold
+    # only its Vt, so the count a side shows in op1_tail_mv alone.
+    set two [expr {1e3 * ($input - $vt_pair - sqrt(2 * $side / ($k_pair * 2 * 2 / 4.0)) - $tail_vov)}]
+    set one [expr {1e3 * ($input - $vt_pair - sqrt(2 * $side / ($k_pair * 2 / 4.0)) - $tail_vov)}]
+    set budget [dict get [hand::budget $kit {name tt temp 27 vdd 1.8}] op1_tail_mv]
+    list [dict get $kit jig op1_pair] [expr {abs($budget - $two) < $tolerance}] [expr {abs($one - $two) > $tolerance}]
+} -result {{nfet 2 4 6.25e-07 0.25} 1 1}
+
 test budget-garbled {a budget without a number or without a name fails} -body {
     list [catch {hand::meets supply_ua nan}] [catch {hand::meets supply_ua ""}] [catch {hand::meets nokit 1}]
 } -result {1 1 1}
@@ -323,6 +353,19 @@ test kit-other-design {a kit file fitted at other sizes than the design table fa
     set line [lindex [regexp -all -inline -line {^jig m1b .*$} [pelgrom::slurp $committed]] 0]
     hand::read_kit [kit_variant other.txt $line [string map [list " $design::generator_length " " 7 "] $line]] $corners
 } -returnCodes error -match glob -result {*design table*}
+
+test kit-op1-pair-jig {a kit file whose op1_pair jig row is missing, garbled or fitted at the full 4/4 unit fails} -body {
+    set line [lindex [regexp -all -inline -line {^jig op1_pair .*$} [pelgrom::slurp $committed]] 0]
+    set result {}
+    foreach {name from to pattern} [list \
+        no_op1.txt "$line\n" "" "*no jig row for op1_pair*" \
+        garbled_op1.txt $line [string map {" 2 4 " " 2u 4 "} $line] "*not a number*" \
+        full_op1.txt $line [string map {" 2 4 6.25e-07 " " 4 4 1.25e-06 "} $line] "*design table*"] {
+        set code [catch {hand::read_kit [kit_variant $name $from $to] $corners} message]
+        lappend result [expr {$code == 1 && [string match $pattern $message]}]
+    }
+    set result
+} -result {1 1 1}
 
 test kit-missing-exponent {a kit file without a device's fit at one corner fails} -body {
     set line [lindex [regexp -all -inline -line {^fit ff_hot m2b .*$} [pelgrom::slurp $committed]] 0]

@@ -194,6 +194,148 @@ test mirror-plan-garbled {a single entry, a zero, a negative or a word is refuse
     set result
 } -result {1 1 1 1}
 
+test mirror-plan-rows {two rows hold the same sequence of half of every count, each group centred} -body {
+    set result {}
+    foreach ratios {{20 60} {12 12} {4 4 2}} {
+        set plan [cue::mirror_plan $ratios 2]
+        set ok [expr {[llength $plan] == 2 && [lindex $plan 0] eq [lindex $plan 1]}]
+        set middle [expr {([llength [lindex $plan 0]] - 1) / 2.0}]
+        set index 0
+        foreach count $ratios {
+            set group [format %c [expr {65 + $index}]]
+            incr index
+            if {[row_centroid $plan $group] ne [list $count $middle 0.5]} {
+                set ok 0
+            }
+        }
+        lappend result $ok
+    }
+    set result
+} -result {1 1 1}
+
+test mirror-plan-rows-default {without a row count a mirror takes one row} -body {
+    expr {[cue::mirror_plan {4 4}] eq [cue::mirror_plan {4 4} 1]}
+} -result 1
+
+test mirror-plan-rows-odd {two rows refuse an odd count, and a half row with two odd counts} -body {
+    set result {}
+    foreach ratios {{20 61} {21 60} {10 10 2 2}} {
+        catch {cue::mirror_plan $ratios 2} message
+        lappend result $message
+    }
+    join $result \n
+} -result {cue::mirror: two rows take half of every count, and {20 61} holds an odd one
+cue::mirror: two rows take half of every count, and {21 60} holds an odd one
+cue::mirror: a symmetric row allows one odd count, got {5 5 1 1} in a row}
+
+test mirror-plan-rows-count {zero, three and a word for the row count are refused} -body {
+    set result {}
+    foreach rows {0 3 two} {
+        lappend result [catch {cue::mirror_plan {4 4} $rows}]
+    }
+    set result
+} -result {1 1 1}
+
+test mirror-plan-generator {the generator's 1 : 4 centres M1b between two M2b units a side} -body {
+    cue::mirror_plan {1 4}
+} -result {{B B A B B}}
+
+test mirror-plan-bias {the bias mirror's single odd count, MD, takes the middle} -body {
+    set plan [cue::mirror_plan {10 10 2 1}]
+    set row [lindex $plan 0]
+    list [llength $row] [lindex $row 11] [expr {$row eq [lreverse $row]}]
+} -result {23 D 1}
+
+test array-plan {an array is one group, in one row or two rows of half the units} -body {
+    list [cue::array_plan 4] [cue::array_plan 4 2]
+} -result {{{A A A A}} {{A A} {A A}}}
+
+test array-plan-refused {an odd count in two rows, zero units and a word are refused} -body {
+    set result {}
+    foreach call {{cue::array_plan 13 2} {cue::array_plan 0} {cue::array_plan twelve}} {
+        catch $call message
+        lappend result $message
+    }
+    join $result \n
+} -result {cue::array: two rows take half of every count, and {13} holds an odd one
+cue::array: counts must be positive integers, got {0}
+cue::array: counts must be positive integers, got {twelve}}
+
+test mirror-nets-split {split sources give every group a source of its own} -body {
+    set plan [cue::mirror_plan {1 4}]
+    set nets [cue::mirror_nets $plan split]
+    list $nets [cue::rows_ports $nets VSS] [cue::rows_ports [cue::mirror_nets $plan] VSS]
+} -result {{A {DA G SA} B {DB G SB}} {DA DB G SA SB VSS} {DA DB G S VSS}}
+
+test mirror-nets-refused {sources other than shared or split are refused} -body {
+    cue::mirror_nets [cue::mirror_plan {1 4}] separate
+} -returnCodes error -result {cue::mirror: sources are shared or split, got 'separate'}
+
+test mirror-netlist-split {the generator pair's units of B source on SB and the one of A on SA} -body {
+    set plan [cue::mirror_plan {1 4}]
+    set nets [cue::mirror_nets $plan split]
+    set text [cue::netlist mirror_nfet_long_1_4 [cue::rows_ports $nets VSS] \
+        [cue::rows_instances nfet_long $plan $nets VSS]]
+    set count [dict create]
+    foreach device [dict get [check::parse_netlist $text] devices] {
+        dict incr count "[join [dict get $device nodes] /] [dict get $device params]"
+    }
+    lsort -stride 2 -index 0 $count
+} -result {{DA/G/SA/VSS w=4 l=18} 1 {DB/G/SB/VSS w=4 l=18} 4 {VSS/VSS/VSS/VSS w=4 l=18} 2}
+
+test array-netlist {array_nfet_12 brings out D, G, S and VSS, twelve units and four dummies} -body {
+    set plan [cue::array_plan 12 2]
+    set text [cue::netlist array_nfet_12 [cue::rows_ports [cue::array_nets] VSS] \
+        [cue::rows_instances nfet $plan [cue::array_nets] VSS]]
+    set count [dict create]
+    foreach device [dict get [check::parse_netlist $text] devices] {
+        dict incr count [join [dict get $device nodes] /]
+    }
+    list [cue::rows_ports [cue::array_nets] VSS] [lsort -stride 2 -index 0 $count]
+} -result {{D G S VSS} {D/G/S/VSS 12 VSS/VSS/VSS/VSS 4}}
+
+test rows-split-two-rows {split sources in two rows, or with the well on S, are refused before drawing} -body {
+    set result {}
+    foreach call {{cue::mirror nfet_long {2 4} VSS -rows 2 -sources split} {cue::mirror pfet {1 4} S -sources split}
+                  {cue::array nfet 12 VSS -sources split}} {
+        catch $call message
+        lappend result $message
+    }
+    join $result \n
+} -result {cue::rows: sources of their own need one row, got 2
+cue::rows: a well on S needs one source S, got {SA SB}
+cue::array: one group has one source}
+
+test row-options {a well, a row count and sources, in any order after the well} -body {
+    list [cue::row_options cue::mirror {}] [cue::row_options cue::mirror {S}] \
+        [cue::row_options cue::mirror {VDD -rows 2}] [cue::row_options cue::mirror {-sources split -rows 1}]
+} -result {{{} 1 shared} {S 1 shared} {VDD 2 shared} {{} 1 split}}
+
+test row-options-refused {an unknown option and an option without its value are refused} -body {
+    set result {}
+    foreach words {{-columns 2} {VSS -rows} {-rows}} {
+        catch {cue::row_options cue::mirror $words} message
+        lappend result $message
+    }
+    join $result \n
+} -result {cue::mirror: unknown option '-columns', expected -rows or -sources
+cue::mirror: unknown option 'VSS', expected -rows or -sources
+cue::mirror: option '-rows' has no value}
+
+test row-device {half-width and long units are nfet, an unknown family is refused} -body {
+    list [cue::row_device nfet_half] [cue::row_device nfet_long] [cue::well_rail nfet_long ""] \
+        [cue::tap_of nfet_half] [catch {cue::row_device pfet_long}]
+} -result {nfet nfet VSS ptap 1}
+
+test quad-plan-long {a quad of long units is refused, since no split leaf of that family exists} -body {
+    cue::quad_plan 1 nfet_long
+} -returnCodes error -result {cue::quad: device must be nfet or pfet, got 'nfet_long'}
+
+test stub-offsets {stubs reach the centres of the pads: the full unit's former constants, the half unit's narrower pads} -body {
+    list [cue::stub_offsets nfet_unit] [cue::stub_offsets pfet_unit] [cue::stub_offsets nfet_half_unit] \
+        [cue::stub_offsets nfet_long_unit]
+} -result {{G 320 D 2900 S 2900} {G 320 D 2900 S 2900} {G 320 D 1900 S 1900} {G 320 D 2900 S 2900}}
+
 test well-rail {an nfet tile sits on VSS, a pfet well on VDD or S} -body {
     list [cue::well_rail nfet ""] [cue::well_rail nfet VSS] [cue::well_rail pfet ""] \
         [cue::well_rail pfet VDD] [cue::well_rail pfet S]
@@ -209,7 +351,7 @@ test well-rail-low {a pfet well on VSS or a drain, and an nfet tile on S, are re
 } -result {cue: a pfet well must be on VDD or S, got 'VSS'
 cue: a pfet well must be on VDD or S, got 'DA'
 cue: an nfet tile sits on VSS, got well 'S'
-cue: device must be nfet or pfet, got 'nokit'}
+cue: device must be one of nfet, pfet, nfet_half, nfet_long, got 'nokit'}
 
 test abba-netlist {abba_pfet_8 has 8 units on DA and GA, 8 on DB and GB, and four dummies, all bodies on S} -body {
     set plan [cue::abba_plan 8]
@@ -628,6 +770,15 @@ test placed-port-unknown {a placement turned by 90 degrees has no port transform
 test netlist-net-count {an instance with too few nets is refused} -body {
     cue::netlist bad {A} {{1 nfet_split X Y G}}
 } -returnCodes error -match glob -result {*3 nets for the 5 ports*}
+
+test wrap-netlist-twin {a wrapper brings out the leaf's ports from its twin and its body on the rail} -body {
+    set result {}
+    foreach leaf {nfet_unit nfet_dummy pfet_narrow nfet_long_dummy nfet_half_unit} {
+        set netlist [check::parse_netlist [cue::wrap_netlist ring_$leaf $leaf]]
+        lappend result [dict get $netlist ports]
+    }
+    set result
+} -result {{D G S VSS} {R VSS} {D G S VDD} {R VSS} {D G S VSS}}
 
 test wrap-unknown {a ring wrapper for an unknown leaf is refused} -body {
     cue::wrap_netlist ring_nokit nokit_unit

@@ -17,4 +17,19 @@ set catalogue {
     mim_12            {cue::mim mim_12 {12}}          {ring grid centroid dummies}
     mim_2_2           {cue::mim mim_2_2 {2 2}}        {ring grid centroid dummies}
     mim_8_8           {cue::mim mim_8_8 {8 8}}        {ring grid centroid dummies}
+
+    abba_pfet_4            {cue::abba pfet 4 S}                               {ring grid centroid dummies}
+    array_nfet_12          {cue::array nfet 12 VSS -rows 2}                   {ring grid dummies}
+    mirror_pfet_20_60      {cue::mirror pfet {20 60} VDD -rows 2}             {ring grid centroid dummies}
+    mirror_pfet_10_10_2_1  {cue::mirror pfet {10 10 2 1}}                     {ring grid centroid dummies}
+    mirror_nfet_long_1_4   {cue::mirror nfet_long {1 4} VSS -sources split}   {ring grid centroid dummies}
+    abba_nfet_half_2       {cue::abba nfet_half 2}                            {ring grid centroid dummies}
+    mirror_pfet_12_12      {cue::mirror pfet {12 12} VDD -rows 2}             {ring grid centroid dummies}
+    mirror_nfet_2_5        {cue::mirror nfet {2 5}}                           {ring grid centroid dummies}
+    mim_4                  {cue::mim mim_4 {4}}                               {ring grid centroid dummies}
+    ring_nfet_half_unit    {cue::wrap nfet_half_unit}                         {ring grid}
+    ring_nfet_half_dummy   {cue::wrap nfet_half_dummy}                        {ring grid}
+    ring_nfet_long_unit    {cue::wrap nfet_long_unit}                         {ring grid}
+    ring_nfet_long_dummy   {cue::wrap nfet_long_dummy}                        {ring grid}
+    ring_pfet_narrow       {cue::wrap pfet_narrow}                            {ring grid}
 }

@@ -201,7 +201,7 @@ proc cue::drop_use_paths {path} {
 
 # tap ring of a device kind
 proc cue::tap_of {device} {
-    return [expr {$device eq "pfet" ? "ntap" : "ptap"}]
+    return [expr {[row_device $device] eq "pfet" ? "ntap" : "ptap"}]
 }
 
 # Outer edge of a ring from the cell origin. An ntap ring's n-well reaches past
@@ -267,6 +267,7 @@ proc cue::ring {bbox rail {tap ptap} {with_pin 1}} {
 proc cue::wrap {leaf} {
     variable clearance_nm
     set name ring_$leaf
+    set netlist [wrap_netlist $name $leaf]
     set device [lindex [split $leaf _] 0]
     set tap [tap_of $device]
     set rail [well_rail $device ""]
@@ -293,7 +294,7 @@ proc cue::wrap {leaf} {
     foreach port [dict keys $ports] {
         port_pin $port [placed_port $leaf $x $y R0 $port]
     }
-    finish [wrap_netlist $name $leaf]
+    finish $netlist
 }
 
 # QUAD

@@ -2,6 +2,15 @@ namespace eval cue {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable leaf_dir [file join $root leaf]
     variable mag_cache
+
+    # row devices: the kit device under each family of unit and dummy leaves
+    variable row_devices {nfet nfet pfet pfet nfet_half nfet nfet_long nfet}
+
+    # leaves that a ring wrapper may hold
+    variable wrap_leaves {
+        nfet_unit nfet_split nfet_dummy pfet_unit pfet_split pfet_dummy
+        nfet_half_unit nfet_half_dummy nfet_long_unit nfet_long_dummy pfet_narrow
+    }
 }
 
 # LEAF FILES
@@ -148,7 +157,9 @@ proc cue::quad_plan {fingers {device nfet}} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "cue::quad: fingers per quadrant must be a positive integer, got '$fingers'"
     }
-    well_rail $device ""
+    if {$device ni {nfet pfet}} {
+        error "cue::quad: device must be nfet or pfet, got '$device'"
+    }
     lassign [expr {$device eq "pfet" ? {MY MX} : {R0 R180}}] lower upper
     set plan {}
     for {set column 0} {$column < 2 * $fingers} {incr column} {
@@ -210,16 +221,15 @@ proc cue::quad_netlist {cell fingers {device nfet}} {
     return [netlist $cell [list X Y G SA SB [well_rail $device ""]] [quad_instances $fingers $device]]
 }
 
+# The leaf's ports come out as they are, its body on the rail of its device
 proc cue::wrap_netlist {cell leaf} {
-    switch -- $leaf {
-        nfet_unit  { return [netlist $cell {D G S VSS} {{1 nfet_unit D G S VSS}}] }
-        nfet_split { return [netlist $cell {DA DB G S VSS} {{1 nfet_split DA DB G S VSS}}] }
-        nfet_dummy { return [netlist $cell {R VSS} {{1 nfet_dummy R VSS}}] }
-        pfet_unit  { return [netlist $cell {D G S VDD} {{1 pfet_unit D G S VDD}}] }
-        pfet_split { return [netlist $cell {DA DB G S VDD} {{1 pfet_split DA DB G S VDD}}] }
-        pfet_dummy { return [netlist $cell {R VDD} {{1 pfet_dummy R VDD}}] }
+    variable wrap_leaves
+    if {$leaf ni $wrap_leaves} {
+        error "cue::wrap: no ring wrapper for leaf '$leaf'"
     }
-    error "cue::wrap: no ring wrapper for leaf '$leaf'"
+    set rail [well_rail [lindex [split $leaf _] 0] ""]
+    set ports [lrange [lindex [split [leaf_twin $leaf] \n] 0] 2 end-1]
+    return [netlist $cell [concat $ports $rail] [list [concat 1 $leaf $ports $rail]]]
 }
 
 proc cue::write_file {path text} {
@@ -247,19 +257,46 @@ proc cue::abba_plan {units} {
 
 # Groups A, B, C ... in ratio order. Half of each count is spread evenly over
 # the left half and mirrored onto the right; a group with an odd count takes
-# the middle place, so at most one count may be odd.
-proc cue::mirror_plan {ratios} {
+# the middle place, so at most one count may be odd. Two rows hold the same
+# sequence of half of every count.
+proc cue::mirror_plan {ratios {rows 1}} {
     if {[llength $ratios] < 2 || [llength $ratios] > 26} {
         error "cue::mirror: a ratio list needs 2 to 26 entries, got {$ratios}"
     }
+    return [row_plan cue::mirror $ratios $rows]
+}
+
+# One group, as a mirror of a single count
+proc cue::array_plan {units {rows 1}} {
+    return [row_plan cue::array [list $units] $rows]
+}
+
+proc cue::row_plan {caller counts rows} {
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$caller: counts must be positive integers, got {$counts}"
+        }
+    }
+    if {$rows ni {1 2}} {
+        error "$caller: one or two rows, got '$rows'"
+    }
+    if {$rows == 2} {
+        foreach count $counts {
+            if {$count % 2} {
+                error "$caller: two rows take half of every count, and {$counts} holds an odd one"
+            }
+        }
+        set counts [lmap count $counts {expr {$count / 2}}]
+    }
+    return [lrepeat $rows [row_sequence $caller $counts]]
+}
+
+proc cue::row_sequence {caller counts} {
     set groups {}
     set middle {}
     set half {}
     set index 0
-    foreach count $ratios {
-        if {![string is integer -strict $count] || $count < 1} {
-            error "cue::mirror: ratio entries must be positive integers, got {$ratios}"
-        }
+    foreach count $counts {
         set group [format %c [expr {65 + $index}]]
         incr index
         lappend groups $group
@@ -269,7 +306,7 @@ proc cue::mirror_plan {ratios} {
         }
     }
     if {[llength $middle] > 1} {
-        error "cue::mirror: a symmetric row allows one odd count, got {$ratios}"
+        error "$caller: a symmetric row allows one odd count, got {$counts} in a row"
     }
 
     set total 0
@@ -291,7 +328,7 @@ proc cue::mirror_plan {ratios} {
         lappend left $best
         dict incr placed $best
     }
-    return [list [concat $left $middle [lreverse $left]]]
+    return [concat $left $middle [lreverse $left]]
 }
 
 proc cue::plan_counts {plan} {
@@ -311,8 +348,8 @@ proc cue::rows_instances {device plan nets rail} {
     foreach row $plan {
         foreach group $row {
             dict incr count $group
-            lassign [dict get $nets $group] drain gate
-            lappend instances [list $group[dict get $count $group] ${device}_unit $drain $gate S $rail]
+            lassign [dict get $nets $group] drain gate source
+            lappend instances [list $group[dict get $count $group] ${device}_unit $drain $gate $source $rail]
         }
     }
     set dummies [expr {2 * [llength $plan]}]
@@ -322,11 +359,11 @@ proc cue::rows_instances {device plan nets rail} {
     return $instances
 }
 
-# Body rail of a pair or mirror. An nfet tile sits on VSS. A pfet well may be on
+# Body rail of a row tile. An nfet tile sits on VSS. A pfet well may be on
 # VDD or on the tiles' own source net S, never on a low net that would
 # forward-bias the sources.
 proc cue::well_rail {device well} {
-    switch -- $device {
+    switch -- [row_device $device] {
         nfet {
             if {$well ni {"" VSS}} {
                 error "cue: an nfet tile sits on VSS, got well '$well'"
@@ -343,19 +380,39 @@ proc cue::well_rail {device well} {
             return $well
         }
     }
-    error "cue: device must be nfet or pfet, got '$device'"
 }
 
+# kit device of a family of row leaves
+proc cue::row_device {device} {
+    variable row_devices
+    if {![dict exists $row_devices $device]} {
+        error "cue: device must be one of [join [dict keys $row_devices] {, }], got '$device'"
+    }
+    return [dict get $row_devices $device]
+}
+
+# drain, gate and source of every group
 proc cue::pair_nets {} {
-    return {A {DA GA} B {DB GB}}
+    return {A {DA GA S} B {DB GB S}}
 }
 
-proc cue::mirror_nets {plan} {
+proc cue::mirror_nets {plan {sources shared}} {
+    if {$sources ni {shared split}} {
+        error "cue::mirror: sources are shared or split, got '$sources'"
+    }
     set nets [dict create]
     foreach group [lsort [dict keys [plan_counts $plan]]] {
-        dict set nets $group [list D$group G]
+        dict set nets $group [list D$group G [expr {$sources eq "split" ? "S$group" : "S"}]]
     }
     return $nets
+}
+
+proc cue::array_nets {} {
+    return {A {D G S}}
+}
+
+proc cue::rows_sources {nets} {
+    return [lsort -unique [lmap {group entry} $nets {lindex $entry 2}]]
 }
 
 # drains by group, then the gates that differ
@@ -374,8 +431,7 @@ proc cue::rows_signals {nets} {
 }
 
 proc cue::rows_ports {nets rail} {
-    set ports [rows_signals $nets]
-    lappend ports S
+    set ports [concat [rows_signals $nets] [rows_sources $nets]]
     if {$rail ne "S"} {
         lappend ports $rail
     }

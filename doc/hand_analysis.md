@@ -6,7 +6,7 @@ The MAGAMP turns a field normal to the die into input offset. The field model dr
 
 With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
 
-The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit b4042a8. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown.
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis`, run on the tree of this change, which resized OP1's pair and MB for the tiles. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
 
 ## Equations
 
@@ -83,18 +83,18 @@ The sizing recomputes every choice below from the fits and fails when analysis/d
 | M2b | nfet 16/18, A = 4 | |
 | Rb | 4 res_high_unit (37.96 kOhm at tt) | the only string length inside 35 to 40 kOhm |
 | Cc | 12 mim_unit | fewest units, in steps of 4, with 60 degrees at every corner |
-| OP1 pair | 1 nfet_unit a side (1.25 uA a side) | checked by OP1's output range |
+| OP1 pair | 2 nfet_half_unit a side (W/L 4/4 and 1.25 uA a side) | checked by OP1's output range, even for a common-centroid row |
 | OP1 load | 12 pfet_unit a side | fewest units that keep the diode-side pair device 50 mV out of triode at every corner |
 | OP1 tail | 5 nfet_unit (2.5 uA), gate on MB | |
-| MB | 1 nfet_unit, diode-connected, fed by 1 pfet_unit on vbp | |
+| MB | 2 nfet_unit, diode-connected, fed by 2 pfet_unit on vbp | even, for the mirror rows it shares with OP1's tail and with M3b and M4b |
 | MN, MD | 1 nfet_unit from OP1's output onto vbp, 1 pfet_unit diode on vbp | |
 | start-up | pull-up of 3 pfet 0.42/20 in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp | pull-up at most 0.4 uA at every corner |
 
-Three changes against the architecture come out of the sizing:
+Four changes against the architecture come out of the sizing:
 
-- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.442 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. MN inverts the loop, so OP1's diode side takes M1b's drain and its output side M2b's drain.
-- The same common mode squeezes OP1 from above. Its diode-side pair device needs VDD - Vsg(load) - (Vcm - Vgs(pair)) above its own overdrive, which one load unit leaves 103 mV short at ss_cold. A load of 12 units a side, near weak inversion, leaves 63 mV.
-- OP1's tail needs a gate voltage of its own, because a tail mirrored from M1b's gate would carry M1b's 0.47 V of overdrive and sit in triode. MB provides it from one more unit on vbp.
+- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.436 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. MN inverts the loop, so OP1's diode side takes M1b's drain and its output side M2b's drain.
+- The same common mode squeezes OP1 from above. Its diode-side pair device needs VDD - Vsg(load) - (Vcm - Vgs(pair)) above its own overdrive, which one load unit leaves 97 mV short at ss_cold. A load of 12 units a side, near weak inversion, leaves 69 mV.
+- OP1's tail needs a gate voltage of its own, because a tail mirrored from M1b's gate would carry M1b's 0.47 V of overdrive and sit in triode. MB provides it from two more units on vbp.
 - The closed-loop benches bias INP at 0.10 V instead of 0.15 V. With res low at ss_cold, Ibias is 6.6 uA, and at 0.15 V M5 is left only 7 mV above its Vdsat even with 10 source units, against the 50 mV we require. At 0.10 V it has 57 mV.
 
 The generator's loop is not modelled here. A transistor-level run in the review of this analysis found it unstable as sized, with no compensation, and the start-up pull-down must act on vbp, not on MN's gate (doc/design_review.rst, review of the hand analysis). The compensation, and with it the choice between the level shifter and a direct drive of vbp with a Miller capacitor from M2b's drain, is settled in the block netlist (`todo:netlist:magamp_bias`).
@@ -104,16 +104,16 @@ The generator's loop is not modelled here. A transistor-level run in the review 
 | Budget | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|
 | Ibias (uA) | | 5.08 | 5.04 | 5.97 | 6.61 | 4.52 | |
-| supply current (uA) | at most 150 | 54.6 | 54.1 | 64.2 | 70.8 | 48.5 | 79.2 uA at ss_cold |
+| supply current (uA) | at most 150 | 55.1 | 54.6 | 64.8 | 71.4 | 49.0 | 78.6 uA at ss_cold |
 | DC gain (dB) | at least 60 | 74.6 | 73.4 | 75.1 | 75.5 | 73.1 | 13.1 dB at ff_hot |
 | phase margin (deg) | at least 50 | 71.7 | 75.2 | 67.3 | 67.6 | 75.3 | 17.3 deg at ff_cold |
 | drift (ppm/C) | at most 1500 | 1240 | 1316 | 1160 | 1142 | 1343 | 157 ppm/C (10 %) at ff_hot |
 | offset sigma (mV) | at most 4 | 1.60 | 1.59 | 1.59 | 1.57 | 1.62 | 2.38 mV at ff_hot |
 | noise, 1 to 100 kHz (uVrms) | at most 50 | 37.5 | 39.8 | 35.7 | 35.7 | 39.9 | 10.1 uVrms at ff_hot |
 | M5 headroom above Vdsat (mV) | at least 50 | 322 | 190 | 459 | 57 | 235 | 6.7 mV at ss_cold |
-| OP1 pair saturation at its output (mV) | at least 50 | 177 | 89 | 183 | 190 | 86 | 35.5 mV at ff_hot |
-| OP1 pair saturation at its diode side (mV) | at least 50 | 351 | 199 | 481 | 63 | 262 | 13.4 mV at ss_cold |
-| OP1 tail above Vdsat (mV) | at least 50 | 184 | 221 | 185 | 202 | 200 | 134 mV at tt |
+| OP1 pair saturation at its output (mV) | at least 50 | 181 | 96 | 186 | 195 | 90 | 39.6 mV at ff_hot |
+| OP1 pair saturation at its diode side (mV) | at least 50 | 356 | 205 | 485 | 69 | 266 | 19.2 mV at ss_cold |
+| OP1 tail above Vdsat (mV) | at least 50 | 178 | 212 | 180 | 194 | 195 | 128 mV at tt |
 | M1, M2 at 2 I / gm (mV) | at least 150 | 208 | 232 | 209 | 219 | 221 | 58 mV at tt |
 | M1b overdrive (mV) | at least 300 | 472 | 552 | 468 | 501 | 513 | 168 mV at ff_cold |
 | start-up branch, running (uA) | at most 0.5 | 0.18 | 0.10 | 0.30 | 0.10 | 0.13 | 0.2 uA at ff_cold |
@@ -132,11 +132,40 @@ The field offset is 6.25 mV/T at tt, 68.7 mV/T at the output, and positive for a
 
 How the budgets are estimated:
 
-- Supply current is Ibias x (2 + 2 + 6 + 0.5 + 2/10) plus the start-up pull-up's current.
+- Supply current is Ibias x (2 + 2 + 6 + 0.5 + 3/10) plus the start-up pull-up's current.
 - Gain is gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7 + 1 / (R1 + R2)). The pair's gds is taken at Vsd = 0.63 V, the others at Vds = Vgs in the fit jig. M6 carries M7's current less what R2 takes with the output at mid-supply.
 - Phase margin comes from the loop gain at its unity crossing, with the dominant and non-dominant poles of Miller compensation, the right half-plane zero gm6 / Cc, the mirror pole and zero at X, and the input pole of R1 || R2 with the pair's gate capacitance. Junction and wiring capacitances are left out.
 - Noise adds the pair's gate noise and the eight quad halves' noise referred through (gm_half / gm1)^2, all at the fit jig's currents.
 - Offset sigma takes the kit's Pelgrom threshold sigma of the pair devices and of the quad halves, referred the same way.
+
+## Size changes for the tiles
+
+Two sizes were changed so that every matched group can be drawn as a tile.
+
+- OP1's pair had one nfet_unit a side. A common-centroid pair is laid A B B A, so one unit a side cannot be centred. The pair is now 2 nfet_half_unit a side (nfet_01v8, W = 2 um, L = 4 um each), which keeps W/L at 4/4 and the current density of each side.
+- MB had one nfet_unit fed by one pfet_unit on vbp. An interdigitated mirror row holds at most one odd count. OP1's tail (5 units) shares one nfet mirror tile with MB, and MB's feed shares the vbp pfet mirror tile with M3b, M4b and MD, so MB and its feed are now 2 units each. The nfet mirror tile then holds 2 and 5 units, and the pfet mirror tile 10, 10, 2 and 1.
+
+The kit fits the pair as one 2/4 device at Ibias / 8, which is the current of one half unit, and the budgets take two of them a side. Against the old 4/4 fit, the models' W = 2 um bins raise the pair's Vt at 27 C by 3.6 to 6.1 mV and lower its k by 2.4 to 3.8 %. The higher Vt adds 3.4 to 6.8 mV to both OP1 saturation margins, because each of them holds the pair's Vt and not its overdrive. The tail node falls by the rise in Vgs, and OP1's tail margin loses 5.1 to 8.9 mV. MB's second feed unit adds Ibias / 10 to the supply current.
+
+Two full nfet_unit a side (8/4 a side) were tried first. That pair sits deeper in moderate inversion, where its fitted Vt = Vgs - 2 I / gm at tt is 20 to 23 mV below that of the old 4/4 fit, and OP1's diode-side margin fails at ss_cold. Fitted as one 8/4 device at Ibias / 4 (`make analysis` on the tree of this change with that pair in the design table and the kit refitted), the margin is 41.0 mV against its limit of 50 mV. Fitted as one 4/4 unit at Ibias / 8, in the same way as the present pair (op1_unit_width set to 4 in a separate Tcl session and the kit refitted), it is 45.0 mV.
+
+The worst value of every budget over the five corners is given below with its margin. Before is `make analysis` at commit 56883a5, and after is the run named at the top.
+
+| Budget | Worst before | Margin before | Worst after | Margin after |
+|---|---|---|---|---|
+| supply current (uA) | 70.8 (ss_cold) | 79.2 | 71.4 (ss_cold) | 78.6 |
+| DC gain (dB) | 73.1 (ff_hot) | 13.1 | 73.1 (ff_hot) | 13.1 |
+| phase margin (deg) | 67.3 (ff_cold) | 17.3 | 67.3 (ff_cold) | 17.3 |
+| drift (ppm/C) | 1343 (ff_hot) | 157 | 1343 (ff_hot) | 157 |
+| offset sigma (mV) | 1.62 (ff_hot) | 2.38 | 1.62 (ff_hot) | 2.38 |
+| noise, 1 to 100 kHz (uVrms) | 39.9 (ff_hot) | 10.1 | 39.9 (ff_hot) | 10.1 |
+| M5 headroom above Vdsat (mV) | 56.7 (ss_cold) | 6.7 | 56.7 (ss_cold) | 6.7 |
+| OP1 pair saturation at its output (mV) | 85.5 (ff_hot) | 35.5 | 89.6 (ff_hot) | 39.6 |
+| OP1 pair saturation at its diode side (mV) | 63.4 (ss_cold) | 13.4 | 69.2 (ss_cold) | 19.2 |
+| OP1 tail above Vdsat (mV) | 184.3 (tt) | 134.3 | 177.6 (tt) | 127.6 |
+| M1, M2 at 2 I / gm (mV) | 208.4 (tt) | 58.4 | 208.4 (tt) | 58.4 |
+| M1b overdrive (mV) | 467.6 (ff_cold) | 167.6 | 467.6 (ff_cold) | 167.6 |
+| start-up branch, running (uA) | 0.30 (ff_cold) | 0.20 | 0.30 (ff_cold) | 0.20 |
 
 ## Unmet sizing target
 
