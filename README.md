@@ -173,7 +173,7 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 | ring_nfet_long_unit, ring_nfet_long_dummy | one long nfet leaf in a ring on VSS | the leaf's ports, VSS | 179.67 |
 | ring_pfet_narrow | pfet_narrow in a ring on VDD | D, G, S, VDD | 94.77 |
 
-The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them on the tree of commit COMMIT_PENDING. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
+The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them at commit 3caef91. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## MAGAMP devices
 

@@ -6,7 +6,7 @@ The MAGAMP turns a field normal to the die into input offset. The field model dr
 
 With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
 
-The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis`, run on the tree of this change, which resized OP1's pair and MB for the tiles. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
 
 ## Equations
 
@@ -147,7 +147,7 @@ Two sizes were changed so that every matched group can be drawn as a tile.
 
 The kit fits the pair as one 2/4 device at Ibias / 8, which is the current of one half unit, and the budgets take two of them a side. Against the old 4/4 fit, the models' W = 2 um bins raise the pair's Vt at 27 C by 3.6 to 6.1 mV and lower its k by 2.4 to 3.8 %. The higher Vt adds 3.4 to 6.8 mV to both OP1 saturation margins, because each of them holds the pair's Vt and not its overdrive. The tail node falls by the rise in Vgs, and OP1's tail margin loses 5.1 to 8.9 mV. MB's second feed unit adds Ibias / 10 to the supply current.
 
-Two full nfet_unit a side (8/4 a side) were tried first. That pair sits deeper in moderate inversion, where its fitted Vt = Vgs - 2 I / gm at tt is 20 to 23 mV below that of the old 4/4 fit, and OP1's diode-side margin fails at ss_cold. Fitted as one 8/4 device at Ibias / 4 (`make analysis` on the tree of this change with that pair in the design table and the kit refitted), the margin is 41.0 mV against its limit of 50 mV. Fitted as one 4/4 unit at Ibias / 8, in the same way as the present pair (op1_unit_width set to 4 in a separate Tcl session and the kit refitted), it is 45.0 mV.
+Two full nfet_unit a side (8/4 a side) were tried first. That pair sits deeper in moderate inversion, where its fitted Vt = Vgs - 2 I / gm at tt is 20 to 23 mV below that of the old 4/4 fit, and OP1's diode-side margin fails at ss_cold. Fitted as one 8/4 device at Ibias / 4 (`make analysis` with that pair in the design table and the kit refitted, on the analysis code of 56883a5 with the MB change of this section), the margin is 41.0 mV against its limit of 50 mV. Fitted as one 4/4 unit at Ibias / 8, in the same way as the present pair (op1_unit_width set to 4 in a separate Tcl session and the kit refitted), it is 45.0 mV.
 
 The worst value of every budget over the five corners is given below with its margin. Before is `make analysis` at commit 56883a5, and after is the run named at the top.
 
