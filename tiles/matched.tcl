@@ -63,7 +63,7 @@ proc cue::rows {name device plan nets rail} {
             set base [expr {$top + 640}]
             lappend row_y $base
             set top [grid_above metal3 [expr {$base + $height + 280}]]
-            dict lappend tracks $sources $top
+            dict lappend tracks [lindex $sources 0] $top
         }
     }
 
