@@ -25,6 +25,7 @@ set catalogue {
     mirror_nfet_long_1_4   {cue::mirror nfet_long {1 4} VSS -sources split}   {ring grid centroid dummies}
     abba_nfet_half_2       {cue::abba nfet_half 2}                            {ring grid centroid dummies}
     mirror_pfet_12_12      {cue::mirror pfet {12 12} VDD -rows 2}             {ring grid centroid dummies}
+    mirror_pfet_10_10_2_10 {cue::mirror pfet {10 10 2 10}}                    {ring grid centroid dummies}
     mirror_nfet_2_5        {cue::mirror nfet {2 5}}                           {ring grid centroid dummies}
     mim_4                  {cue::mim mim_4 {4}}                               {ring grid centroid dummies}
     ring_nfet_half_unit    {cue::wrap nfet_half_unit}                         {ring grid}

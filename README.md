@@ -28,7 +28,7 @@ The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at
 | nfet_dummy, pfet_dummy | unit geometry with gate, source and drain strapped together | R (metal1) |
 | nfet_half_unit, nfet_half_dummy | nfet_01v8, one finger, W = 2 um, L = 4 um, on one contact row at each end (OP1's pair), and its dummy | D, G, S or R (metal1) |
 | nfet_long_unit, nfet_long_dummy | nfet_01v8, one finger, W = 4 um, L = 18 um, nfet_unit's layout in x with the gate pad at mid-height (M1b and M2b), and its dummy | D, G, S or R (metal1) |
-| pfet_narrow | pfet_01v8, one finger, W = 0.42 um, L = 20 um, with a single contact at each end (the start-up pull-up) | D, G, S (metal1) |
+| pfet_narrow | pfet_01v8, one finger, W = 0.42 um, L = 19 um, with a single contact at each end (the start-up pull-up) | D, G, S (metal1) |
 | contact_row, contact_row_p | 2.0 um n+ or p+ diffusion strip with licon, li1, mcon and metal1, the source and drain of every MOS leaf | T (metal1) |
 | ptap_segment, ntap_segment | 1.36 x 0.41 um p+ or n+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
 | ptap_corner, ntap_corner | 0.41 um square tap, joins the strips at ring corners | T (metal1) |
@@ -193,7 +193,7 @@ Every device of magamp_core and magamp_bias, in the sizes of doc/hand_analysis.m
 | magamp_bias | OP1 load | 48/4 a side | mirror_pfet_12_12 | 12 pfet_unit a side (A on the diode side) |
 | magamp_bias | MB and OP1's tail | 8/4 diode and 20/4 | mirror_nfet_2_5 | 2 and 5 nfet_unit (A = MB, DA joined to G) |
 | magamp_bias | MN, level shifter | 4/4 | ring_nfet_unit | 1 nfet_unit |
-| magamp_bias | start-up pull-up | three 0.42/20 in series, gates on VSS | ring_pfet_narrow | 3 instances of 1 pfet_narrow |
+| magamp_bias | start-up pull-up | three 0.42/19 in series, gates on VSS | ring_pfet_narrow | 3 instances of 1 pfet_narrow |
 | magamp_bias | start-up sense on M1b's gate, and pull-down on vbp | 4/4 each | ring_nfet_unit | 2 instances of 1 nfet_unit |
 | magamp_bias | generator compensation | set with the block netlist | mim_4 or mim_12 | 4 or 12 mim_unit |
 
@@ -215,5 +215,7 @@ The sizing recomputes every size from the fit and fails when the design table ho
 ## Known limits
 
 A string of 20 res_high_unit (res_high_20, tried as a likely zero resistor for the generator's compensation) fails `signoff run signoff/tiles.toml`: KLayout reports rpm.1a (rpm narrower than 1.27 um) at 21 places midway up the string, and LVS finds one unit extracted as res_generic_po. res_high_4 is clean. The catalogue therefore holds no string longer than four units until the resistor tile is mended.
+
+The start-up pull-up pfet_narrow is 0.42/19 rather than 0.42/20. At the ss corner, at 0, 27 and 85 C alike, the kit's bin for a pfet_01v8 of 0.42/20 (pshort_model.41) fails BSIM4's parameter check in ngspice ("Fatal: Pclm = -0.00102272 is not positive"), which stops any simulation, while 0.42/19 simulates at tt, ss and ff at 0, 27 and 85 C.
 
 The split-drain finger is drawn as the design asks, two separate channels with field oxide between them. A field deflects electrons inside each channel but cannot move them across the notch, so to first order the finger has no field response, and the MAGAMP's sensitivity exists only in the behavioural field source of the benches. A finger with one shared channel and a drain notch was drawn in four shapes and a T-shaped channel in a fifth. KLayout's deck passes all of them, Magic's full rules refuse every one (poly.7 and poly.8 where the notch crosses the drain edge of the gate, poly.11 for the T), and Magic's extraction keeps only one drain of a three-terminal channel. The case is the listed miss `split-shared-channel` in tests/misses and is described in doc/design_review.rst.
