@@ -166,14 +166,15 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 | mirror_pfet_20_60 | 20 : 60 pfet_unit in two rows of 10 : 30 | DA, DB, G, S, VDD | 4280.90 |
 | mirror_pfet_12_12 | 12 : 12 pfet_unit in two rows of 6 : 6 | DA, DB, G, S, VDD | 1472.50 |
 | mirror_pfet_10_10_2_1 | 10 : 10 : 2 : 1 pfet_unit in one row | DA, DB, DC, DD, G, S, VDD | 1769.20 |
+| mirror_pfet_10_10_2_10 | 10 : 10 : 2 : 10 pfet_unit in one row, the generator's vbp mirror with MD of 10 units | DA, DB, DC, DD, G, S, VDD | 2392.46 |
 | mirror_nfet_2_5 | 2 : 5 nfet_unit, B A B B B A B | DA, DB, G, S, VSS | 587.43 |
 | mirror_nfet_long_1_4 | 1 : 4 nfet_long_unit, B B A B B, a source for each group | DA, DB, G, SA, SB, VSS | 1104.50 |
 | mim_4 | 4 units in a 2 x 2 array and a ring of 12 dummies | A, BOT, VSS | 799.19 |
 | ring_nfet_half_unit, ring_nfet_half_dummy | one half-width nfet leaf in a ring on VSS | the leaf's ports, VSS | 51.23 |
 | ring_nfet_long_unit, ring_nfet_long_dummy | one long nfet leaf in a ring on VSS | the leaf's ports, VSS | 179.67 |
-| ring_pfet_narrow | pfet_narrow in a ring on VDD | D, G, S, VDD | 94.77 |
+| ring_pfet_narrow | pfet_narrow in a ring on VDD | D, G, S, VDD | 89.47 |
 
-The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them at commit 3caef91. They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
+The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them at commit 3caef91, except mirror_pfet_10_10_2_10 and ring_pfet_narrow, which come from the run at commit 30ed262 (SIGNOFF PASS). They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## MAGAMP devices
 
