@@ -1,8 +1,8 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles test units checks signoff matching analysis kit clean
+.PHONY: all tiles blocks loop op test units checks signoff matching analysis kit clean
 
-all: tiles
+all: tiles blocks
 
 # every tile layout, netlist, LEF and GDS from source; Magic's full output
 # goes to build/log/tiles.log, and one line per cell is printed
@@ -12,6 +12,19 @@ tiles:
 	@$(MAGIC) tiles/build.tcl < /dev/null > build/log/tiles.log 2>&1 || \
 		{ echo "tiles: magic failed; the end of build/log/tiles.log:"; tail -n 20 build/log/tiles.log; exit 1; }
 	@grep '^build: ' build/log/tiles.log
+
+# the tile subcircuits that the block netlists instance, for simulation
+blocks:
+	@tclsh design/tiles.tcl build/spice/magamp_tiles.spice design/magamp_bias.spice \
+		design/magamp_core.spice design/magamp_top.spice
+
+# the generator's loop margins on the schematic at every corner
+loop:
+	@tclsh benches/bias_loop.tcl --corners build/loop
+
+# the operating point at every corner against the hand analysis's budgets
+op:
+	@tclsh benches/op.tcl build/op
 
 units:
 	tclsh tests/all.tcl
@@ -57,6 +70,8 @@ test: all
 	cat build/units.out; \
 	echo "== checks"; $(MAKE) --no-print-directory checks || status=1; \
 	echo "== analysis"; $(MAKE) --no-print-directory analysis || status=1; \
+	echo "== loop"; $(MAKE) --no-print-directory loop || status=1; \
+	echo "== op"; $(MAKE) --no-print-directory op || status=1; \
 	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== matching"; $(MAKE) --no-print-directory matching || status=1; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \

@@ -90,8 +90,8 @@ proc kit::jig {} {
         [list stage nfet 4 4 [expr {$bias / $design::quad_fingers}] 0] \
         [list source pfet 4 4 [expr {$bias / $sources}] 0] \
         [list m1b nfet $width $length $bias 0] \
-        [list m2b nfet [expr {$ratio * $width}] $length $bias 0.19] \
-        [list m2b_body nfet [expr {$ratio * $width}] $length $bias 0.29] \
+        [list m2b nfet $width $length [expr {$bias / $ratio}] 0.19] \
+        [list m2b_body nfet $width $length [expr {$bias / $ratio}] 0.29] \
         [list op1_pair nfet $design::op1_unit_width 4 $op1_share 0.25] \
         [list op1_load pfet $load 4 [expr {$bias / 4}] 0] \
         [list op1_bias nfet 4 4 [expr {$bias / $sources}] 0]]

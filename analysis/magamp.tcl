@@ -480,9 +480,11 @@ proc hand::budget {kit corner {sizes {}}} {
     dict set result tail_mv [expr {1e3 * ($vdd - $common_mode - $vsg1 - $vdsat5)}]
 
     # OP1 drives vbp through the level shifter MN into the diode MD, so its
-    # output sits at MN's gate. Its pair is in saturation down to Vcm - Vt.
+    # output sits at MN's gate. MN is M1b's size and carries MD's share of
+    # Ibias. Its pair is in saturation down to Vcm - Vt.
     set vbp [expr {$vdd - [gate_voltage $kit $name source $celsius $ibias $sources]}]
-    set shifter [gate_voltage $kit $name op1_bias $celsius [expr {$ibias / $sources}] 1.0]
+    set shifter [gate_voltage $kit $name m1b $celsius \
+        [expr {$ibias * $design::md_units / $sources}] [ratio $kit m1b]]
     set input [gate_voltage $kit $name m1b $celsius $ibias [ratio $kit m1b]]
     set op1_current [expr {$ibias / 4.0}]
     set op1_ratio [expr {$design::op1_units * [ratio $kit op1_pair]}]
@@ -730,9 +732,10 @@ proc hand::report {kit corners} {
         "OP1 load" "$design::op1_load_units pfet_unit each" \
         "OP1 tail" "[expr {$sources / 2}] nfet_unit, gate on MB" \
         "MB (OP1 bias)" "$design::mb_units nfet_unit, diode-connected, fed by $design::mb_units pfet_unit on vbp" \
-        "MN (level shifter)" "1 nfet_unit, gate on OP1's output, drain on vbp" \
+        "MN (level shifter)" "1 nfet_long_unit (M1b's size), gate on OP1's output, drain on vbp" \
         "MD" "$design::md_units pfet_unit, diode-connected on vbp" \
-        "start-up" "pull-up of [lindex $design::startup_pullup 2] pfet [lindex $design::startup_pullup 0]/[lindex $design::startup_pullup 1] in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp"] {
+        "start-up" "pull-up of [lindex $design::startup_pullup 2] pfet [lindex $design::startup_pullup 0]/[lindex $design::startup_pullup 1] in series (gates on VSS) against an nfet_long_unit on M1b's gate, driving a pull-down on vbp" \
+        "generator compensation" "$design::generator_rz_units res_high_unit between the drains of M1b and M2b, $design::generator_cap_units mim_unit from OP1's output to VSS"] {
         lappend lines [row [list $device $size]]
     }
     set problems [check_table $chosen]

@@ -150,9 +150,9 @@ The hand analysis changed the architecture in three places: OP1 drives vbp throu
      - Fix, or reason for none
      - Test or run that covers it
    * - The generator's loop has no compensation. The 102 PMOS units on vbp, driven through MD's 1/gm, make a pole near 150 kHz, and with the poles at M2b's drain and at OP1's output there are three below crossover. At tt the loop has 96.2 dB at DC and crosses unity at 10.7 MHz at -299 degrees, and a transient oscillates with a 1.38 us period, M5's current swinging from 8.3 to 36.5 uA. ss_cold and ff_hot oscillate too. A plain capacitor on OP1's output does not help enough (100 pF leaves -218 degrees at crossover, 20 nF gives 48 degrees).
-     - Serious, open
-     - The block netlist of magamp_bias must carry a compensation that a loop-gain run and a transient hold at every corner. Direct drive of vbp by OP1 with a Miller capacitor from M2b's drain to vbp is the first arrangement to try, with OP1's output range rechecked for it. The hand analysis has no loop model of the generator.
-     - ``todo:netlist:magamp_bias`` and ``todo:bench:startup`` in signoff/pending.
+     - Serious, fixed in the block netlist
+     - The level shifter stays. Rz between the drains of M1b and M2b and Cz on OP1's output compensate the loop (doc/hand_analysis.md, Generator as built, and Review of the generator below).
+     - ``make loop`` and the stretch rows bias_phase_margin and bias_gain_margin; the startup row.
    * - A start-up pull-down on MN's gate holds MN off, so vbp stays at VDD, M1b's gate stays low and the inverter never releases. At tt M5 carries 10 pA from 90 to 100 us.
      - Serious, fixed in the design
      - The start-up's pull-down acts on vbp. With it the generator started at tt, ss_cold and ff_hot on a 10 us ramp, and the inverter output fell to 1 to 3 mV once running.
@@ -179,6 +179,44 @@ The hand analysis changed the architecture in three places: OP1 drives vbp throu
      - ``todo:bench:startup``.
 
 The review found these sound against its simulation: Ibias within 0.7 % of the hand figure at every corner and vbp within 2 mV; OP1, its tail and MN saturated at every corner, with 108 to 248 mV on OP1's output side against the hand's 86 to 190 mV; MB does not trap the generator; M5 at ss_cold with Vds 0.241 V against Vdsat 0.127 V and its current 1.5 % below twice Ibias; the pair with Vsd 0.64 V against 0.19 V; phase margin within 1.4 degrees and crossover within 14 %; noise within 2 %; supply current within 1 %; the bias law T^1.281 against T^1.284 at tt. It did not run Monte Carlo (offset sigma), the 10 ms ramp, PSRR, extraction, the amplifier with the generator in AC, or generator noise on vbp, and it did not re-run the kit fit.
+
+Review of the generator
+-----------------------
+
+The block netlist changed the generator in three ways against the architecture: MD has 10 units and MN is M1b's size (4/19), Rz (then 4 res_high_unit) between M1b's and M2b's drains with Cz (then 12 MiM units) on OP1's output compensates the loop, and the start-up sense is a 4/19 nfet. The review was run apart from the netlist, on design/magamp_bias.spice as first written, with its own probes (Tian's injection at MN's gate and at MN's drain, checked on a toy loop of known return ratio), DC sweeps of forced currents, 40 mismatch samples at tt and supply ramps, at all five corners with 80 pfet units on vbp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The loop is negative at DC at every corner (29 to 31 dB, and -28 to -36 by an open-loop perturbation), with 88 to 106 degrees of phase margin and 14.8 to 16.9 dB of gain margin, and a 5 nA step into OP1's output settles in 2.2 to 3.8 us without overshoot. Without Rz the loop has 82 to 85 dB and -91 to -98 degrees.
+     - None
+     - Accepted. With Rz doubled and Cz doubled, as now built, the project's probe gives 75.8 to 96.0 degrees and 13.2 to 15.7 dB.
+     - ``make loop``, ``bias-loop-known``.
+   * - With MD of one unit and MN 4/4, forced sweeps of OP1's output and of vbp cross twice at ff_hot (15.0 uA) and ff_cold (38.6 uA). As built they cross once at every corner, and seven initial guesses a corner reach one point.
+     - None
+     - Accepted.
+     - The state runs of ``make op``.
+   * - Rz does carry current: OP1's offset over Rz, 10 to 81 nA, since OP1's pair drains sit at different voltages (the diode side at VDD - Vsg(load), the output at MN's gate). This moves Ibias by -0.9 to -7.1 % against the same loop without Rz, makes it move 14 to 15 %/V with VDD (0.03 %/V without Rz), and turns 2 mV of OP1 offset into 5.3 to 6.0 % of Ibias. Over 40 mismatch samples at tt, sigma(Ibias) is 4.4 % with Rz and 2.6 % without, and +-2 mV of offset moves Ibias's temperature exponent by about 0.08.
+     - Serious, open
+     - Rz and Cz were doubled (8 units and 24 units), which halves the error for a given offset and keeps 75.8 degrees and 13.2 dB. The error itself stays. A DC-blocked Rz or an OP1 of lower gain without Rz are the ways out, each needing its own loop run. The drift row will show whether the shift of the exponent matters.
+     - The field bench of the drift row (``todo:bench:field``) and the offset bench; no Ibias row exists.
+   * - The start-up branch lets go once Ibias exceeds about the pull-up current (210 to 530 nA, 3.6 to 8.9 % of the operating point), not near the operating point. It still starts within 8 to 34 us after a 10 us ramp and before the end of a 10 ms ramp, with and without 1 GOhm on OP1's output, and draws at most 316 nA once running. A 10 us ramp overshoots Ibias about threefold, and the supply current peaks above 150 uA at three corners for a few microseconds.
+     - Minor, fixed in the notes
+     - The reason is corrected in doc/hand_analysis.md. The supply row is a DC figure.
+     - The startup row.
+   * - MN has 37 mV above its Vdsat at ss_cold (Vds = VDD - Vsg(MD) = 0.43 V).
+     - Minor, open
+     - No budget covers MN. ``make op`` holds it to saturation at every corner.
+     - ``make op``.
+   * - The 0.42/19 pull-up still makes the kit clip one model parameter (A2) at ss, which ngspice reports as a warning.
+     - None
+     - A warning, not an error; 0.42/20 fails outright.
+     - The start-up runs at ss_hot and ss_cold.
 
 Probe of the own layout checks
 ------------------------------

@@ -165,8 +165,10 @@ test generator-second-simulation {the generator current at tt, 27 C lies within 
     lappend lines \
         "Xm3b n1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=[expr {4 * $sources}] l=4" \
         "Xm4b n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=[expr {4 * $sources}] l=4" \
-        "Xm1b n1 n1 0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length" \
-        "Xm2b n2 n1 r0 0 sky130_fd_pr__nfet_01v8 w=[expr {$design::generator_ratio * $width}] l=$length"
+        "Xm1b n1 n1 0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length"
+    for {set i 1} {$i <= $design::generator_ratio} {incr i} {
+        lappend lines "Xm2b$i n2 n1 r0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length"
+    }
     for {set i 1} {$i <= $design::rb_units} {incr i} {
         set next [expr {$i == $design::rb_units ? 0 : "r$i"}]
         lappend lines "Xr$i r[expr {$i - 1}] $next 0 sky130_fd_pr__res_high_po_1p41 l=40"
@@ -234,15 +236,15 @@ test budget-targets {a sizing target is tighter than its limit and fails just pa
     set result
 } -result {}
 
-test supply-branches {supply at tt is the sum of every branch's units at Ibias / 10 each, with MB's feed at 2 units and MD at 1, plus the start-up pull-up} -body {
+test supply-branches {supply at tt is the sum of every branch's units at Ibias / 10 each, with MB's feed at 2 units and MD at 10, plus the start-up pull-up} -body {
     set ibias [hand::bias $kit tt 27]
     set pullup [dict get $kit pullup tt 27]
     # M3b, M4b, M5, M7, OP1 tail, MB's feed, MD
-    set units [expr {10 + 10 + 20 + 60 + 5 + 2 + 1}]
+    set units [expr {10 + 10 + 20 + 60 + 5 + 2 + 10}]
     set hand_sum [expr {1e6 * ($units * $ibias / 10 + $pullup)}]
     set supply [dict get [hand::budget $kit {name tt temp 27 vdd 1.8}] supply_ua]
     list $units [close_to $supply $hand_sum 1e-9]
-} -result {108 1}
+} -result {117 1}
 
 test op1-pair-halves {OP1's pair is fitted as one 2/4 device, and its tail budget at tt takes two of them a side, where one a side would be off by far more than the tolerance} -body {
     set ibias [hand::bias $kit tt 27]
@@ -251,8 +253,8 @@ test op1-pair-halves {OP1's pair is fitted as one 2/4 device, and its tail budge
     lassign [dict get $kit fit tt op1_bias] k_tail
     set tolerance 0.01
 
-    # M1b 4/18 at Ibias, tail unit 4/4 at Ibias / 10, Ibias / 4 a side
-    set input [expr {$vt_m1b + sqrt(2 * $ibias / ($k_m1b * 4 / 18.0))}]
+    # M1b 4/19 at Ibias, tail unit 4/4 at Ibias / 10, Ibias / 4 a side
+    set input [expr {$vt_m1b + sqrt(2 * $ibias / ($k_m1b * 4 / 19.0))}]
     set tail_vov [expr {sqrt(2 * $ibias / 10 / $k_tail)}]
     set side [expr {$ibias / 4}]
 

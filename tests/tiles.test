@@ -281,7 +281,7 @@ test mirror-netlist-split {the generator pair's units of B source on SB and the 
         dict incr count "[join [dict get $device nodes] /] [dict get $device params]"
     }
     lsort -stride 2 -index 0 $count
-} -result {{DA/G/SA/VSS w=4 l=18} 1 {DB/G/SB/VSS w=4 l=18} 4 {VSS/VSS/VSS/VSS w=4 l=18} 2}
+} -result {{DA/G/SA/VSS w=4 l=19} 1 {DB/G/SB/VSS w=4 l=19} 4 {VSS/VSS/VSS/VSS w=4 l=19} 2}
 
 test array-netlist {array_nfet_12 brings out D, G, S and VSS, twelve units and four dummies} -body {
     set plan [cue::array_plan 12 2]

@@ -9,7 +9,9 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
     make          # every tile layout, netlist, LEF and GDS, from source, into build/
     make checks   # the own layout checks on every catalogue cell in build/, and the catalogue against signoff/tiles.toml
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
-    make test     # the tcltest suites, the own checks, the hand analysis, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
+    make loop     # the generator's loop margins on the schematic at every corner
+    make op       # the MAGAMP's operating point at every corner against the hand analysis's budgets
+    make test     # the tcltest suites, the own checks, the hand analysis, the loop margins and operating point, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
 Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log` (one line per cell is printed), the test record in `build/tests.log`, the hand analysis's tables in `build/analysis/magamp.out`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
 
@@ -27,7 +29,7 @@ The tiles specification has one binding row, the offset sigma of abba_pfet_8 (at
 | nfet_split, pfet_split | two channels of W = 2.00 um under one L = 4 um gate, 0.27 um notch through the channel and 0.1 um into the shared source | DA, DB, G, S (metal1) |
 | nfet_dummy, pfet_dummy | unit geometry with gate, source and drain strapped together | R (metal1) |
 | nfet_half_unit, nfet_half_dummy | nfet_01v8, one finger, W = 2 um, L = 4 um, on one contact row at each end (OP1's pair), and its dummy | D, G, S or R (metal1) |
-| nfet_long_unit, nfet_long_dummy | nfet_01v8, one finger, W = 4 um, L = 18 um, nfet_unit's layout in x with the gate pad at mid-height (M1b and M2b), and its dummy | D, G, S or R (metal1) |
+| nfet_long_unit, nfet_long_dummy | nfet_01v8, one finger, W = 4 um, L = 19 um, nfet_unit's layout in x with the gate pad near mid-height (M1b, M2b, MN and the start-up sense), and its dummy | D, G, S or R (metal1) |
 | pfet_narrow | pfet_01v8, one finger, W = 0.42 um, L = 19 um, with a single contact at each end (the start-up pull-up) | D, G, S (metal1) |
 | contact_row, contact_row_p | 2.0 um n+ or p+ diffusion strip with licon, li1, mcon and metal1, the source and drain of every MOS leaf | T (metal1) |
 | ptap_segment, ntap_segment | 1.36 x 0.41 um p+ or n+ tap strip with licon, li1, mcon and metal1 | T (metal1) |
@@ -168,7 +170,7 @@ The other patches in `tests/faults/` are cases of `tests/checks.test`, which app
 | mirror_pfet_10_10_2_1 | 10 : 10 : 2 : 1 pfet_unit in one row | DA, DB, DC, DD, G, S, VDD | 1769.20 |
 | mirror_pfet_10_10_2_10 | 10 : 10 : 2 : 10 pfet_unit in one row, the generator's vbp mirror with MD of 10 units | DA, DB, DC, DD, G, S, VDD | 2392.46 |
 | mirror_nfet_2_5 | 2 : 5 nfet_unit, B A B B B A B | DA, DB, G, S, VSS | 587.43 |
-| mirror_nfet_long_1_4 | 1 : 4 nfet_long_unit, B B A B B, a source for each group | DA, DB, G, SA, SB, VSS | 1104.50 |
+| mirror_nfet_long_1_4 | 1 : 4 nfet_long_unit, B B A B B, a source for each group | DA, DB, G, SA, SB, VSS | 1163.30 |
 | mim_4 | 4 units in a 2 x 2 array and a ring of 12 dummies | A, BOT, VSS | 799.19 |
 | ring_nfet_half_unit, ring_nfet_half_dummy | one half-width nfet leaf in a ring on VSS | the leaf's ports, VSS | 51.23 |
 | ring_nfet_long_unit, ring_nfet_long_dummy | one long nfet leaf in a ring on VSS | the leaf's ports, VSS | 179.67 |
@@ -187,18 +189,42 @@ Every device of magamp_core and magamp_bias, in the sizes of doc/hand_analysis.m
 | magamp_core | M5, tail, and M7, second-stage load | 80/4 and 240/4 on vbp | mirror_pfet_20_60 | 20 and 60 pfet_unit (A = M5, B = M7) |
 | magamp_core | M6, second stage | 48/4 | array_nfet_12 | 12 nfet_unit |
 | magamp_core | Cc | 0.64 pF at tt | mim_12 | 12 mim_unit, BOT on OUT |
-| magamp_bias | M1b and M2b | 4/18 and 16/18, sources apart (M2b's to Rb) | mirror_nfet_long_1_4 | 1 and 4 nfet_long_unit (A = M1b, B = M2b) |
-| magamp_bias | M3b, M4b, MB's feed and MD | 40/4, 40/4, 8/4 and 4/4 on vbp | mirror_pfet_10_10_2_1 | 10, 10, 2 and 1 pfet_unit (A to D in that order, DD joined to G) |
+| magamp_bias | M1b and M2b | 4/19 and 16/19, sources apart (M2b's to Rb) | mirror_nfet_long_1_4 | 1 and 4 nfet_long_unit (A = M1b, B = M2b) |
+| magamp_bias | M3b, M4b, MB's feed and MD | 40/4, 40/4, 8/4 and 40/4 on vbp | mirror_pfet_10_10_2_10 | 10, 10, 2 and 10 pfet_unit (A to D in that order, DD joined to G) |
 | magamp_bias | Rb | 37.96 kOhm at tt | res_high_4 | 4 res_high_unit |
 | magamp_bias | OP1 pair | 4/4 a side | abba_nfet_half_2 | 2 nfet_half_unit a side |
 | magamp_bias | OP1 load | 48/4 a side | mirror_pfet_12_12 | 12 pfet_unit a side (A on the diode side) |
 | magamp_bias | MB and OP1's tail | 8/4 diode and 20/4 | mirror_nfet_2_5 | 2 and 5 nfet_unit (A = MB, DA joined to G) |
-| magamp_bias | MN, level shifter | 4/4 | ring_nfet_unit | 1 nfet_unit |
+| magamp_bias | MN, level shifter | 4/19 | ring_nfet_long_unit | 1 nfet_long_unit |
 | magamp_bias | start-up pull-up | three 0.42/19 in series, gates on VSS | ring_pfet_narrow | 3 instances of 1 pfet_narrow |
-| magamp_bias | start-up sense on M1b's gate, and pull-down on vbp | 4/4 each | ring_nfet_unit | 2 instances of 1 nfet_unit |
-| magamp_bias | generator compensation | set with the block netlist | mim_4 or mim_12 | 4 or 12 mim_unit |
+| magamp_bias | start-up sense on M1b's gate | 4/19 | ring_nfet_long_unit | 1 nfet_long_unit |
+| magamp_bias | start-up pull-down on vbp | 4/4 | ring_nfet_unit | 1 nfet_unit |
+| magamp_bias | generator compensation, Rz between M1b's and M2b's drains | 75.9 kOhm at tt | res_high_4 | 2 instances in series |
+| magamp_bias | generator compensation, Cz from OP1's output to VSS | 1.27 pF at tt | mim_12 | 2 instances, BOT on VSS |
 
 Two sizes changed against the architecture so that the tiles can hold them (doc/hand_analysis.md, Size changes for the tiles): OP1's pair is built of two half-width units a side, because a common-centroid pair needs A B B A, and MB and its feed take two units each, because a mirror row holds one odd count and OP1's tail of 5 shares a tile with MB. Every budget still holds at every corner.
+
+The generator differs from the architecture in four more places, all set while its netlist was written (doc/hand_analysis.md, Generator as built): MD has 10 units and MN is M1b's size, so that the level shifter has no second state at high current; Rz and Cz compensate the loop; the start-up sense is a long device, so that the branch lets go of vbp only near the operating point; and M1b, M2b and their leaf are 19 um long, the length that the sizing picks once M2b is fitted as the unit that the tile repeats.
+
+## MAGAMP blocks
+
+The block netlists are hand-written SPICE in design/. Every instance is a catalogue cell, and each block file includes build/spice/magamp_tiles.spice, which `make` (target `blocks`) writes from the tile netlists with each subcircuit once (design/tiles.tcl).
+
+| Cell | Pins | Content |
+|---|---|---|
+| magamp_bias | VDD, VSS, VBP | beta multiplier, OP1, level shifter, compensation, start-up |
+| magamp_core | VDD, VSS, VSSQ, INP, INN, OUT, VBP | input pair, quad (SA and SB on VSSQ), tail and load mirror, second stage, Cc |
+| magamp_top | VDD, VSS, VSSQ, INP, INN, OUT | magamp_bias and magamp_core |
+
+The benches run magamp_top in the closed-loop set-up of the specification (R1 = 10 kOhm from INN to a reference at 0.11 - VDD/20, which puts OUT near mid-supply, R2 = 100 kOhm from OUT to INN, INP at 0.10 V, 5 pF on OUT, VSSQ to VSS through a 0 V source).
+
+| Bench | Prints | Row |
+|---|---|---|
+| benches/supply.sp | idd_ua, the current from VDD | supply_current |
+| benches/startup.sp | ibias_error_pct, the largest error of the bias current (half the quad's current) 100 us after a 10 us and a 10 ms supply ramp, with and without 1 GOhm from OP1's output to VSS; an ngspice error when the DC bias current is under 2 uA | startup |
+| benches/bias_loop.sp with benches/bias_loop.tcl | phase_margin_deg and gain_margin_db of the generator's loop, by Middlebrook's voltage and current injection at MN's gate | bias_phase_margin, bias_gain_margin |
+
+The two generator rows are the project's own. signoff prints them as stretch rows, because the locked pending list cannot hold their layout items before magamp_top is drawn, and `make loop` (part of `make test`) holds the schematic to at least 45 degrees and 10 dB at every corner. `make op` runs the operating point at every corner and holds each device meant to be saturated, the design budgets of the hand analysis and a single operating state (benches/op.tcl).
 
 ## Hand analysis
 
@@ -211,7 +237,7 @@ The MAGAMP's sizes and its predicted figures come from a hand analysis in Tcl (a
 | analysis/kit.txt | the fit, generated by `tclsh analysis/kit_fit.tcl` (`make kit`) |
 | analysis/magamp.tcl | Equations 1 to 3, the predicted sensitivity law and drifts, the sizing and the budgets at every corner |
 
-The sizing recomputes every size from the fit and fails when the design table holds another, and `make analysis` fails when the committed fit differs from a fresh one. After a change to the design table, run `make kit` and then `make analysis`. The predicted drift is 1142 to 1343 ppm/C over the corners, which meets the specification's 1500 ppm/C but not our own 20 % margin (1200 ppm/C). The analysis prints that miss on every run. It has no model of the generator's loop, which a transistor-level run in the review of the analysis found unstable as sized (doc/design_review.rst). Its compensation is part of the magamp_bias netlist.
+The sizing recomputes every size from the fit and fails when the design table holds another, and `make analysis` fails when the committed fit differs from a fresh one. After a change to the design table, run `make kit` and then `make analysis`. The predicted drift is 1029 to 1208 ppm/C over the corners, which meets the specification's 1500 ppm/C but misses our own 20 % margin (1200 ppm/C) by 8 ppm/C at ff_hot. The analysis prints that miss on every run. It has no model of the generator's loop, which `make loop` measures on the schematic.
 
 ## Known limits
 

@@ -79,46 +79,47 @@ The sizing recomputes every choice below from the fits and fails when analysis/d
 | M6 | 12 nfet_unit (48/4, 30 uA) | same current density as the quad, for zero systematic offset |
 | M7 | 60 pfet_unit (30 uA) | 6 x M3b |
 | M3b, M4b | 10 pfet_unit each | fewest (even) units that leave 50 mV of tail and OP1 headroom at every corner |
-| M1b | nfet 4/18 | length, in whole um up to the models' 20 um, whose current at tt lies nearest 5 uA |
-| M2b | nfet 16/18, A = 4 | |
+| M1b | nfet 4/19 | length, in whole um up to the models' 20 um, whose current at tt lies nearest 5 uA |
+| M2b | 4 nfet 4/19, A = 4 | fitted as one of its units at Ibias / 4 |
 | Rb | 4 res_high_unit (37.96 kOhm at tt) | the only string length inside 35 to 40 kOhm |
 | Cc | 12 mim_unit | fewest units, in steps of 4, with 60 degrees at every corner |
 | OP1 pair | 2 nfet_half_unit a side (W/L 4/4 and 1.25 uA a side) | checked by OP1's output range, even for a common-centroid row |
 | OP1 load | 12 pfet_unit a side | fewest units that keep the diode-side pair device 50 mV out of triode at every corner |
 | OP1 tail | 5 nfet_unit (2.5 uA), gate on MB | |
 | MB | 2 nfet_unit, diode-connected, fed by 2 pfet_unit on vbp | even, for the mirror rows it shares with OP1's tail and with M3b and M4b |
-| MN, MD | 1 nfet_unit from OP1's output onto vbp, 1 pfet_unit diode on vbp | |
-| start-up | pull-up of 3 pfet 0.42/20 in series (gates on VSS) against an nfet on M1b's gate, driving a pull-down on vbp | pull-up at most 0.4 uA at every corner |
+| MN, MD | 1 nfet 4/19 from OP1's output onto vbp, 10 pfet_unit diode on vbp | MN as M1b and MD as M3b, so that the level shifter has one state |
+| start-up | pull-up of 3 pfet 0.42/19 in series (gates on VSS) against an nfet 4/19 on M1b's gate, driving a pull-down on vbp | pull-up at most 0.4 uA at every corner |
+| Rz, Cz | 8 res_high_unit between the drains of M1b and M2b, 24 mim_unit from OP1's output to VSS | generator loop at least 45 degrees and 10 dB at every corner |
 
 Four changes against the architecture come out of the sizing:
 
-- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.436 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp, and its output sits at 0.52 to 0.63 V. MN inverts the loop, so OP1's diode side takes M1b's drain and its output side M2b's drain.
+- OP1's NMOS pair leaves saturation when its output falls below about Vcm - Vt(pair). With M1b driven to 0.47 V of overdrive, Vcm is 0.98 V at tt and 1.05 V at ss_cold. At ss_cold the pair then needs its output at 0.436 V or above, while vbp sits at 0.424 V even with 10 source units. OP1 therefore drives the gate of MN, which pulls MD's current out of vbp. MN is M1b's size and carries Ibias into an MD as large as M3b, so OP1's output sits at M1b's gate voltage, 0.93 to 1.06 V. MN inverts the loop, so OP1's diode side takes M1b's drain and its output side M2b's drain.
 - The same common mode squeezes OP1 from above. Its diode-side pair device needs VDD - Vsg(load) - (Vcm - Vgs(pair)) above its own overdrive, which one load unit leaves 97 mV short at ss_cold. A load of 12 units a side, near weak inversion, leaves 69 mV.
 - OP1's tail needs a gate voltage of its own, because a tail mirrored from M1b's gate would carry M1b's 0.47 V of overdrive and sit in triode. MB provides it from two more units on vbp.
 - The closed-loop benches bias INP at 0.10 V instead of 0.15 V. With res low at ss_cold, Ibias is 6.6 uA, and at 0.15 V M5 is left only 7 mV above its Vdsat even with 10 source units, against the 50 mV we require. At 0.10 V it has 57 mV.
 
-The generator's loop is not modelled here. A transistor-level run in the review of this analysis found it unstable as sized, with no compensation, and the start-up pull-down must act on vbp, not on MN's gate (doc/design_review.rst, review of the hand analysis). The compensation, and with it the choice between the level shifter and a direct drive of vbp with a Miller capacitor from M2b's drain, is settled in the block netlist (`todo:netlist:magamp_bias`).
+The generator's loop is not modelled here. A transistor-level run in the review of this analysis found it unstable as sized, with no compensation, and the start-up pull-down must act on vbp, not on MN's gate (doc/design_review.rst, review of the hand analysis). The block netlist keeps the level shifter and settles the compensation (Generator as built, below).
 
 ## Budgets
 
 | Budget | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|
-| Ibias (uA) | | 5.08 | 5.04 | 5.97 | 6.61 | 4.52 | |
-| supply current (uA) | at most 150 | 55.1 | 54.6 | 64.8 | 71.4 | 49.0 | 78.6 uA at ss_cold |
+| Ibias (uA) | | 5.05 | 5.00 | 6.01 | 6.46 | 4.62 | |
+| supply current (uA) | at most 150 | 59.3 | 58.6 | 70.7 | 75.7 | 54.2 | 74.3 uA at ss_cold |
 | DC gain (dB) | at least 60 | 74.6 | 73.4 | 75.1 | 75.5 | 73.1 | 13.1 dB at ff_hot |
-| phase margin (deg) | at least 50 | 71.7 | 75.2 | 67.3 | 67.6 | 75.3 | 17.3 deg at ff_cold |
-| drift (ppm/C) | at most 1500 | 1240 | 1316 | 1160 | 1142 | 1343 | 157 ppm/C (10 %) at ff_hot |
-| offset sigma (mV) | at most 4 | 1.60 | 1.59 | 1.59 | 1.57 | 1.62 | 2.38 mV at ff_hot |
-| noise, 1 to 100 kHz (uVrms) | at most 50 | 37.5 | 39.8 | 35.7 | 35.7 | 39.9 | 10.1 uVrms at ff_hot |
-| M5 headroom above Vdsat (mV) | at least 50 | 322 | 190 | 459 | 57 | 235 | 6.7 mV at ss_cold |
-| OP1 pair saturation at its output (mV) | at least 50 | 181 | 96 | 186 | 195 | 90 | 39.6 mV at ff_hot |
-| OP1 pair saturation at its diode side (mV) | at least 50 | 356 | 205 | 485 | 69 | 266 | 19.2 mV at ss_cold |
-| OP1 tail above Vdsat (mV) | at least 50 | 178 | 212 | 180 | 194 | 195 | 128 mV at tt |
-| M1, M2 at 2 I / gm (mV) | at least 150 | 208 | 232 | 209 | 219 | 221 | 58 mV at tt |
-| M1b overdrive (mV) | at least 300 | 472 | 552 | 468 | 501 | 513 | 168 mV at ff_cold |
-| start-up branch, running (uA) | at most 0.5 | 0.18 | 0.10 | 0.30 | 0.10 | 0.13 | 0.2 uA at ff_cold |
+| phase margin (deg) | at least 50 | 71.7 | 75.2 | 67.3 | 67.7 | 75.3 | 17.3 deg at ff_cold |
+| drift (ppm/C) | at most 1500 | 1115 | 1168 | 1060 | 1029 | 1208 | 292 ppm/C (19 %) at ff_hot |
+| offset sigma (mV) | at most 4 | 1.60 | 1.60 | 1.59 | 1.57 | 1.62 | 2.38 mV at ff_hot |
+| noise, 1 to 100 kHz (uVrms) | at most 50 | 37.5 | 39.9 | 35.7 | 35.7 | 39.8 | 10.1 uVrms at ss_hot |
+| M5 headroom above Vdsat (mV) | at least 50 | 324 | 192 | 458 | 61 | 231 | 10.9 mV at ss_cold |
+| OP1 pair saturation at its output (mV) | at least 50 | 574 | 546 | 578 | 613 | 511 | 461 mV at ff_hot |
+| OP1 pair saturation at its diode side (mV) | at least 50 | 345 | 193 | 470 | 62 | 245 | 12.4 mV at ss_cold |
+| OP1 tail above Vdsat (mV) | at least 50 | 190 | 225 | 193 | 204 | 212 | 140 mV at tt |
+| M1, M2 at 2 I / gm (mV) | at least 150 | 208 | 231 | 210 | 218 | 222 | 58 mV at tt |
+| M1b overdrive (mV) | at least 300 | 484 | 566 | 483 | 510 | 534 | 183 mV at ff_cold |
+| start-up branch, running (uA) | at most 0.5 | 0.19 | 0.11 | 0.32 | 0.11 | 0.14 | 0.19 uA at ff_cold |
 
-The field offset is 6.25 mV/T at tt, 68.7 mV/T at the output, and positive for a field out of the die. The first review's run gave 67.1 mV/T.
+The table is `make analysis` at the commit that built the generator (Generator as built, below). The field offset is 6.23 mV/T at tt, 68.6 mV/T at the output, and positive for a field out of the die. The first review's run gave 67.1 mV/T at the earlier sizes.
 
 | Budget | Design-review case it answers |
 |---|---|
@@ -132,7 +133,7 @@ The field offset is 6.25 mV/T at tt, 68.7 mV/T at the output, and positive for a
 
 How the budgets are estimated:
 
-- Supply current is Ibias x (2 + 2 + 6 + 0.5 + 3/10) plus the start-up pull-up's current.
+- Supply current is Ibias x (2 + 2 + 6 + 0.5 + 12/10) plus the start-up pull-up's current, where 12/10 is MB's feed and MD on vbp.
 - Gain is gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7 + 1 / (R1 + R2)). The pair's gds is taken at Vsd = 0.63 V, the others at Vds = Vgs in the fit jig. M6 carries M7's current less what R2 takes with the output at mid-supply.
 - Phase margin comes from the loop gain at its unity crossing, with the dominant and non-dominant poles of Miller compensation, the right half-plane zero gm6 / Cc, the mirror pole and zero at X, and the input pole of R1 || R2 with the pair's gate capacitance. Junction and wiring capacitances are left out.
 - Noise adds the pair's gate noise and the eight quad halves' noise referred through (gm_half / gm1)^2, all at the fit jig's currents.
@@ -166,6 +167,29 @@ The worst value of every budget over the five corners is given below with its ma
 | M1, M2 at 2 I / gm (mV) | 208.4 (tt) | 58.4 | 208.4 (tt) | 58.4 |
 | M1b overdrive (mV) | 467.6 (ff_cold) | 167.6 | 467.6 (ff_cold) | 167.6 |
 | start-up branch, running (uA) | 0.30 (ff_cold) | 0.20 | 0.30 (ff_cold) | 0.20 |
+
+## Generator as built
+
+The block netlist (design/magamp_bias.spice) keeps the level shifter. Four things changed against the sizing above while it was written, each found in transistor-level runs of the generator made apart from the project with the tile netlists, and the last one is recorded in doc/design_review.rst (review of the generator).
+
+- M2b was fitted as one 16/18 device, while the tile builds it from four 4/18 units, whose model bin gives a lower k. Fitted as one unit at Ibias / 4, the predicted current at 18 um fell from 5.08 to 4.74 uA, against 4.62 uA in the transistor-level run, and the sizing's length rule moved to 19 um. M1b, M2b and the long leaf are now 19 um, and the prediction is 5.05 uA.
+- With MD of one unit, the level shifter had a second DC state at high current (at ff_cold, 104 uA from VDD into the generator alone, D1 at 1.78 V). OP1's common mode rises with the current until its output can no longer fall below MN's threshold, so MN stays on. MD now has as many units as M3b and MN is M1b's size. A high-current state would then need OP1's output above M1b's gate, which the pair cannot deliver from its input, and runs from 15 initial guesses a corner reach one state.
+- The loop had about 85 dB of DC gain and three poles near 100 kHz (M2b's drain, OP1's output and vbp), and no capacitor alone on OP1's output or on M2b's drain gave a crossing below 1 MHz. Rz between the drains of M1b and M2b sets the gain at M2b's drain to about gm(M4b) Rz, so the loop has about 36 dB and Cz on OP1's output becomes the dominant pole.
+- The start-up sense was a 4/4 nfet, which let go of vbp when Ibias reached about 50 nA. The generator then crept up through OP1, whose tail it feeds itself, and missed its DC current 100 us after a 10 us ramp at ss_hot, ss_cold and ff_hot. A 4/19 sense keeps the pull-down on until Ibias passes about the pull-up's current (210 to 530 nA in the review of the generator), and OP1's tail is then large enough to bring the loop to its state within 35 us. Without the branch the generator does not start at all.
+
+The compensations tried (phase and gain margin of the worst corner, Middlebrook injection at MN's gate, MD of 10 units), some with the amplifier's 80 pfet units on vbp:
+
+| Compensation | Load on vbp | DC loop gain | Phase margin | Gain margin |
+|---|---|---|---|---|
+| none | none | 82 to 86 dB | unstable | |
+| Cz 12 units on OP1's output | none | 82 to 86 dB | unstable | |
+| Rz of 4 res_high_unit | none | 29 to 31 dB | 41.6 deg | 6.2 dB |
+| Rz of 4 units, Cz 12 units | amplifier | 29 to 31 dB | 87.7 deg | 14.8 dB |
+| Rz of 8 units, Cz 24 units (chosen) | amplifier | 35 to 37 dB | 75.8 deg | 13.2 dB |
+| Rz of 16 units, Cz 24 units | amplifier | 41 to 43 dB | 34.6 deg | 6.0 dB |
+| Rz of 16 units, Cz 48 units | amplifier | 41 to 43 dB | 66.0 deg | 10.6 dB |
+
+Rz carries OP1's offset divided by its own value, so it turns OP1's offset into an Ibias error. The review measured 5.3 to 6.0 % for 2 mV with 4 units, and 8 units halve that. The rows with 16 units would halve it again but need 48 MiM units for 10.6 dB.
 
 ## Unmet sizing target
 
