@@ -179,7 +179,7 @@ test startup-dead {a DC bias current of 1.5 uA voids the start-up run with an ng
 
 test startup-steady {a steady 2.5 uA bias current passes and reads no error} -body {
     global bench_cases
-    set stub [bench_write steady.spice [string map {CURRENT 5u} [bench_read [file join $bench_cases dead_top.spice]]]]
+    set stub [bench_write steady.spice [string map {FIXED 1 LAGGED 0 LEAKY 0} [bench_read [file join $bench_cases slow_top.spice]]]]
     set log [ngspice_log [bench_deck steady.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
     list [regexp -line {^ibias_error_pct = (\S+)$} $log - value] [expr {$value < 1e-6}]
 } -result {1 1}
@@ -200,6 +200,13 @@ test startup-worst-last {the largest error is kept when it comes last: halving o
     regexp -line {^ibias_error_pct = (\S+)$} $log - worst
     expr {abs($worst - 5) < 0.1}
 } -result 1
+
+test startup-leak-unattached {a leakage resistor that reaches no net of the generator voids the run} -body {
+    global bench_cases
+    set stub [bench_write unattached.spice [string map {CURRENT 5u} [bench_read [file join $bench_cases dead_top.spice]]]]
+    set log [ngspice_log [bench_deck unattached.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    list [regexp {Error: the leakage resistor on xdut.xbias.o1 carries no current} $log] [regexp {ibias_error_pct =} $log]
+} -result {1 0}
 
 # TILE LIBRARY
 

@@ -6,7 +6,7 @@ The MAGAMP turns a field normal to the die into input offset. The field model dr
 
 With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
 
-The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles, except the Sizing, Budgets and Generator as built sections, which are at commit 17b18f1, where the generator was built. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
 
 ## Equations
 
@@ -190,6 +190,30 @@ The compensations tried (phase and gain margin of the worst corner, Middlebrook 
 | Rz of 16 units, Cz 48 units | amplifier | 41 to 43 dB | 66.0 deg | 10.6 dB |
 
 Rz carries OP1's offset divided by its own value, so it turns OP1's offset into an Ibias error. The review measured 5.3 to 6.0 % for 2 mV with 4 units, and 8 units halve that. The rows with 16 units would halve it again but need 48 MiM units for 10.6 dB.
+
+### Simulated against the hand analysis
+
+`make op` (benches/op.tcl) runs `.op` of magamp_top in the closed-loop set-up at every corner and prints every device's region and Vds - Vdsat beside the budgets of the table above. It fails when a device other than a dummy or the start-up branch leaves saturation, when a budget misses its limit, when Ibias at tt lies more than 3 % from the hand value, or when one of 15 initial guesses a corner reaches another Ibias than the plain operating point by more than 1 %. The figures below are `make op` and `make loop` at commit 17b18f1. The spread over the 15 guesses is at most 0.037 % (ss_cold).
+
+| Corner | Ibias (uA) | hand | supply (uA) | hand | M5 headroom (mV) | hand | OP1 output side (mV) | hand | OP1 diode side (mV) | hand | OP1 tail (mV) | hand | M1b overdrive (mV) | hand | M1, M2 at 2 I / gm (mV) | hand |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.977 | 5.053 | 58.5 | 59.3 | 378 | 324 | 599 | 574 | 394 | 345 | 208 | 190 | 459 | 484 | 209 | 208 |
+| ss_hot | 4.850 | 5.001 | 57.1 | 58.6 | 254 | 192 | 578 | 546 | 250 | 193 | 232 | 225 | 537 | 566 | 232 | 231 |
+| ff_cold | 5.951 | 6.013 | 69.9 | 70.7 | 515 | 458 | 608 | 578 | 525 | 470 | 216 | 193 | 458 | 483 | 211 | 210 |
+| ss_cold | 6.162 | 6.464 | 72.6 | 75.7 | 123 | 61 | 654 | 613 | 130 | 62 | 219 | 204 | 475 | 510 | 218 | 218 |
+| ff_hot | 4.516 | 4.624 | 53.1 | 54.2 | 292 | 231 | 537 | 511 | 298 | 245 | 221 | 212 | 510 | 534 | 223 | 222 |
+
+Ibias at tt is 1.5 % under the hand value, and 4.7 % under at ss_cold, where Rz carries the most of OP1's offset (doc/design_review.rst, review of the generator). The headroom budgets are conservative by 50 to 70 mV, most at ss_cold, where they are tightest. The hand analysis subtracts the fitted square-law overdrive, while the simulator reports BSIM's Vdsat, which is lower for devices near weak inversion such as M5's units at 0.6 uA; we did not separate the difference further. The least saturation margin of any device is MN's, 26 mV at ss_cold, for which the hand analysis has no budget.
+
+| Corner | generator phase margin (deg) | gain margin (dB) | startup error, 10 us ramp (%) | 10 ms ramp (%) | with 1 GOhm on OP1's output, 10 us (%) | 10 ms (%) |
+|---|---|---|---|---|---|---|
+| tt | 85.3 | 14.5 | 0.002 | 0.012 | 0.074 | 0.060 |
+| ss_hot | 96.0 | 15.4 | 0.003 | 0.013 | 0.082 | 0.098 |
+| ff_cold | 75.8 | 13.2 | 0.001 | 0.008 | 0.057 | 0.041 |
+| ss_cold | 82.6 | 13.4 | 0.001 | 0.001 | 0.059 | 0.029 |
+| ff_hot | 95.2 | 15.7 | 0.002 | 0.004 | 0.084 | 0.093 |
+
+The margins and start-up errors are `signoff run signoff/magamp.toml` at commit 17b18f1. The errors with the leakage resistor are mostly the shift of the DC point that 1 GOhm itself causes, since the bench compares against the DC value without it.
 
 ## Unmet sizing target
 
