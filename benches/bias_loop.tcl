@@ -11,16 +11,7 @@ namespace eval loop {
     variable figures {phase_margin_deg gain_margin_db}
     variable limits {phase_margin_deg 45 gain_margin_db 10}
 }
-
-proc loop::slurp {path} {
-    if {![file readable $path]} {
-        error "bias_loop: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $loop::here tiles pelgrom.tcl]
 
 proc loop::words {line} {
     return [regexp -all -inline {\S+} $line]
@@ -46,6 +37,32 @@ proc loop::block {lines name} {
     error "bias_loop: .subckt $name has no .ends"
 }
 
+# Index of the one instance line of a subcircuit body that the test accepts,
+# given its words
+proc loop::instance {body test what} {
+    set found {}
+    set index 0
+    foreach line $body {
+        set words [words $line]
+        if {[string match -nocase x* [lindex $words 0]] && [apply $test $words]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "bias_loop: [lindex [words [lindex $body 0]] 1] has [llength $found] $what, not one"
+    }
+    return [lindex $found 0]
+}
+
+# The body renamed NAME_loop, with O1 and O1_LOOP added to its pins
+proc loop::renamed {body name} {
+    set header [words [lindex $body 0]]
+    lset body 0 [join [list .subckt ${name}_loop {*}[lrange $header 2 end] O1 O1_LOOP]]
+    lset body end ".ends ${name}_loop"
+    return $body
+}
+
 # The one instance with its first node on VBP and its second on O1 (MN:
 # drain on vbp, gate on OP1's output) gets its gate on O1_LOOP, and both
 # nets become pins of the copy.
@@ -55,47 +72,20 @@ proc loop::cut {text} {
     set lines [split $text \n]
     lassign [block $lines $bias] first last
     set body [lrange $lines $first $last]
-    set found {}
-    set index 0
-    foreach line $body {
-        set words [words $line]
-        if {[string match -nocase x* [lindex $words 0]] && [llength $words] >= 4
-                && [string equal -nocase [lindex $words 1] VBP]
-                && [string equal -nocase [lindex $words 2] O1]} {
-            lappend found $index
-        }
-        incr index
-    }
-    if {[llength $found] != 1} {
-        error "bias_loop: $bias has [llength $found] instances with drain on VBP and gate on O1, not one"
-    }
-    set index [lindex $found 0]
-    set words [words [lindex $body $index]]
-    lset body $index [join [lreplace $words 2 2 O1_LOOP]]
-    set header [words [lindex $body 0]]
-    lset body 0 [join [list .subckt ${bias}_loop {*}[lrange $header 2 end] O1 O1_LOOP]]
-    lset body end ".ends ${bias}_loop"
+    set index [instance $body {{words} {
+        expr {[llength $words] >= 4 && [string equal -nocase [lindex $words 1] VBP]
+            && [string equal -nocase [lindex $words 2] O1]}
+    }} "instances with drain on VBP and gate on O1"]
+    lset body $index [join [lreplace [words [lindex $body $index]] 2 2 O1_LOOP]]
+    set body [renamed $body $bias]
 
     lassign [block $lines $top] first last
     set wrapper [lrange $lines $first $last]
-    set found {}
-    set index 0
-    foreach line $wrapper {
-        set words [words $line]
-        if {[string match -nocase x* [lindex $words 0]] && [string equal -nocase [lindex $words end] $bias]} {
-            lappend found $index
-        }
-        incr index
-    }
-    if {[llength $found] != 1} {
-        error "bias_loop: $top has [llength $found] instances of $bias, not one"
-    }
-    set index [lindex $found 0]
+    set index [instance $wrapper [list {words} "string equal -nocase \[lindex \$words end\] $bias"] \
+        "instances of $bias"]
     set words [words [lindex $wrapper $index]]
     lset wrapper $index [join [list {*}[lrange $words 0 end-1] O1 O1_LOOP ${bias}_loop]]
-    set header [words [lindex $wrapper 0]]
-    lset wrapper 0 [join [list .subckt ${top}_loop {*}[lrange $header 2 end] O1 O1_LOOP]]
-    lset wrapper end ".ends ${top}_loop"
+    set wrapper [renamed $wrapper $top]
 
     return [join [concat $body [list ""] $wrapper] \n]
 }
@@ -141,10 +131,10 @@ proc loop::run {work header netlist} {
     file mkdir $work
     set cut [file join $work bias_loop_cut.spice]
     set channel [open $cut w]
-    puts $channel [cut [slurp $netlist]]
+    puts $channel [cut [pelgrom::slurp $netlist]]
     close $channel
 
-    set lines [split [slurp [file join $here bias_loop.sp]] \n]
+    set lines [split [pelgrom::slurp [file join $here bias_loop.sp]] \n]
     set deck [file join $work bias_loop_run.sp]
     set channel [open $deck w]
     puts $channel [lindex $lines 0]
@@ -158,7 +148,7 @@ proc loop::run {work header netlist} {
     if {[catch {exec timeout 600 ngspice -b $deck > $log 2>@1} message]} {
         error "bias_loop: ngspice failed ($message); see $log"
     }
-    return [figures [slurp $log]]
+    return [figures [pelgrom::slurp $log]]
 }
 
 # signoff's command bench: one corner, figures printed for signoff to judge
@@ -205,9 +195,9 @@ proc loop::worst {results} {
 # Cells for a run outside signoff: the tile library and the block netlists
 # without their include lines
 proc loop::cells {root path} {
-    set text [slurp [file join $root build spice magamp_tiles.spice]]
+    set text [pelgrom::slurp [file join $root build spice magamp_tiles.spice]]
     foreach block {magamp_bias magamp_core magamp_top} {
-        foreach line [split [slurp [file join $root design $block.spice]] \n] {
+        foreach line [split [pelgrom::slurp [file join $root design $block.spice]] \n] {
             if {![string match -nocase .include* [string trim $line]]} {
                 append text $line \n
             }

@@ -44,25 +44,16 @@ proc instanced {text} {
     return [lsort -unique $models]
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "tiles: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {arguments} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root benches tiles pelgrom.tcl]
     if {[llength $arguments] < 2} {
         error "usage: tclsh design/tiles.tcl OUTPUT BLOCK.spice ..."
     }
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set blocks {}
     set wanted {}
     foreach path [lrange $arguments 1 end] {
-        set text [slurp $path]
+        set text [pelgrom::slurp $path]
         dict for {name body} [subcircuits $text] {
             dict set blocks $name 1
         }
@@ -75,7 +66,7 @@ proc main {arguments} {
         if {[dict exists $blocks $tile]} {
             continue
         }
-        dict for {name body} [subcircuits [slurp [file join $root build spice $tile.spice]]] {
+        dict for {name body} [subcircuits [pelgrom::slurp [file join $root build spice $tile.spice]]] {
             if {[dict exists $written $name]} {
                 if {[dict get $written $name] ne $body} {
                     error "tiles: two different subcircuits named $name"
