@@ -173,39 +173,39 @@ test bias-loop-known {the probe on a three-pole loop of gain 100 with its break 
 test startup-dead {a DC bias current of 1.5 uA voids the start-up run with an ngspice error} -body {
     global bench_cases
     set stub [bench_write dead.spice [string map {CURRENT 3u} [bench_read [file join $bench_cases dead_top.spice]]]]
-    set log [ngspice_log [bench_deck dead.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
-    list [regexp {Error: DC bias current 1.5 uA is under 2 uA} $log] [regexp {ibias_error_pct =} $log]
+    set startup_log [ngspice_log [bench_deck dead.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    list [regexp {Error: DC bias current 1.5 uA is under 2 uA} $startup_log] [regexp {ibias_error_pct =} $startup_log]
 } -result {1 0}
 
 test startup-steady {a steady 2.5 uA bias current passes and reads no error} -body {
     global bench_cases
     set stub [bench_write steady.spice [string map {FIXED 1 LAGGED 0 LEAKY 0} [bench_read [file join $bench_cases slow_top.spice]]]]
-    set log [ngspice_log [bench_deck steady.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
-    list [regexp -line {^ibias_error_pct = (\S+)$} $log - value] [expr {$value < 1e-6}]
+    set startup_log [ngspice_log [bench_deck steady.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    list [regexp -line {^ibias_error_pct = (\S+)$} $startup_log - value] [expr {$value < 1e-6}]
 } -result {1 1}
 
 test startup-worst-first {the largest error is kept when it comes first: a 1 ms lag errs most after the 10 us ramp} -body {
     global bench_cases
     set stub [bench_write slow.spice [string map {FIXED 0.5 LAGGED 0.5 LEAKY 0} [bench_read [file join $bench_cases slow_top.spice]]]]
-    set log [ngspice_log [bench_deck slow.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
-    regexp -line {^leak 1e15 Ohm ramp 10e-6 s error (\S+) %$} $log - first
-    regexp -line {^ibias_error_pct = (\S+)$} $log - worst
+    set startup_log [ngspice_log [bench_deck slow.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    regexp -line {^leak 1e15 Ohm ramp 10e-6 s error (\S+) %$} $startup_log - first
+    regexp -line {^ibias_error_pct = (\S+)$} $startup_log - worst
     list [expr {$first > 40}] [expr {$worst == $first}]
 } -result {1 1}
 
 test startup-worst-last {the largest error is kept when it comes last: halving o1 through the leakage resistor errs by 5 %} -body {
     global bench_cases
     set stub [bench_write leaky.spice [string map {FIXED 1 LAGGED 0 LEAKY 0.1} [bench_read [file join $bench_cases slow_top.spice]]]]
-    set log [ngspice_log [bench_deck leaky.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
-    regexp -line {^ibias_error_pct = (\S+)$} $log - worst
+    set startup_log [ngspice_log [bench_deck leaky.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    regexp -line {^ibias_error_pct = (\S+)$} $startup_log - worst
     expr {abs($worst - 5) < 0.1}
 } -result 1
 
 test startup-leak-unattached {a leakage resistor that reaches no net of the generator voids the run} -body {
     global bench_cases
     set stub [bench_write unattached.spice [string map {CURRENT 5u} [bench_read [file join $bench_cases dead_top.spice]]]]
-    set log [ngspice_log [bench_deck unattached.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
-    list [regexp {Error: the leakage resistor on xdut.xbias.o1 carries no current} $log] [regexp {ibias_error_pct =} $log]
+    set startup_log [ngspice_log [bench_deck unattached.sp startup.sp [list ".param vdd=1.8" ".include $stub"]]]
+    list [regexp {Error: the leakage resistor on xdut.xbias.o1 carries no current} $startup_log] [regexp {ibias_error_pct =} $startup_log]
 } -result {1 0}
 
 # TILE LIBRARY
