@@ -174,7 +174,7 @@ The block netlist (design/magamp_bias.spice) keeps the level shifter. Four thing
 
 - M2b was fitted as one 16/18 device, while the tile builds it from four 4/18 units, whose model bin gives a lower k. Fitted as one unit at Ibias / 4, the predicted current at 18 um fell from 5.08 to 4.74 uA, against 4.62 uA in the transistor-level run, and the sizing's length rule moved to 19 um. M1b, M2b and the long leaf are now 19 um, and the prediction is 5.05 uA.
 - With MD of one unit, the level shifter had a second DC state at high current (at ff_cold, 104 uA from VDD into the generator alone, D1 at 1.78 V). OP1's common mode rises with the current until its output can no longer fall below MN's threshold, so MN stays on. MD now has as many units as M3b and MN is M1b's size. A high-current state would then need OP1's output above M1b's gate, which the pair cannot deliver from its input, and runs from 15 initial guesses a corner reach one state.
-- The loop had about 85 dB of DC gain and three poles near 100 kHz (M2b's drain, OP1's output and vbp), and no capacitor alone on OP1's output or on M2b's drain gave a crossing below 1 MHz. Rz between the drains of M1b and M2b sets the gain at M2b's drain to about gm(M4b) Rz, so the loop has about 36 dB and Cz on OP1's output becomes the dominant pole.
+- The loop had 82 to 95 dB of DC gain and three slow nodes, M2b's drain and OP1's output (both of high impedance) and vbp (the gates of 102 pfet units). With MD of one unit, no capacitor alone gave a crossing below 1 MHz (up to 80 pF on OP1's output, 16 pF on M2b's drain, ideal elements in a probe). Rz between the drains of M1b and M2b sets the gain at M2b's drain to about gm(M4b) Rz, so the loop has about 36 dB and Cz on OP1's output becomes the dominant pole.
 - The start-up sense was a 4/4 nfet, which let go of vbp when Ibias reached about 50 nA. The generator then crept up through OP1, whose tail it feeds itself, and missed its DC current 100 us after a 10 us ramp at ss_hot, ss_cold and ff_hot. A 4/19 sense keeps the pull-down on until Ibias passes about the pull-up's current (210 to 530 nA in the review of the generator), and OP1's tail is then large enough to bring the loop to its state within 35 us. Without the branch the generator does not start at all.
 
 The compensations tried (phase and gain margin of the worst corner, Middlebrook injection at MN's gate, MD of 10 units), some with the amplifier's 80 pfet units on vbp:
