@@ -32,6 +32,7 @@ namespace eval op {
     }
 }
 source [file join $op::root analysis magamp.tcl]
+source [file join $op::root checks jobs.tcl]
 
 # NETLIST
 
@@ -511,7 +512,6 @@ proc op::row {cells} {
 }
 
 proc op::report {figures states hand} {
-    variable budgets
     set lines {}
     dict for {corner entry} $figures {
         lappend lines "DEVICES $corner" \
@@ -538,28 +538,22 @@ proc op::report {figures states hand} {
     }
 
     lappend lines "" "BUDGETS" [row {Budget Limit Corner Simulated Hand Device}]
-    foreach name [dict keys $budgets] {
-        lassign [limit $name] bound limit unit
+    foreach name [budget_names] {
         dict for {corner entry} $figures {
             lassign [dict get $entry budgets $name] value device
-            lappend lines [row [list $name "[expr {$bound eq "max" ? "<=" : ">="}] $limit $unit" $corner \
+            lappend lines [row [list $name [limit_text $name] $corner \
                 [format %.4g $value] [hand_cell $hand $corner $name] $device]]
         }
     }
 
     lappend lines "" "WORST CORNERS" [row {Budget Limit Least Corner Device}]
-    foreach name [dict keys $budgets] {
+    foreach name [budget_names] {
         lassign [limit $name] bound limit unit
         lassign [worst $figures $name] value corner device
         lappend lines [row [list $name "$limit $unit" [format %.4g $value] $corner $device]]
     }
 
-    lappend lines "" "SATURATION" [row {Corner "Least Vds - Vdsat (mV)" Device "In triode"}]
-    dict for {corner entry} $figures {
-        lassign [dict get $entry saturation] margin device
-        set triode [lmap item [dict get $entry triode] {lindex $item 0}]
-        lappend lines [row [list $corner [format %.1f $margin] $device [expr {[llength $triode] ? [join $triode {, }] : "none"}]]]
-    }
+    lappend lines "" {*}[saturation_table $figures]
 
     lappend lines "" "STATES" [row {Corner "Ibias (uA)" Guesses "Least (uA)" "Greatest (uA)" "Spread (%)"}]
     dict for {corner entry} $figures {
@@ -578,6 +572,41 @@ proc op::report {figures states hand} {
     return [join $lines \n]
 }
 
+# The part of the report that the step prints: each budget at every corner,
+# and the least saturation margin of each corner
+proc op::summary {figures} {
+    set lines [list "BUDGETS" [row [list Budget Limit {*}[dict keys $figures]]]]
+    foreach name [budget_names] {
+        set cells [list $name [limit_text $name]]
+        dict for {corner entry} $figures {
+            lappend cells [format %.4g [lindex [dict get $entry budgets $name] 0]]
+        }
+        lappend lines [row $cells]
+    }
+    lappend lines "" {*}[saturation_table $figures]
+    return [join $lines \n]
+}
+
+proc op::budget_names {} {
+    variable budgets
+    return [dict keys $budgets]
+}
+
+proc op::limit_text {name} {
+    lassign [limit $name] bound limit unit
+    return "[expr {$bound eq "max" ? "<=" : ">="}] $limit $unit"
+}
+
+proc op::saturation_table {figures} {
+    set lines [list "SATURATION" [row {Corner "Least Vds - Vdsat (mV)" Device "In triode"}]]
+    dict for {corner entry} $figures {
+        lassign [dict get $entry saturation] margin device
+        set triode [lmap item [dict get $entry triode] {lindex $item 0}]
+        lappend lines [row [list $corner [format %.1f $margin] $device [expr {[llength $triode] ? [join $triode {, }] : "none"}]]]
+    }
+    return $lines
+}
+
 proc op::hand_cell {hand corner name} {
     if {![dict exists $hand $corner $name]} {
         return -
@@ -592,54 +621,22 @@ proc op::hand_cell {hand corner name} {
 # would otherwise land inside the lines printed on standard output.
 proc op::run_jobs {jobs parallel} {
     variable seconds
-    variable outcome
-    variable finished
     foreach tool {ngspice timeout} {
         if {[auto_execok $tool] eq ""} {
             error "op: $tool is not on the PATH"
         }
     }
-    array unset outcome
-    set queue $jobs
-    set running 0
+    set commands [lmap job $jobs {
+        lassign $job name deck work
+        list env SPICE_USERINIT_DIR=$work timeout -k 10 $seconds ngspice -b $deck < /dev/null 2> [file rootname $deck].err
+    }]
     set results [dict create]
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $parallel && [llength $queue] > 0} {
-            set queue [lassign $queue job]
-            lassign $job name deck work
-            set command [list | env SPICE_USERINIT_DIR=$work timeout -k 10 $seconds \
-                ngspice -b $deck < /dev/null 2> [file rootname $deck].err]
-            set channel [open $command r]
-            fconfigure $channel -blocking 0
-            set outcome($channel) [list $name "" [file rootname $deck].err]
-            fileevent $channel readable [list op::collect $channel]
-            incr running
-        }
-        vwait op::finished
-        lassign $finished name status output errors
-        dict set results $name [list $status $output [pelgrom::slurp $errors]]
-        incr running -1
+    foreach job $jobs outcome [jobs::run $commands $parallel] {
+        lassign $job name deck
+        lassign $outcome status output
+        dict set results $name [list $status $output [pelgrom::slurp [file rootname $deck].err]]
     }
     return $results
-}
-
-proc op::collect {channel} {
-    variable outcome
-    variable finished
-    lassign $outcome($channel) name output errors
-    append output [read $channel]
-    if {![eof $channel]} {
-        set outcome($channel) [list $name $output $errors]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    unset outcome($channel)
-    set finished [list $name $status $output $errors]
 }
 
 proc op::write {path text} {
@@ -667,7 +664,7 @@ proc op::reason {message} {
     return [regsub {^op: } $message {}]
 }
 
-# Runs the corners in WORK: {report failures}
+# Runs the corners in WORK: {report failures summary}
 proc op::check {work corners} {
     variable root
     variable top
@@ -723,10 +720,10 @@ proc op::check {work corners} {
         dict set states $name $entry
     }
     if {[dict size $figures] == 0} {
-        return [list "" $failures]
+        return [list "" $failures ""]
     }
     lappend failures {*}[verdict $figures $states $hand]
-    return [list [report $figures $states $hand] $failures]
+    return [list [report $figures $states $hand] $failures [summary $figures]]
 }
 
 proc op::main {arguments} {
@@ -736,10 +733,12 @@ proc op::main {arguments} {
     }
     set work [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root build op]}]
     set corners [kit::corners [file join $root signoff magamp.limits.toml]]
-    lassign [check [file normalize $work] $corners] text failures
+    lassign [check [file normalize $work] $corners] text failures summary
     if {$text ne ""} {
-        puts $text
+        write [file join $work report.md] $text\n
+        puts $summary
         puts ""
+        puts "op: every device at every corner in [file join $work report.md]"
     }
     foreach failure $failures {
         puts "op: FAILS $failure"
