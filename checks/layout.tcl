@@ -115,7 +115,8 @@ proc check::find {parents index} {
 # Joins the touching rects among the given indices of a rect list
 proc check::join_touching {parents rects indices} {
     upvar $parents parent
-    set order [lsort -command [list check::by_left $rects] $indices]
+    set keyed [lmap index $indices {list [lindex $rects $index 1] $index}]
+    set order [lmap pair [lsort -integer -index 0 $keyed] {lindex $pair 1}]
     set count [llength $order]
     for {set i 0} {$i < $count} {incr i} {
         set a [lindex $order $i]
@@ -132,10 +133,6 @@ proc check::join_touching {parents rects indices} {
             }
         }
     }
-}
-
-proc check::by_left {rects a b} {
-    return [expr {[lindex $rects $a 1] - [lindex $rects $b 1]}]
 }
 
 # Indices of the rects of the given types
@@ -164,6 +161,48 @@ proc check::regions {rects types} {
         dict set result $index [find parent $index]
     }
     return $result
+}
+
+# SPATIAL INDEX
+# Each box is filed under every square of a 2 um grid that it reaches, its
+# edges included, so that the boxes filed near a box hold every box that
+# touches or overlaps it. Coordinates are whole nm, and Tcl's integer division
+# rounds down, also below zero.
+
+namespace eval check {
+    variable square_nm 2000
+}
+
+proc check::spatial_index {boxes} {
+    variable square_nm
+    set index [dict create]
+    set number 0
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        for {set i [expr {$x0 / $square_nm}]} {$i <= $x1 / $square_nm} {incr i} {
+            for {set j [expr {$y0 / $square_nm}]} {$j <= $y1 / $square_nm} {incr j} {
+                dict lappend index $i,$j $number
+            }
+        }
+        incr number
+    }
+    return $index
+}
+
+# Positions, in the list that the index was made from, of the boxes that may
+# touch or overlap a box, in ascending order
+proc check::near {index box} {
+    variable square_nm
+    lassign $box x0 y0 x1 y1
+    set found {}
+    for {set i [expr {$x0 / $square_nm}]} {$i <= $x1 / $square_nm} {incr i} {
+        for {set j [expr {$y0 / $square_nm}]} {$j <= $y1 / $square_nm} {incr j} {
+            if {[dict exists $index $i,$j]} {
+                lappend found {*}[dict get $index $i,$j]
+            }
+        }
+    }
+    return [lsort -integer -unique $found]
 }
 
 # CONNECTIVITY
@@ -206,6 +245,7 @@ proc check::connect {layout} {
     }
 
     # labels onto the rects of a conductor that holds the label's layer
+    set spatial [spatial_index [lmap rect $rects {lrange $rect 1 4}]]
     set net_labels [dict create]
     set placed {}
     foreach label [dict get $layout labels] {
@@ -220,9 +260,8 @@ proc check::connect {layout} {
             error "layout: label [dict get $label name] is on $type, which conducts nothing"
         }
         set found {}
-        set index 0
-        foreach rect $rects {
-            lassign $rect rect_type x0 y0 x1 y1
+        foreach index [near $spatial [dict get $label rect]] {
+            lassign [lindex $rects $index] rect_type x0 y0 x1 y1
             if {$rect_type in $types && [overlaps [dict get $label rect] [list $x0 $y0 $x1 $y1]]} {
                 set net [dict get $nets $index]
                 if {$net ni $found} {
@@ -230,7 +269,6 @@ proc check::connect {layout} {
                     dict lappend net_labels $net $label
                 }
             }
-            incr index
         }
         if {[llength $found] == 0} {
             error "layout: label [dict get $label name] touches no $type"

@@ -155,6 +155,7 @@ proc check::ring_gaps {layout tap indices held} {
     set nets [dict get $layout nets]
     set net [dict get $nets [lindex $indices 0]]
     set boxes [lmap index $indices {lrange [lindex $rects $index] 1 4}]
+    set spatial [spatial_index $boxes]
     lassign [hole $boxes [centre $held]] hx0 hy0 hx1 hy1
 
     # each side's ends along the side; the rect that gave the hole its edge on a
@@ -189,8 +190,8 @@ proc check::ring_gaps {layout tap indices held} {
                 if {[dict get $nets $index] != $net} {
                     continue
                 }
-                foreach piece $boxes {
-                    if {[shares_area $box $piece]} {
+                foreach position [near $spatial $box] {
+                    if {[shares_area $box [lindex $boxes $position]]} {
                         lappend found $box
                         break
                     }

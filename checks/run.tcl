@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] grid.tcl]
 source [file join [file dirname [file normalize [info script]]] centroid.tcl]
 source [file join [file dirname [file normalize [info script]]] dummies.tcl]
 source [file join [file dirname [file normalize [info script]]] catalogue.tcl]
+source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 
 namespace eval check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -179,9 +180,63 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
     return $results
 }
 
-# Prints one line per failure and one for the checks a cell passes; returns
-# the count of checks that failed
-proc check::report {cell results} {
+# Judges every job {layout netlist leaves work checks call} side by side, each
+# in a tclsh of its own, and returns the results of each in the order given
+proc check::judge_all {jobs} {
+    variable root
+    set commands {}
+    foreach job $jobs {
+        lassign $job layout netlist leaves work checks call
+        file mkdir $work
+        file delete [file join $work results]
+        lappend commands [list [info nameofexecutable] [file join $root checks run.tcl] \
+            -layout $layout -netlist $netlist -leaves $leaves -work $work -call $call \
+            -results [file join $work results] {*}$checks 2>@1]
+    }
+    set all {}
+    foreach job $jobs outcome [jobs::run $commands] {
+        lassign $job layout netlist leaves work checks
+        lassign $outcome status output
+        lappend all [job_results $layout $checks $status $output [file join $work results]]
+    }
+    return $all
+}
+
+# The results that one judging process wrote, or a failure of every check when
+# it stopped early or wrote something else. Exit codes 0 and 1 are a run that
+# ended, with or without failures.
+proc check::job_results {layout checks status output file} {
+    if {[llength $checks] == 0} {
+        return [list checks [list "no check named for $layout"]]
+    }
+    set problem ""
+    if {$status ni {0 1}} {
+        set problem "stopped with status $status"
+    } elseif {[catch {
+        set handle [open $file]
+        set results [read $handle]
+        close $handle
+    }]} {
+        set problem "wrote no results"
+    } elseif {[catch {dict keys $results} names] || $names ne $checks || [llength $results] != 2 * [llength $checks]} {
+        set problem "wrote results for {[expr {[catch {dict keys $results} names] ? "" : $names}]}, not for {$checks}"
+    }
+    if {$problem eq ""} {
+        return [lrange $results 0 end]
+    }
+    set last [lindex [split [string trim $output] \n] end]
+    set message "the judging process of $layout $problem[expr {$last ne "" ? ": $last" : ""}]"
+    set results {}
+    foreach name $checks {
+        lappend results $name [list $message]
+    }
+    return $results
+}
+
+# One line per failure and one for the checks a cell passes: {lines failed},
+# failed being the count of checks that failed
+proc check::report_lines {cell results} {
+    set lines {}
     set failed 0
     set passed {}
     foreach {name failures} $results {
@@ -190,71 +245,129 @@ proc check::report {cell results} {
         } else {
             incr failed
             foreach failure $failures {
-                puts "FAIL $name $cell: $failure"
+                lappend lines "FAIL $name $cell: $failure"
             }
         }
     }
     if {[llength $passed] > 0} {
-        puts "pass $cell: [join $passed]"
+        lappend lines "pass $cell: [join $passed]"
+    }
+    return [list $lines $failed]
+}
+
+# Prints the report lines of a cell; returns the count of checks that failed
+proc check::report {cell results} {
+    lassign [report_lines $cell $results] lines failed
+    foreach line $lines {
+        puts $line
     }
     return $failed
 }
 
-# Judges every cell of a catalogue file from the layouts and netlists of a
+# Judges the cells of a catalogue file from the layouts and netlists of a
 # build folder, each by the checks that the catalogue names and by those that
 # its procedure asks for, and the sign-off configuration's cell lists against
-# the catalogue. Prints the report; returns {failed total}.
-proc check::judge_catalogue {file build leaves config} {
-    set failed 0
-    set total 0
+# the catalogue. Every cell's check list is held to its procedure; the layouts
+# judged are those of every cell, or of the cells that the given procedures
+# draw. Writes the whole report to checks/report.txt of the build folder and
+# prints its failures; returns {failed total}.
+proc check::judge_catalogue {file build leaves config {procedures ""}} {
     source $file
     set cells {}
+    set jobs {}
+    set judged {}
     foreach {cell call checks} $catalogue {
         lappend cells $cell
+        if {$procedures eq "" || [lindex $call 0] in $procedures} {
+            lappend judged $cell
+            lappend jobs [list [file join $build mag $cell.mag] [file join $build spice $cell.spice] \
+                [list $leaves] [file join $build checks $cell] $checks $call]
+        }
+    }
+    foreach procedure $procedures {
+        if {![llength [lmap {cell call checks} $catalogue {
+            if {[lindex $call 0] ne $procedure} continue
+            set cell
+        }]]} {
+            error "no catalogue cell is drawn by $procedure"
+        }
+    }
+
+    set judgements [dict create]
+    foreach cell $judged results [judge_all $jobs] {
+        dict set judgements $cell $results
+    }
+    set failed 0
+    set total 0
+    set lines {}
+    foreach {cell call checks} $catalogue {
         set results [list catalogue [confirm_checks $call $checks]]
-        lappend results {*}[judge [file join $build mag $cell.mag] [file join $build spice $cell.spice] \
-            [list $leaves] [file join $build checks $cell] $checks $call]
-        incr failed [report $cell $results]
+        if {[dict exists $judgements $cell]} {
+            lappend results {*}[dict get $judgements $cell]
+        }
+        lassign [report_lines $cell $results] more count
+        lappend lines {*}$more
+        incr failed $count
         incr total [expr {[llength $results] / 2}]
     }
-    incr failed [report [file tail $config] [list lists [confirm_signoff $cells $config]]]
+    lassign [report_lines [file tail $config] [list lists [confirm_signoff $cells $config]]] more count
+    lappend lines {*}$more
+    incr failed $count
     incr total
+
+    file mkdir [file join $build checks]
+    set handle [open [file join $build checks report.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
+    foreach line $lines {
+        if {[string match FAIL* $line]} {
+            puts $line
+        }
+    }
     return [list $failed $total]
 }
 
 # COMMAND LINE
-# With no arguments, every catalogue cell from build/; otherwise one layout:
-#   tclsh checks/run.tcl -layout F.mag -netlist F.spice -leaves DIR -work DIR ?-call CALL? CHECK ...
+# With no layout, the catalogue's cells from build/, every one or those that
+# the procedures given draw; otherwise one layout, whose results go to a file
+# as a Tcl list when -results names one:
+#   tclsh checks/run.tcl ?-procedures {cue::quad ...}?
+#   tclsh checks/run.tcl -layout F.mag -netlist F.spice -leaves DIR -work DIR ?-call CALL? ?-results FILE? CHECK ...
 
 proc check::main {arguments} {
     variable root
     set build [file join $root build]
-    set failed 0
-    set total 0
-    if {[llength $arguments] == 0} {
+    set options [dict create -layout "" -netlist "" -leaves [file join $root leaf] -work [file join $build checks one] \
+        -call "" -results "" -procedures ""]
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {![dict exists $options $option]} {
+            error "unknown option $option"
+        }
+        dict set options $option $value
+    }
+    if {[dict get $options -layout] eq ""} {
+        if {[llength $arguments] > 0} {
+            error "checks are named only with -layout"
+        }
         lassign [judge_catalogue [file join $root tiles catalogue.tcl] $build [file join $root leaf] \
-            [file join $root signoff tiles.toml]] failed total
-    } else {
-        set options [dict create -layout "" -netlist "" -leaves [file join $root leaf] -work [file join $build checks one] -call ""]
-        while {[string match -* [lindex $arguments 0]]} {
-            set arguments [lassign $arguments option value]
-            if {![dict exists $options $option]} {
-                error "unknown option $option"
-            }
-            dict set options $option $value
-        }
-        if {[llength $arguments] == 0} {
-            error "no check named"
-        }
-        set results [judge [dict get $options -layout] [dict get $options -netlist] \
-            [dict get $options -leaves] [dict get $options -work] $arguments [dict get $options -call]]
-        set failed [report [file rootname [file tail [dict get $options -layout]]] $results]
-        set total [llength $arguments]
+            [file join $root signoff tiles.toml] [dict get $options -procedures]] failed total
+        set which [expr {[dict get $options -procedures] eq "" ? "" : " (layouts of [join [dict get $options -procedures] {, }] only)"}]
+        puts "checks: $failed of $total failed$which; report in build/checks/report.txt"
+        return $failed
     }
-    if {$total == 0} {
-        error "no check ran"
+    if {[llength $arguments] == 0} {
+        error "no check named"
     }
-    puts "checks: $failed of $total failed"
+    set results [judge [dict get $options -layout] [dict get $options -netlist] \
+        [dict get $options -leaves] [dict get $options -work] $arguments [dict get $options -call]]
+    if {[dict get $options -results] ne ""} {
+        set handle [open [dict get $options -results] w]
+        puts $handle $results
+        close $handle
+    }
+    set failed [report [file rootname [file tail [dict get $options -layout]]] $results]
+    puts "checks: $failed of [llength $arguments] failed"
     return $failed
 }
 
