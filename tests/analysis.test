@@ -5,8 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root analysis magamp.tcl]
 set limits [file join $root signoff magamp.limits.toml]
 set committed [file join $root analysis kit.txt]
-set scratch [file join $root build tests analysis]
-file delete -force $scratch
+set scratch [tcltest::temporaryDirectory]
 file mkdir $scratch
 
 proc write_file {name text} {

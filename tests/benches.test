@@ -5,8 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches bias_loop.tcl]
 source [file join $root design tiles.tcl]
 set bench_cases [file join $root tests cases benches]
-set bench_scratch [file join $root build tests benches]
-file delete -force $bench_scratch
+set bench_scratch [tcltest::temporaryDirectory]
 file mkdir $bench_scratch
 
 proc bench_write {name text} {

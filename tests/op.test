@@ -5,11 +5,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval optest {
     variable cases [file join $op::root tests cases op]
-    variable work [file join $op::root build tests op]
+    variable work [tcltest::temporaryDirectory]
     variable tt {name tt process tt vdd 1.8 temp 27}
 }
-file delete -force $optest::work
-file mkdir $optest::work
 
 proc optest::text {name} {
     variable cases
@@ -244,6 +242,18 @@ test op-hand-ibias {Ibias at tt 3.5 % off the hand value fails either way, and 2
 test op-no-states {a corner without its guessed states fails} -body {
     optest::verdict states {}
 } -result {{no guessed states at tt}}
+
+test op-summary {the printed summary holds each budget at every corner in corner order, and each corner's least saturation margin} -body {
+    set figures [optest::figures]
+    set entry [dict get $figures tt]
+    dict set entry budgets tail_mv {12.5 Xcore.Xsources.XA1.X0}
+    dict set entry saturation {3.5 Xbias.Xmn.X1.X0}
+    dict set figures ss_cold $entry
+    set text [op::summary $figures]
+    list [llength [split $text \n]] [regexp -line {^\| Budget \| Limit \| tt \| ss_cold \|$} $text] \
+        [regexp -line {^\| tail_mv \| >= 50 mV \| [0-9.]+ \| 12.5 \|$} $text] \
+        [regexp -line {^\| ss_cold \| 3.5 \| Xbias.Xmn.X1.X0 \| none \|$} $text]
+} -result {13 1 1 1}
 
 # DECKS
 

@@ -4,8 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches tiles pelgrom.tcl]
 set kit [pelgrom::kit_dir]
-set scratch [file join $root build tests pelgrom]
-file delete -force $scratch
+set scratch [tcltest::temporaryDirectory]
 
 # Kit copy with one model file rewritten; the others are linked
 proc kit_copy {name {file ""} {from ""} {to ""}} {

@@ -5,8 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches tiles sensitivity.tcl]
 source $script
 set cases [file join $root tests cases sensitivity]
-set scratch [file join $root build tests sensitivity]
-file delete -force $scratch
+set scratch [tcltest::temporaryDirectory]
 
 # BUILT NETLISTS
 # The catalogue is built from a copy of tiles/ and leaf/, so the cases never
