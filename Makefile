@@ -5,13 +5,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 all: tiles blocks
 
 # every tile layout, netlist, LEF and GDS from source; Magic's full output
-# goes to build/log/tiles.log, and one line per cell is printed
+# goes to build/log/tiles.log
 tiles:
 	@rm -rf build/mag build/spice build/lef build/gds
 	@mkdir -p build/log
 	@$(MAGIC) tiles/build.tcl < /dev/null > build/log/tiles.log 2>&1 || \
 		{ echo "tiles: magic failed; the end of build/log/tiles.log:"; tail -n 20 build/log/tiles.log; exit 1; }
-	@grep '^build: ' build/log/tiles.log
+	@echo "tiles: $$(grep -c '^build: ' build/log/tiles.log) cells built; Magic's output in build/log/tiles.log"
 
 # the tile subcircuits that the block netlists instance, for simulation
 blocks:
@@ -29,9 +29,10 @@ op:
 units:
 	tclsh tests/all.tcl
 
-# own layout checks on every catalogue cell in build/
+# own layout checks on every catalogue cell in build/, or on the cells that
+# the procedures in PROCEDURES draw (make checks PROCEDURES=cue::quad)
 checks:
-	@tclsh checks/run.tcl
+	@tclsh checks/run.tcl $(if $(PROCEDURES),-procedures "$(PROCEDURES)")
 
 signoff:
 	@status=0; \
@@ -64,19 +65,47 @@ analysis:
 kit:
 	tclsh analysis/kit_fit.tcl
 
+# TEST STEPS
+# The steps run side by side, each with its output in build/steps/STEP/out,
+# and are printed in this order once all have ended. The matching step reads
+# the tiles sign-off's figures, so it waits for that run. MAKEFLAGS is cleared
+# for each step because signoff runs make in its copies of the project, where
+# this make's job server means nothing.
+STEPS = units checks analysis loop op signoff-tiles signoff-magamp matching
+
+step_units          = tclsh tests/all.tcl
+step_checks         = $(MAKE) --no-print-directory checks
+step_analysis       = $(MAKE) --no-print-directory analysis
+step_loop           = $(MAKE) --no-print-directory loop
+step_op             = $(MAKE) --no-print-directory op
+step_signoff-tiles  = signoff run signoff/tiles.toml
+step_signoff-magamp = signoff run signoff/magamp.toml
+step_matching       = $(MAKE) --no-print-directory matching
+
+build/steps/%/rc:
+	$(if $(step_$*),,$(error no test step named $*))
+	@mkdir -p $(@D)
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(step_$*) > $(@D)/out 2>&1; echo $$? > $(@D)/status; \
+	echo $$(( $$(date +%s) - start )) > $(@D)/seconds; mv $(@D)/status $@
+
+build/steps/matching/rc: build/steps/signoff-tiles/rc
+
 test: all
+	@rm -rf build/steps
+	@$(MAKE) --no-print-directory -j $(words $(STEPS)) $(STEPS:%=build/steps/%/rc)
 	@status=0; \
-	echo "== units"; tclsh tests/all.tcl > build/units.out 2>&1 || status=1; \
-	cat build/units.out; \
-	echo "== checks"; $(MAKE) --no-print-directory checks || status=1; \
-	echo "== analysis"; $(MAKE) --no-print-directory analysis || status=1; \
-	echo "== loop"; $(MAKE) --no-print-directory loop || status=1; \
-	echo "== op"; $(MAKE) --no-print-directory op || status=1; \
-	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
-	echo "== matching"; $(MAKE) --no-print-directory matching || status=1; \
+	for step in $(STEPS); do \
+		echo "== $$step ($$(cat build/steps/$$step/seconds) s)"; \
+		cat build/steps/$$step/out; \
+		if [ "$$(cat build/steps/$$step/rc)" != 0 ]; then \
+			echo "$$step: FAILED with status $$(cat build/steps/$$step/rc); its output is build/steps/$$step/out"; \
+			status=1; \
+		fi; \
+	done; \
 	echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "== tests/misses"; grep -vE '^\s*(#|$$)' tests/misses || true; \
-	echo "== tests"; tail -n 1 build/units.out; \
+	echo "== tests"; tail -n 1 build/steps/units/out; \
 	exit $$status
 
 clean:

@@ -45,11 +45,11 @@ The review of the architecture found nine serious failing cases, and the design 
    * - A crossing check that compares the extraction with a crossing table cannot see a half-crossed quad, nor a finger placed mirrored with its nets unchanged, although either halves the real sensitivity. LVS and the behavioural field source are blind to both.
      - Serious, covered now
      - DA on X and DB on Y is a fixed rule rather than a table. A geometric orientation check finds on which side of its source-to-drain direction each finger's DA half lies, and the mirror_finger fault is added.
-     - The orientation check (checks/orientation.tcl, run by ``make checks`` on quad_nfet_4 and quad_nfet_8), the tests orientation-mirror-first, orientation-mirror-last, orientation-half-crossed-a and orientation-half-crossed-b in tests/checks.test, and the fault mirror_finger in signoff/tiles.toml.
+     - The orientation check (checks/orientation.tcl, run by ``make checks`` on quad_nfet_4 and quad_nfet_8), the tests orientation-mirror-first, orientation-mirror-last, orientation-half-crossed-a and orientation-half-crossed-b in tests/orientation.test, and the fault mirror_finger in signoff/tiles.toml.
    * - Magic's ``load`` of a missing .mag only warns and opens an empty cell. The grid check then passes on zero pins, the crossing check on zero instances and the ring check on an empty ring, while the centroid check divides by zero or compares (0, 0) with (0, 0).
      - Serious, covered now
      - Every own check first confirms its expected contents against the tile's netlist. It exits non-zero on "Creating new cell", an unreadable file, an empty cell, a count that differs or any Tcl error.
-     - For the ring and orientation checks, the tests check-missing-mag, check-empty-mag, check-truncated-mag, check-truncated-labels, check-missing-leaf, check-missing-netlist, check-garbled-netlist, check-pin-count, check-device-count and orientation-split-renamed in tests/checks.test. The grid and centroid checks come later (``todo:check:grid``, ``todo:check:centroid``).
+     - For the ring and orientation checks, the tests check-missing-mag, check-empty-mag, check-truncated-mag, check-truncated-labels, check-missing-leaf, check-missing-netlist, check-garbled-netlist, check-pin-count, check-device-count (tests/inputs.test) and orientation-split-renamed (tests/orientation.test). The grid and centroid checks come later (``todo:check:grid``, ``todo:check:centroid``).
 
 The review also found five minor cases.
 
@@ -71,7 +71,7 @@ The review also found five minor cases.
      - The noise bench (``todo:bench:noise``).
    * - A centroid check weighted by gate area cannot judge MiM or resistor tiles.
      - The check weighs top-plate area in MiM tiles and body area in resistor tiles.
-     - The centroid check (checks/centroid.tcl), which passes on mim_12, mim_2_2, mim_8_8 and res_high_4 in ``make checks``, and its cases in tests/checks.test.
+     - The centroid check (checks/centroid.tcl), which passes on mim_12, mim_2_2, mim_8_8 and res_high_4 in ``make checks``, and its cases in tests/centroid.test.
    * - With the strong-inversion M1b, the input common mode of OP1 rises to about 0.99 V and vbp must reach down to about 0.36 V at ss, 0 C and 1.62 V.
      - OP1's input and output range are checked at that point.
      - The OP1 budgets of the hand analysis (``make analysis``), which moved OP1's output onto a level shifter (see the review of the hand analysis below), then the block netlists (``todo:netlist:magamp_bias``).
@@ -116,7 +116,7 @@ The tile library (PMOS leaves, ntap ring, ABBA pairs, mirrors, the PMOS quad, Mi
    * - Every PMOS tile had its lower-left corner at (-0.18, -0.18) um, because the n-well reaches 0.18 um past the ntap ring, and its LEF said ORIGIN 0.180 0.180. A tile placed by that corner moves every pin 0.18 um off its grid, and the grid check, which measured pins in the tile's own frame, passed.
      - Minor, fixed
      - An ntap ring now starts 0.18 um in from the origin (``cue::ring_edge``), so every tile's corner sits at the origin. The grid check also fails a cell whose lower-left corner is not at the origin.
-     - ``grid-origin-x``, ``grid-origin-y`` and ``grid-well-below-origin`` (with ``well_below_origin.patch``) in tests/checks.test. Every LEF in build/lef says ORIGIN 0.000 0.000.
+     - ``grid-origin-x``, ``grid-origin-y`` and ``grid-well-below-origin`` (with ``well_below_origin.patch``) in tests/grid.test. Every LEF in build/lef says ORIGIN 0.000 0.000.
    * - The Pelgrom cross-check accepts a mirror bench run at 20 uA instead of 10 uA (sigma ratio 0.875 against a band of 1/1.4 to 1.4), and a pair of 4 + 4 units would sit on the band's edge. The estimate also takes the unit counts and the current from constants rather than from the bench.
      - Minor, fixed
      - A deterministic check runs each bench without mismatch and with a 1 mV gate offset on chosen units, and holds the change of its figure within 2 % of the first-order prediction. A mirror bench at 20 uA gives ratios of 0.736 and 0.740 there and is refused. The pair's own 5 uA is still not checked, because a pair's offset does not depend on its current.
@@ -221,7 +221,7 @@ The block netlist changed the generator in three ways against the architecture: 
 Probe of the own layout checks
 ------------------------------
 
-An abuse probe of the own layout checks, on main at 3054c52, fed ``make checks`` edited copies of the tile sources and leaves. It found four drawing or generator mistakes that the checks passed, and two cases where the checks' line reader differed from Magic. Each is now a case of tests/checks.test, applied to a copy as the earlier cases are, and each is caught. The probe's other cases were caught before, and no check crashed.
+An abuse probe of the own layout checks, on main at 3054c52, fed ``make checks`` edited copies of the tile sources and leaves. It found four drawing or generator mistakes that the checks passed, and two cases where the checks' line reader differed from Magic. Each is now a case of the own-check suites in tests/ (split from one file, tests/checks.test, at the repair of CI time), applied to a copy as the earlier cases are, and each is caught. The probe's other cases were caught before, and no check crashed.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ Weaknesses of the mended ring check that stay open: the sides come from the near
 Second probe of the own layout checks
 -------------------------------------
 
-A second abuse probe, on main at 68e9344, edited copies of tiles/matched.tcl, tiles/plan.tcl, tiles/draw.tcl and tiles/catalogue.tcl. It found three generator mistakes that ``make checks`` passed and that drc and lvs also passed, because layout and netlist agreed, two ways for a catalogue cell to be judged by nothing, and a leaf reader that did not read the files that Magic read. Each is now a case of tests/checks.test, applied to a copy of ``tiles/`` and ``leaf/``, and each is caught. The four generator patches and the two catalogue patches are also faults of ``signoff/tiles.toml``, which runs ``make checks`` on a patched copy. The five generator patches of the table (``abba_one_row.patch`` among them) were each applied to a copy of the project and passed ``signoff run signoff/tiles.toml --only drc,lvs`` there, so the own checks alone catch them.
+A second abuse probe, on main at 68e9344, edited copies of tiles/matched.tcl, tiles/plan.tcl, tiles/draw.tcl and tiles/catalogue.tcl. It found three generator mistakes that ``make checks`` passed and that drc and lvs also passed, because layout and netlist agreed, two ways for a catalogue cell to be judged by nothing, and a leaf reader that did not read the files that Magic read. Each is now a case of the own-check suites in tests/, applied to a copy of ``tiles/`` and ``leaf/``, and each is caught. The four generator patches and the two catalogue patches are also faults of ``signoff/tiles.toml``, which runs ``make checks`` on a patched copy. The five generator patches of the table (``abba_one_row.patch`` among them) were each applied to a copy of the project and passed ``signoff run signoff/tiles.toml --only drc,lvs`` there, so the own checks alone catch them.
 
 .. list-table::
    :header-rows: 1

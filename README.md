@@ -8,12 +8,15 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
 
     make          # every tile layout, netlist, LEF and GDS, from source, into build/
     make checks   # the own layout checks on every catalogue cell in build/, and the catalogue against signoff/tiles.toml
+                  # (PROCEDURES=cue::quad judges the layouts of the cells that the procedures named draw)
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
     make loop     # the generator's loop margins on the schematic at every corner
     make op       # the MAGAMP's operating point at every corner against the hand analysis's budgets
     make test     # the tcltest suites, the own checks, the hand analysis, the loop margins and operating point, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
-Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log` (one line per cell is printed), the test record in `build/tests.log`, the hand analysis's tables in `build/analysis/magamp.out`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
+Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log`, the test record in `build/tests.log`, the own checks' report in `build/checks/report.txt` (only failures are printed), the hand analysis's tables in `build/analysis/magamp.out`, the operating point of every device in `build/op/report.md`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
+
+`make test` runs its steps side by side (`make -j`), each writing its output to `build/steps/STEP/out`, and prints them in a fixed order once every step has ended, with each step's wall time. The matching step waits for the tiles sign-off, whose figures it reads. A step that fails fails `make test`, and its output, which names its log, is printed whole. The test suites are run by `tests/all.tcl`, which starts every `*.test` file in a tclsh of its own, as many at once as there are cores, each in its own folder `build/tests/NAME` (its scratch folder and its record). It joins the records in the order of the file names into `build/tests.log`, and fails the run when a file stops before its end, fails at its own top level, or has a failing case that tests/misses does not list. `tclsh tests/all.tcl ring.test grid.test` runs some files alone. The own checks judge the cells of the catalogue side by side in the same way, one tclsh for each cell. `CUE_JOBS=N` sets the count of processes that either runs at once.
 
 The tools needed are Magic, netgen, KLayout, ngspice, tclsh with tcltest, Python 3.11 or later (its tomllib reads the sign-off's cell list for `make checks`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `.ci/run` installs the Debian packages it uses, checks that the EDA tools and the kit are present, and calls `make test`.
 
@@ -143,7 +146,21 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | catalogue_unlisted | a cell abba_nfet_8 added to the catalogue and not to `signoff/tiles.toml` | the sign-off list check |
 | catalogue_no_checks | res_high_4 in the catalogue with no checks | the check list of its procedure |
 
-The other patches in `tests/faults/` are cases of `tests/checks.test`, which applies them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call.
+The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
+
+| Fault | Patched code | Layouts judged |
+|---|---|---|
+| drop_guard_ring, open_guard_ring | `cue::ring`, which every tile calls | every catalogue cell |
+| mirror_finger, pfet_quad_electron_side | the quad's plan in tiles/plan.tcl | `cue::quad` |
+| pin_off_grid | `cue::pin` for a pin named Y, which only the quads have | `cue::quad` |
+| shift_pair_pattern | the ABBA plan in tiles/plan.tcl | `cue::abba` |
+| row_dummies_left, row_missing_dummy, dummy_on_signal, group_gate_swap | the row writer in tiles/matched.tcl and the row netlist in tiles/plan.tcl, used by pairs, mirrors and arrays | `cue::abba`, `cue::mirror`, `cue::array` |
+| catalogue_unlisted | the catalogue, which gains a pair | `cue::abba` |
+| catalogue_no_checks | the catalogue, whose resistor string loses its checks | `cue::resistor` |
+
+A patch that reached further than its row says would go unseen in the cells left out, so a new patch of shared code such as `cue::pin` or `cue::ring` is run on every cell unless its row argues otherwise.
+
+The other patches in `tests/faults/` are cases of the own-check suites (`tests/ring.test`, `tests/orientation.test`, `tests/grid.test`, `tests/centroid.test`, `tests/dummies.test`, `tests/catalogue.test`, `tests/inputs.test`), which apply them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call.
 
 ## Catalogue
 
