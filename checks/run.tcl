@@ -218,8 +218,13 @@ proc check::job_results {layout checks status output file} {
         close $handle
     }]} {
         set problem "wrote no results"
-    } elseif {[catch {dict keys $results} names] || $names ne $checks || [llength $results] != 2 * [llength $checks]} {
-        set problem "wrote results for {[expr {[catch {dict keys $results} names] ? "" : $names}]}, not for {$checks}"
+    } else {
+        if {[catch {dict keys $results} names]} {
+            set names {}
+        }
+        if {$names ne $checks || [llength $results] != 2 * [llength $checks]} {
+            set problem "wrote results for {$names}, not for {$checks}"
+        }
     }
     if {$problem eq ""} {
         return [lrange $results 0 end]
@@ -284,11 +289,9 @@ proc check::judge_catalogue {file build leaves config {procedures ""}} {
                 [list $leaves] [file join $build checks $cell] $checks $call]
         }
     }
+    set drawn [lmap {cell call checks} $catalogue {lindex $call 0}]
     foreach procedure $procedures {
-        if {![llength [lmap {cell call checks} $catalogue {
-            if {[lindex $call 0] ne $procedure} continue
-            set cell
-        }]]} {
+        if {$procedure ni $drawn} {
             error "no catalogue cell is drawn by $procedure"
         }
     }
