@@ -256,6 +256,28 @@ The MAGAMP's sizes and its predicted figures come from a hand analysis in Tcl (a
 
 The sizing recomputes every size from the fit and fails when the design table holds another, and `make analysis` fails when the committed fit differs from a fresh one. After a change to the design table, run `make kit` and then `make analysis`. The predicted drift is 1029 to 1208 ppm/C over the corners, which meets the specification's 1500 ppm/C but misses our own 20 % margin (1200 ppm/C) by 8 ppm/C at ff_hot. The analysis prints that miss on every run. It has no model of the generator's loop, which `make loop` measures on the schematic.
 
+## Test time
+
+The table gives each step of `make test` on a clean clone with an empty HOME, on an 8-core machine with nothing else running. Before, at 2c64804, the steps ran one after another, and each was timed alone in that order (`make all`, then each step's command under `date`). After, at 78581ac, the times are those that `make test` prints in a run of `.ci/run`. The steps there share the cores, so each figure is the step's wall time under that load, and the total is the whole of `.ci/run`.
+
+| Step | 2c64804 (s) | 78581ac (s) |
+|---|---|---|
+| build (`make all`) | 4.6 | about 6 (not timed apart) |
+| units | 956.4 | 187 |
+| checks | 146.2 | 59 |
+| analysis | 2.0 | 8 |
+| loop | 8.9 | 58 |
+| op | 15.8 | 72 |
+| signoff tiles | 499.4 | 279 |
+| signoff magamp | 29.2 | 107 |
+| matching | 19.2 | 26 |
+| total | 1681.8 (28 min) | 311 (5 min 11 s) |
+| lines printed | 1,265 | 126 |
+
+An earlier run of `.ci/run` at 88cd838, which differs from 78581ac only in how a judging process's results are read, took 219 s, so the total moves by about a minute and a half from run to run on this machine. Both runs passed 448 cases with the one listed miss, where 2c64804 passed 432.
+
+Most of the old time went to the own checks, whose Tcl placed every label by testing it against every rect and matched every mcon and strap piece against every piece of the ring. mirror_pfet_20_60 alone took 42 s, and the catalogue's 32 cells about 145 s, which the suites repeated in four catalogue-wide cases and the tiles faults in every `make checks`. The checks now find a label's rects and a cut's ring pieces through a 2 um grid of the rects, and sort a layer by left edge without a Tcl callback. On the flat layouts of all 32 catalogue cells, a script run once against a copy of the checks with the layout and ring code of 2c64804 gave the same nets, labels and devices and the same result of every check, to the character. That script is not kept. mirror_pfet_20_60 is now judged in about 7 s and `make checks` takes 11 s on its own, with the cells side by side. The critical path is the tiles sign-off, whose faults wait for one clean run of every distinct fault command before they start.
+
 ## Known limits
 
 A string of 20 res_high_unit (res_high_20, tried as a likely zero resistor for the generator's compensation) fails `signoff run signoff/tiles.toml`: KLayout reports rpm.1a (rpm narrower than 1.27 um) at 21 places midway up the string, and LVS finds one unit extracted as res_generic_po. res_high_4 is clean. The catalogue therefore holds no string longer than four units until the resistor tile is mended.
