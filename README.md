@@ -274,9 +274,9 @@ The table gives each step of `make test` on a clean clone with an empty HOME, on
 | total | 1681.8 (28 min) | 311 (5 min 11 s) |
 | lines printed | 1,265 | 126 |
 
-An earlier run of `.ci/run` at 88cd838, which differs from 78581ac only in how a judging process's results are read, took 219 s, so the total moves by about a minute and a half from run to run on this machine. Both runs passed 448 cases with the one listed miss, where 2c64804 passed 432.
+An earlier run of `.ci/run` at 88cd838, which differs from 78581ac only in how a judging process's results are read, took 219 s, and one at 5a27eb6, which changed only this file, took 299 s, so the total moves by about a minute and a half from run to run on this machine. Both runs passed 448 cases with the one listed miss, where 2c64804 passed 432.
 
-Most of the old time went to the own checks, whose Tcl placed every label by testing it against every rect and matched every mcon and strap piece against every piece of the ring. mirror_pfet_20_60 alone took 42 s, and the catalogue's 32 cells about 145 s, which the suites repeated in four catalogue-wide cases and the tiles faults in every `make checks`. The checks now find a label's rects and a cut's ring pieces through a 2 um grid of the rects, and sort a layer by left edge without a Tcl callback. On the flat layouts of all 32 catalogue cells, a script run once against a copy of the checks with the layout and ring code of 2c64804 gave the same nets, labels and devices and the same result of every check, to the character. That script is not kept. mirror_pfet_20_60 is now judged in 12 s and `make checks` takes 11 s on its own, with the cells side by side. The critical path is the tiles sign-off, whose faults wait for one clean run of every distinct fault command before they start.
+Most of the old time went to the own checks, whose Tcl placed every label by testing it against every rect and matched every mcon and strap piece against every piece of the ring. mirror_pfet_20_60 alone took 42 s, and the catalogue's 32 cells about 145 s, which the suites repeated in four catalogue-wide cases and the tiles faults in every `make checks`. The checks now find a label's rects and a cut's ring pieces through a 2 um grid of the rects, and sort a layer by left edge without a Tcl callback. On the flat layouts of all 32 catalogue cells, a script run once against a copy of the checks with the layout and ring code of 2c64804 gave the same nets, labels and devices and the same result of every check, to the character. That script is not kept. mirror_pfet_20_60 is now judged in about 11 s on its own, which is also the time of a whole `make checks` with the cells side by side. The critical path is the tiles sign-off, whose faults wait for one clean run of every distinct fault command before they start.
 
 ## Known limits
 
