@@ -173,16 +173,25 @@ namespace eval check {
     variable square_nm 2000
 }
 
-proc check::spatial_index {boxes} {
+# Keys of the squares that a box reaches
+proc check::squares {box} {
     variable square_nm
+    lassign $box x0 y0 x1 y1
+    set keys {}
+    for {set i [expr {$x0 / $square_nm}]} {$i <= $x1 / $square_nm} {incr i} {
+        for {set j [expr {$y0 / $square_nm}]} {$j <= $y1 / $square_nm} {incr j} {
+            lappend keys $i,$j
+        }
+    }
+    return $keys
+}
+
+proc check::spatial_index {boxes} {
     set index [dict create]
     set number 0
     foreach box $boxes {
-        lassign $box x0 y0 x1 y1
-        for {set i [expr {$x0 / $square_nm}]} {$i <= $x1 / $square_nm} {incr i} {
-            for {set j [expr {$y0 / $square_nm}]} {$j <= $y1 / $square_nm} {incr j} {
-                dict lappend index $i,$j $number
-            }
+        foreach key [squares $box] {
+            dict lappend index $key $number
         }
         incr number
     }
@@ -192,14 +201,10 @@ proc check::spatial_index {boxes} {
 # Positions, in the list that the index was made from, of the boxes that may
 # touch or overlap a box, in ascending order
 proc check::near {index box} {
-    variable square_nm
-    lassign $box x0 y0 x1 y1
     set found {}
-    for {set i [expr {$x0 / $square_nm}]} {$i <= $x1 / $square_nm} {incr i} {
-        for {set j [expr {$y0 / $square_nm}]} {$j <= $y1 / $square_nm} {incr j} {
-            if {[dict exists $index $i,$j]} {
-                lappend found {*}[dict get $index $i,$j]
-            }
+    foreach key [squares $box] {
+        if {[dict exists $index $key]} {
+            lappend found {*}[dict get $index $key]
         }
     }
     return [lsort -integer -unique $found]

@@ -25,20 +25,24 @@ proc build_copy {name {patch ""}} {
     return $copy
 }
 
-proc judge_copy {copy cell checks {netlist ""} {call ""}} {
+# The arguments of check::judge for a cell of a copy
+proc copy_job {copy cell checks {netlist ""} {call ""}} {
     if {$netlist eq ""} {
         set netlist [file join $copy build spice $cell.spice]
     }
-    return [check::judge [file join $copy build mag $cell.mag] $netlist \
+    return [list [file join $copy build mag $cell.mag] $netlist \
         [list [file join $copy leaf]] [file join $copy work $cell] $checks $call]
+}
+
+proc judge_copy {copy cell checks {netlist ""} {call ""}} {
+    return [check::judge {*}[copy_job $copy $cell $checks $netlist $call]]
 }
 
 # judge_copy of several cells side by side, each job {cell checks ?call?}
 proc judge_copies {copy jobs} {
     return [check::judge_all [lmap job $jobs {
         lassign $job cell checks call
-        list [file join $copy build mag $cell.mag] [file join $copy build spice $cell.spice] \
-            [list [file join $copy leaf]] [file join $copy work $cell] $checks $call
+        copy_job $copy $cell $checks "" $call
     }]]
 }
 
