@@ -15,11 +15,11 @@ namespace eval check {
     # own checks that a cell of each procedure must be judged by
     variable call_checks {
         cue::quad     {ring orientation grid centroid}
-        cue::abba     {ring grid centroid dummies}
-        cue::mirror   {ring grid centroid dummies}
-        cue::array    {ring grid dummies}
+        cue::abba     {ring orientation grid centroid dummies}
+        cue::mirror   {ring orientation grid centroid dummies}
+        cue::array    {ring orientation grid dummies}
         cue::mim      {ring grid centroid dummies}
-        cue::resistor {ring grid centroid dummies}
+        cue::resistor {ring orientation grid centroid dummies}
         cue::wrap     {ring grid}
     }
 

@@ -5,8 +5,11 @@ source [file join [file dirname [file normalize [info script]]] centroid.tcl]
 # of a row has a like neighbour on each side. A row is a run of devices whose
 # boxes overlap in y, ordered by their centres in x. A MiM array is ringed by
 # its dummies, so every column, a run of boxes that overlap in x, must end in
-# dummies too. Groups come from the netlist's instance names as in the centroid
-# check. Returns the failures; an empty list is a pass.
+# dummies too. A dummy must also be the same shape as a unit beside it in its
+# row or column, in width, height and area of its channel, plate or body, or
+# the unit next to it sees other surroundings than the units inside. Groups
+# come from the netlist's instance names as in the centroid check. Returns the
+# failures; an empty list is a pass.
 
 proc check::dummies {layout netlist} {
     confirm $layout $netlist
@@ -35,9 +38,51 @@ proc check::dummies {layout netlist} {
                     lappend failures "$where ends at the $end in a unit of $group at ([um $x], [um $y]) um, not a dummy"
                 }
             }
+            lappend failures {*}[dummy_shapes $run]
         }
     }
     return $failures
+}
+
+# Failures of every dummy of a run whose shape differs from a unit beside it
+proc check::dummy_shapes {run} {
+    set failures {}
+    set last [expr {[llength $run] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        lassign [lindex $run $index] dummy group
+        if {$group ne "DUMMY"} {
+            continue
+        }
+        foreach beside [list [expr {$index - 1}] [expr {$index + 1}]] {
+            if {$beside < 0 || $beside > $last} {
+                continue
+            }
+            lassign [lindex $run $beside] unit unit_group
+            if {$unit_group eq "DUMMY" || [shape $dummy] eq [shape $unit]} {
+                continue
+            }
+            lassign [centre [dict get $dummy box]] x y
+            set part [dict get {nfet channel pfet channel mim "top plate" res body} [dict get $dummy kind]]
+            lappend failures "the dummy at ([um $x], [um $y]) um has a $part of [shape_text $dummy],\
+                the unit of $unit_group beside it [shape_text $unit]"
+        }
+    }
+    return $failures
+}
+
+# {width height area} of a device in nm and nm^2
+proc check::shape {device} {
+    lassign [dict get $device box] x0 y0 x1 y1
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [dict get $device area]]
+}
+
+proc check::shape_text {device} {
+    lassign [shape $device] width height area
+    set text "[um $width] x [um $height] um"
+    if {$area != $width * $height} {
+        append text " ([format %.4f [expr {$area / 1.0e6}]] um^2)"
+    }
+    return $text
 }
 
 # Placed devices {device group} in runs along a row or a column: devices whose

@@ -1,25 +1,144 @@
-source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] dummies.tcl]
 
 # ORIENTATION CHECK
-# A quad's split-drain fingers, found in the layout as two channels on one
-# source diffusion. For each finger the half that a field out of the die favours
-# must drain into X and the other into Y, and the leaf's DA and DB pins must sit
-# on X and Y. uses is the list of {instance cell} of the tile's own layout.
+# In a quad, the split-drain fingers face the field as the fingers rule below
+# says. In any other tile every unit of a row is placed alike, and every other
+# row is the lowest row's mirror image in y, as the row writer places them.
+# uses is the list of {instance cell transform box} of the tile's own layout.
 # Returns the failures; an empty list is a pass.
 
 proc check::orientation {layout netlist uses} {
-    variable conductors
     confirm $layout $netlist
+    if {[llength [split_leaves $netlist]] > 0} {
+        return [fingers $layout $netlist $uses]
+    }
+    return [unit_placements $layout $netlist $uses]
+}
 
-    # split-drain instances of the netlist
-    set splits {}
+# Subcircuits below the top cell with drains DA and DB
+proc check::split_leaves {netlist} {
     set leaves {}
     dict for {name subckt} [dict get $netlist subckts] {
         set ports [dict get $subckt ports]
-        if {"DA" in $ports && "DB" in $ports} {
+        if {$name ne [dict get $netlist top] && "DA" in $ports && "DB" in $ports} {
             lappend leaves $name
         }
     }
+    return $leaves
+}
+
+# UNITS
+# Each unit, a device of a group other than the dummies, lies in one placed
+# leaf, whose transform is its orientation. Rows are found as in the dummy
+# check. Within a row the most common orientation stands, the leftmost on a
+# tie, and every other unit fails. Rows of transistors then alternate between
+# the lowest row's orientation and its mirror image in y, so that two rows
+# share the drain and gate channel between them; rows of MiM units or
+# resistors are all placed as the lowest.
+
+namespace eval check {
+    variable mirrored_rows {nfet 1 pfet 1 mim 0 res 0}
+}
+
+proc check::unit_placements {layout netlist uses} {
+    variable mirrored_rows
+    lassign [match_groups $layout $netlist] failures sums placed
+    if {[llength $failures] > 0} {
+        return $failures
+    }
+    set units {}
+    foreach item $placed {
+        lassign $item device group
+        if {$group eq "DUMMY"} {
+            continue
+        }
+        lassign [centre [dict get $device box]] x y
+        set holders {}
+        foreach use $uses {
+            lassign [lindex $use 3] ux0 uy0 ux1 uy1
+            if {$x > $ux0 && $x < $ux1 && $y > $uy0 && $y < $uy1} {
+                lappend holders $use
+            }
+        }
+        if {[llength $holders] != 1} {
+            error "layout: the unit of $group at ([um $x], [um $y]) um lies in [llength $holders] placed leaves, expected one"
+        }
+        dict set device transform [lindex $holders 0 2]
+        lappend units [list $device $group]
+    }
+    if {[llength $units] == 0} {
+        error "netlist of [dict get $netlist top] holds no unit to orient"
+    }
+
+    set rows {}
+    foreach run [runs $units row] {
+        set most [most_common [lmap item $run {dict get [lindex $item 0] transform}]]
+        foreach item $run {
+            lassign $item device group
+            set transform [dict get $device transform]
+            if {$transform ne $most} {
+                lassign [centre [dict get $device box]] x y
+                lappend failures "the unit of $group at ([um $x], [um $y]) um is placed [orientation_name $transform],\
+                    the other units of its row [orientation_name $most]"
+            }
+        }
+        lappend rows [list $run $most]
+    }
+
+    lassign [lindex $rows 0] run lowest
+    lassign $lowest a b d e
+    set mirrored [list $a $b [expr {-$d}] [expr {-$e}]]
+    set index 0
+    foreach row $rows {
+        lassign $row run transform
+        set alternate [expr {$index % 2 && [dict get $mirrored_rows [dict get [lindex $run 0 0] kind]]}]
+        set expected [expr {$alternate ? $mirrored : $lowest}]
+        if {$transform ne $expected} {
+            lassign [run_span $run row] low high
+            lappend failures "the row at y [um $low] to [um $high] um is placed [orientation_name $transform],\
+                expected [orientation_name $expected] ([expr {$alternate ? "the lowest row mirrored in y" : "as the lowest row"}])"
+        }
+        incr index
+    }
+    return $failures
+}
+
+# The value that a list holds most often, the first of them on a tie
+proc check::most_common {values} {
+    set counts [dict create]
+    foreach value $values {
+        dict incr counts $value
+    }
+    set most ""
+    dict for {value count} $counts {
+        if {$most eq "" || $count > [dict get $counts $most]} {
+            set most $value
+        }
+    }
+    return $most
+}
+
+# Name of a transform {a b d e}: MY mirrors x and MX mirrors y, as in LEF
+proc check::orientation_name {transform} {
+    set names {{1 0 0 1} R0 {-1 0 0 -1} R180 {-1 0 0 1} MY {1 0 0 -1} MX}
+    if {[dict exists $names $transform]} {
+        return [dict get $names $transform]
+    }
+    return "with the transform {$transform}"
+}
+
+# FINGERS
+# A quad's split-drain fingers, found in the layout as two channels on one
+# source diffusion. For each finger the half that a field out of the die favours
+# must drain into X and the other into Y, and the leaf's DA and DB pins must sit
+# on X and Y.
+
+proc check::fingers {layout netlist uses} {
+    variable conductors
+
+    # split-drain instances of the netlist
+    set splits {}
+    set leaves [split_leaves $netlist]
     foreach instance [dict get $netlist instances] {
         set model [dict get $instance model]
         if {$model in $leaves} {

@@ -63,10 +63,59 @@ proc check::flatten {layout leaves work} {
     set handle [open [file join $work uses]]
     set uses [split [string trim [read $handle]] \n]
     close $handle
+    set placed [placements $layout]
+    if {[lsort [lmap use $uses {lindex $use 0}]] ne [lsort [lmap use $placed {lindex $use 0}]]} {
+        error "magic on $layout: its instances {[lsort [lmap use $uses {lindex $use 0}]]} differ from the file's"
+    }
     set handle [open [file join $work cue_flat.mag]]
     set text [read $handle]
     close $handle
-    return [list [connect [parse_mag $text]] $uses]
+    return [list [connect [parse_mag $text]] $placed]
+}
+
+# The top cell's instances as {instance cell transform box}, from its use
+# blocks: transform {a b d e} maps a leaf's x and y to (a x + b y, d x + e y),
+# and box is the leaf's bounding box placed in the tile, in nm
+proc check::placements {layout} {
+    set handle [open $layout]
+    set lines [split [read $handle] \n]
+    close $handle
+    set scale 10
+    set placed {}
+    set use ""
+    foreach line $lines {
+        set line [regsub -all {[ \t]+} [string trim $line] " "]
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> num den]} {
+            set scale [expr {10.0 * $num / $den}]
+        } elseif {[regexp {^use (\S+) (\S+)} $line -> cell instance]} {
+            set use [dict create instance $instance cell $cell]
+        } elseif {$use ne "" && [regexp {^array } $line]} {
+            error "layout $layout: [dict get $use instance] is an array, which the checks do not read"
+        } elseif {$use ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f]} {
+            dict set use transform [list $a $b $d $e]
+            dict set use offset [list $c $f]
+        } elseif {$use ne "" && [regexp {^box (\S+) (\S+) (\S+) (\S+)$} $line -> x0 y0 x1 y1]} {
+            if {![dict exists $use transform]} {
+                error "layout $layout: [dict get $use instance] has no transform"
+            }
+            lassign [dict get $use transform] a b d e
+            lassign [dict get $use offset] c f
+            set xs {}
+            set ys {}
+            foreach {x y} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+                lappend xs [expr {$a * $x + $b * $y + $c}]
+                lappend ys [expr {$d * $x + $e * $y + $f}]
+            }
+            set box [to_nm $scale [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+            lappend placed [list [dict get $use instance] [dict get $use cell] [dict get $use transform] $box]
+            set use ""
+        }
+    }
+    if {$use ne ""} {
+        error "layout $layout: [dict get $use instance] has no box"
+    }
+    return $placed
 }
 
 # Magic skips a rect or label line it cannot parse without a word, so the
@@ -167,7 +216,7 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
         switch -- $name {
             ring        { set command [list ring $flat $parsed] }
             orientation { set command [list orientation $flat $parsed $uses] }
-            grid        { set command [list grid $flat $parsed] }
+            grid        { set command [list grid $flat $parsed $call] }
             centroid    { set command [list centroid $flat $parsed] }
             dummies     { set command [list dummies $flat $parsed] }
             default     { set command [list error "no check named $name"] }

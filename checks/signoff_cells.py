@@ -20,6 +20,9 @@ import tomllib
 # checks that judge one drawn cell, as "fails" names them
 DRAWN = ("drc", "lvs", "pex", "lef", "abutment", "original")
 
+# every check of a cells or analog configuration (signoff help checks)
+CHECKS = DRAWN + ("lock", "routed", "logic", "liberty", "arcs", "spec", "rebuilt", "goals", "faults")
+
 
 def load(path, root, seen):
     path = (root / path).resolve()
@@ -58,10 +61,16 @@ def cells(config, root):
                     where = f"{kind} {entry.get('name', '?')}"
                     named.append((text(entry["cell"], f"the cell of {where}"), where))
         for fault in data.get("fault", []):
-            check, _, cell = str(fault.get("fails", "")).partition(":")
-            if check in DRAWN:
-                named.append((text(cell, f"the cell of fault {fault.get('name', '?')}"),
-                              f"fault {fault.get('name', '?')}"))
+            where = f"fault {fault.get('name', '?')}"
+            if "fails" not in fault:
+                if "command" not in fault:
+                    raise ValueError(f"{where} names neither a failing check nor a command")
+                continue
+            check, _, cell = text(fault["fails"], f"the check that {where} fails").partition(":")
+            if check not in CHECKS:
+                raise ValueError(f"{where} fails {fault['fails']!r}, and signoff has no check {check!r}")
+            if check in DRAWN and cell:
+                named.append((cell, where))
     return listed, named
 
 

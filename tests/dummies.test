@@ -129,4 +129,41 @@ test units-calls-new {an array is one group A; a mirror's options leave its grou
         [catch {check::call_units {cue::array nfet 0}}]
 } -result {{A 12} {A 1 B 4} 1}
 
+# DUMMY SHAPES
+
+# row_shape/alike.mag with some coordinates changed, judged against the row netlist
+proc shape_case {name changes} {
+    global cases scratch
+    set handle [open [file join $cases row_shape alike.mag]]
+    set text [read $handle]
+    close $handle
+    set path [file join $scratch row_shape $name.mag]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $changes $text]
+    close $handle
+    return [check::judge $path [file join $cases row dummies_around.spice] {} [file join $scratch row_shape $name] dummies]
+}
+
+test dummies-shape-alike {a row whose dummies have the units' channel passes} -body {
+    verdict [shape_case alike {}]
+} -result {dummies pass}
+
+test dummies-shape-short {a left-hand dummy 1 um shorter than its neighbour fails, the right-hand one passes} -body {
+    failures [shape_case short {"40 0 440 400" "40 0 240 400" "440 0 480 400" "240 0 280 400" "40 400 440 460" "40 400 240 460"}]
+} -result {the dummy at (0.700, 1.000) um has a channel of 1.000 x 2.000 um, the unit of A beside it 2.000 x 2.000 um}
+
+test dummies-shape-step {a dummy one 5 nm step shorter, longer or narrower than its neighbour fails, at either end} -body {
+    list [failures [shape_case step_short {"1840 0 2240 400" "1840 0 2239 400" "2240 0 2280 400" "2239 0 2279 400" "1840 400 2240 460" "1840 400 2239 460"}]] \
+        [failures [shape_case step_long {"40 0 440 400" "40 0 441 400" "440 0 480 400" "441 0 481 400" "40 400 440 460" "40 400 441 460"}]] \
+        [failures [shape_case step_narrow {"1840 0 2240 400" "1840 0 2240 399" "1800 0 1840 400" "1800 0 1840 399" "2240 0 2280 400" "2240 0 2280 399" "1840 400 2240 460" "1840 399 2240 460"}]]
+} -result {{the dummy at (10.197, 1.000) um has a channel of 1.995 x 2.000 um, the unit of A beside it 2.000 x 2.000 um} {the dummy at (1.202, 1.000) um has a channel of 2.005 x 2.000 um, the unit of A beside it 2.000 x 2.000 um} {the dummy at (10.200, 0.998) um has a channel of 2.000 x 1.995 um, the unit of A beside it 2.000 x 2.000 um}}
+
+test dummies-short-dummy {a row of long units with the short dummy leaf at its ends, netlist alike, fails the dummy check alone} -body {
+    set copy [build_copy short_dummy [file join $faults short_dummy.patch]]
+    set results [judge_copy $copy mirror_nfet_long_1_4 {ring orientation grid centroid dummies} "" [catalogue_call $copy mirror_nfet_long_1_4]]
+    list [verdict $results] [failures $results]
+} -result {{ring pass orientation pass grid pass centroid pass dummies 2} {the dummy at (5.100, 5.500) um has a channel of 4.000 x 4.000 um, the unit of B beside it 4.000 x 19.000 um
+the dummy at (38.710, 5.500) um has a channel of 4.000 x 4.000 um, the unit of B beside it 4.000 x 19.000 um}}
+
 cleanupTests

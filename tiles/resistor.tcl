@@ -56,6 +56,11 @@ proc cue::resistor {name units} {
     set plan [resistor_plan $units]
     begin $name
 
+    # Reload the leaf before each string. Magic 8.3 writes the leaf's RPM
+    # (bloat-all xhrpoly xpc) only the first time a session writes the leaf to
+    # GDS, so a later string would get bodies without the implant.
+    flush res_high_unit
+
     lassign [leaf_bbox res_high_unit] bx0 by0 bx1 by1
     set width [expr {$bx1 - $bx0}]
     set height [expr {$by1 - $by0}]

@@ -51,16 +51,16 @@ Figures of the passive units, each from a short ngspice run of the twin at tt:
 
 ## Tiles
 
-| Procedure | Result |
-|---|---|
-| `cue::ring bbox rail ?tap? ?with_pin?` | ptap ring (or ntap ring in an n-well) whose inner edge encloses `bbox` (nm), grown to whole segments, with a metal1 pin named `rail` |
-| `cue::quad fingers ?device?` | cross-coupled split-drain quad, `fingers` per quadrant, nfet in a ring on VSS or pfet in a ring on VDD |
-| `cue::abba device units ?well?` | common-centroid pair of `units` a side, A B B A per row, a dummy at each end of every row |
-| `cue::mirror device ratios ?well? ?-rows 1\|2? ?-sources shared\|split?` | interdigitated mirror for a ratio list, one symmetric row or two alike, a dummy at each end of every row |
-| `cue::array device units ?well? ?-rows 1\|2?` | one device of `units` units in one row or two, a dummy at each end of every row |
-| `cue::mim name ratios` | MiM array, every group centred on the array's middle, inside a ring of dummy units |
-| `cue::resistor name units` | series string of `units` res_high_unit with a dummy at each end, in a ring on VSS |
-| `cue::wrap leaf` | one MOS leaf in a ring, its ports as metal2 pins |
+| Procedure | Result | Pin layers |
+|---|---|---|
+| `cue::ring bbox rail ?tap? ?with_pin?` | ptap ring (or ntap ring in an n-well) whose inner edge encloses `bbox` (nm), grown to whole segments, with a pin named `rail` | rail metal1 |
+| `cue::quad fingers ?device?` | cross-coupled split-drain quad, `fingers` per quadrant, nfet in a ring on VSS or pfet in a ring on VDD | signals metal3, rail metal1 |
+| `cue::abba device units ?well?` | common-centroid pair of `units` a side, A B B A per row, a dummy at each end of every row | signals metal3, rail metal1 |
+| `cue::mirror device ratios ?well? ?-rows 1\|2? ?-sources shared\|split?` | interdigitated mirror for a ratio list, one symmetric row or two alike, a dummy at each end of every row | signals metal3, rail metal1 |
+| `cue::array device units ?well? ?-rows 1\|2?` | one device of `units` units in one row or two, a dummy at each end of every row | signals metal3, rail metal1 |
+| `cue::mim name ratios` | MiM array, every group centred on the array's middle, inside a ring of dummy units | top plates metal4, BOT metal3, VSS metal1 |
+| `cue::resistor name units` | series string of `units` res_high_unit with a dummy at each end, in a ring on VSS | R0 and R1 metal2, VSS metal1 |
+| `cue::wrap leaf` | one MOS leaf in a ring | the leaf's ports metal2, rail metal1 |
 
 The `device` of a pair, mirror or array names a family of unit and dummy leaves: nfet (nfet_unit), pfet (pfet_unit), nfet_half (nfet_half_unit) or nfet_long (nfet_long_unit). The stubs reach the centres of the unit's pads, so every family routes alike.
 
@@ -72,21 +72,25 @@ The pair and the mirror share one row writer. Every row holds the same sequence,
 
 The MiM array is the most nearly square one that holds the units, with a ring of dummy units around it. Units are placed in pairs mirrored through the centre, and a group with an odd count takes the centre unit. All bottom plates lie on one metal3 sheet (BOT). Top plates reach a metal4 track in the channel beside them, the tracks alternate B and A, and the A tracks meet on a trunk on the left and the B tracks on one on the right. A dummy's top plate is tied to BOT, so the dummies add no capacitance. At most two groups are routed. BOT lies over the substrate (26.7 fF from BOT to VSS in mim_12, against 1.45 fF from A), so BOT goes on the low-impedance node, in the MAGAMP the output, and A on the first-stage output.
 
-In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS.
+In the resistor string the units stand side by side at a 2.0 um pitch and are joined at alternate ends in metal1. The joints carry plain labels N1, N2 and so on from R0, the ends come out as metal2 pins R0 and R1, and both heads of each dummy are strapped in metal1 to the ring, so the dummies sit on VSS. The bodies stand 0.59 um apart, so Magic merges the RPM implants of neighbours into one sheet.
+
+`cue::resistor` reloads res_high_unit (`flush`) before it draws a string. Magic 8.3 (rev 629) writes a cell's `bloat-all` layers, among them RPM (86/20, grown from xhrpoly and xpc), only the first time a session writes that cell to GDS, and leaves them out afterwards. `make` writes every tile in one session, so before this reload only the first string in the catalogue kept the implant on its units. The later ones had RPM only in the parent's slivers between the units, which KLayout flagged as rpm.1a, and LVS read their bodies as res_generic_po. With the reload, strings of 1 to 24 units and of 32 units, built in one session on a clone of 279dae0 with this change, passed drc (KLayout and Magic) and lvs in `signoff run --only drc,lvs` of a scratch configuration that lists them. That configuration is not kept. The catalogue holds strings of 4, 8 and 20 units.
 
 Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um, offset half a pitch from the cell origin).
 
 ## Own checks
 
-signoff cannot judge five properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves, so it cannot tell which way a finger faces, neither DRC nor LVS looks at where a pin sits, where a matched device's centroid lies or where the dummies stand, and LVS drops shorted dummies and holds the layout only to a netlist that the same generator wrote. Five checks of our own cover the layout, and the catalogue's calls cover the netlist. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
+signoff cannot judge five properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves and swaps drain and source freely, so it cannot tell which way a finger or a unit faces, neither DRC nor LVS looks at where a pin sits or on which metal, where a matched device's centroid lies or where the dummies stand, and LVS drops shorted dummies and holds the layout only to a netlist that the same generator wrote, so a dummy of the wrong size passes it. Five checks of our own cover the layout, and the catalogue's calls cover the netlist. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
 
 | Check | Holds | Cells |
 |---|---|---|
 | ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on VSS for nfets, an ntap ring on the well net for pfets (VDD or the tile's own S, never another net), whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors; along every side of the ring, tap contacts at most 0.34 um apart, mcon at most 0.68 um apart and an unbroken metal1 strap | all |
-| orientation | in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist | the three quads |
-| grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails | all |
+| orientation | in a quad, in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist; in any other tile, every unit of a row is placed in the same orientation, and the rows follow the row rule below | the three quads, pairs, mirrors, arrays, resistor strings |
+| grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails; with the catalogue's call, every pin is on the layer that the Tiles table gives for its procedure | all |
 | centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers and the array |
-| dummies | every row of devices (devices whose boxes overlap in y, in order of their centres in x) begins and ends in a dummy; in a MiM array every column (boxes that overlap in x) does too, as its dummies ring it | pairs, mirrors, resistor strings, MiM arrays |
+| dummies | every row of devices (devices whose boxes overlap in y, in order of their centres in x) begins and ends in a dummy; in a MiM array every column (boxes that overlap in x) does too, as its dummies ring it; every dummy has the width, height and area of channel, top plate or body of each unit beside it in its row or column | pairs, mirrors, resistor strings, MiM arrays |
+
+The row rule of the orientation check is the row writer's: a unit's orientation is the transform of the leaf placement that holds it, the most common orientation of a row stands for the row (its leftmost on a tie) and every other unit of the row fails, and in a tile of transistors the second row is the first row's mirror image in y (R0 below, MX above), so that the two rows share the drain and gate channel between them. Rows of resistors and of MiM units are all placed alike. The MiM array is not judged by it, because mim_unit looks the same turned by 90 degrees.
 
 A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only. An array is one device, and its right-hand dummies are mirrored in x so that their straps reach the ring, which puts the dummies' centroid 0.385 um from the units' in a unit leaf whose channel sits off its middle. The array therefore has no centroid check.
 
@@ -95,8 +99,9 @@ Each procedure asks for a set of checks, and a catalogue cell whose list lacks o
 | Procedure | Checks it asks for |
 |---|---|
 | `cue::quad` | ring, orientation, grid, centroid |
-| `cue::abba`, `cue::mirror`, `cue::resistor`, `cue::mim` | ring, grid, centroid, dummies |
-| `cue::array` | ring, grid, dummies |
+| `cue::abba`, `cue::mirror`, `cue::resistor` | ring, orientation, grid, centroid, dummies |
+| `cue::mim` | ring, grid, centroid, dummies |
+| `cue::array` | ring, orientation, grid, dummies |
 | `cue::wrap` | ring, grid |
 
 `make checks` also holds the catalogue to the sign-off's cell list: every catalogue cell must be in `library.cells` (or a `[[cell]]`) of `signoff/tiles.toml`, so that drc, lvs, pex and lef judge it, and every cell that the configuration lists, or names in a spec, a bench or a drc, lvs, pex or lef fault, must be a catalogue cell. `checks/signoff_cells.py` reads the configuration and its includes with Python's tomllib and prints the cells; a file it cannot read fails the check.
@@ -145,6 +150,9 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | group_gate_swap | the A units of every pair's first column on GB, netlist alike | the catalogue's net rule |
 | catalogue_unlisted | a cell abba_nfet_8 added to the catalogue and not to `signoff/tiles.toml` | the sign-off list check |
 | catalogue_no_checks | res_high_4 in the catalogue with no checks | the check list of its procedure |
+| short_dummy | nfet_dummy (L = 4 um) at the row ends of the nfet_long family instead of nfet_long_dummy, netlist alike | the dummy check's shape rule on mirror_nfet_long_1_4, since DRC and LVS pass |
+| reversed_unit | one of OP1's tail units in mirror_nfet_2_5 placed MX, drain down, its stubs moved to meet its pads | the orientation check alone |
+| wrap_pin_metal1 | the D pin of ring_nfet_long_unit drawn on metal1 at a metal1 track, with no via to metal2 | the grid check's pin-layer rule alone |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
 
@@ -157,10 +165,12 @@ The faults caught by the own checks run `make checks` on the patched copy. Where
 | row_dummies_left, row_missing_dummy, dummy_on_signal, group_gate_swap | the row writer in tiles/matched.tcl and the row netlist in tiles/plan.tcl, used by pairs, mirrors and arrays | `cue::abba`, `cue::mirror`, `cue::array` |
 | catalogue_unlisted | the catalogue, which gains a pair | `cue::abba` |
 | catalogue_no_checks | the catalogue, whose resistor string loses its checks | `cue::resistor` |
+| short_dummy, reversed_unit | the row writer in tiles/matched.tcl (and for short_dummy the row netlist in tiles/plan.tcl) | `cue::abba`, `cue::mirror`, `cue::array` |
+| wrap_pin_metal1 | `cue::wrap` | `cue::wrap` |
 
 A patch that reached further than its row says would go unseen in the cells left out, so a new patch of shared code such as `cue::pin` or `cue::ring` is run on every cell unless its row argues otherwise.
 
-The other patches in `tests/faults/` are cases of the own-check suites (`tests/ring.test`, `tests/orientation.test`, `tests/grid.test`, `tests/centroid.test`, `tests/dummies.test`, `tests/catalogue.test`, `tests/inputs.test`), which apply them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call.
+The other patches in `tests/faults/` are cases of the own-check suites (`tests/ring.test`, `tests/orientation.test`, `tests/grid.test`, `tests/centroid.test`, `tests/dummies.test`, `tests/catalogue.test`, `tests/inputs.test`), which apply them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call. `unit_flip_x.patch` places one unit of abba_nfet_4's upper row flipped in x (R180 in an MX row), and `rows_alike.patch` places the upper row of array_nfet_12 as its lower row (R0); both must fail the orientation check.
 
 ## Catalogue
 
@@ -279,8 +289,6 @@ An earlier run of `.ci/run` at 88cd838, which differs from 78581ac only in how a
 Most of the old time went to the own checks, whose Tcl placed every label by testing it against every rect and matched every mcon and strap piece against every piece of the ring. mirror_pfet_20_60 alone took 42 s, and the catalogue's 32 cells about 145 s, which the suites repeated in four catalogue-wide cases and the tiles faults in every `make checks`. The checks now find a label's rects and a cut's ring pieces through a 2 um grid of the rects, and sort a layer by left edge without a Tcl callback. On the flat layouts of all 32 catalogue cells, a script run once against a copy of the checks with the layout and ring code of 2c64804 gave the same nets, labels and devices and the same result of every check, to the character. That script is not kept. mirror_pfet_20_60 is now judged in about 11 s on its own, which is also the time of a whole `make checks` with the cells side by side. The critical path is the tiles sign-off, whose faults wait for one clean run of every distinct fault command before they start.
 
 ## Known limits
-
-A string of 20 res_high_unit (res_high_20, tried as a likely zero resistor for the generator's compensation) fails `signoff run signoff/tiles.toml`: KLayout reports rpm.1a (rpm narrower than 1.27 um) at 21 places midway up the string, and LVS finds one unit extracted as res_generic_po. res_high_4 is clean. The catalogue therefore holds no string longer than four units until the resistor tile is mended.
 
 The start-up pull-up pfet_narrow is 0.42/19 rather than 0.42/20. At the ss corner, at 0, 27 and 85 C alike, the kit's bin for a pfet_01v8 of 0.42/20 (pshort_model.41) fails BSIM4's parameter check in ngspice ("Fatal: Pclm = -0.00102272 is not positive"), which stops any simulation, while 0.42/19 simulates at tt, ss and ff at 0, 27 and 85 C.
 
