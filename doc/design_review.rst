@@ -305,3 +305,41 @@ A second abuse probe, on main at 68e9344, edited copies of tiles/matched.tcl, ti
 Three more edits of the probe passed ``make checks`` but fail drc or lvs, so the sign-off holds them and no own check was added: the G and D pins of a ring wrapper swapped (lvs), an ntap ring drawn outside its n-well, and n-well painted over every ptap ring (drc and lvs). They were not re-run here.
 
 Weaknesses that stay open: the net rule compares units at their kit devices, where the two halves of a split leaf are alike, so a ring wrapper of a split leaf with DA and DB swapped in its netlist passes it (``nets-wrapper``), and only LVS against the labels holds it; the dummy check finds rows by overlapping boxes, which suits the straight rows that the generators draw, and would merge two rows that a generator staggered into each other.
+
+Third probe of the own layout checks
+------------------------------------
+
+A third abuse probe, on main at 2c64804, edited copies of the new block tiles (16 edits). ``make checks`` caught 10 and drc or lvs 2 more. Three generator mistakes passed all three, because layout and netlist agreed, and the probe also found a resistor string that failed the sign-off and a sign-off fault that the catalogue's list check did not read. Each is now a case of the own-check suites in tests/, and the three generator patches are also faults of ``signoff/tiles.toml``, which runs ``make checks`` on a patched copy. Those three patches, as written here, were each applied to a copy of the project at 47dbffa and passed ``signoff run signoff/tiles.toml --only drc,lvs`` there (34 of 34 cells in both checks), so the own checks alone catch them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - mirror_nfet_long_1_4 drawn with nfet_dummy (L = 4 um) at its row ends instead of nfet_long_dummy (L = 19 um), netlist alike, so the outer M2b units lack a dummy along about 15 um of their gate edge.
+     - Serious, fixed
+     - The dummy check holds every dummy to the width, height and area of the channel, top plate or body of each unit beside it in its row or column.
+     - ``dummies-short-dummy`` (``short_dummy.patch``), ``dummies-shape-short`` (a dummy 1 um shorter), ``dummies-shape-step`` (one 5 nm step shorter, longer or narrower, at either end) and ``dummies-shape-alike``.
+   * - One of OP1's tail units in mirror_nfet_2_5 placed MX, drain down, its stubs moved to meet its pads. Its source and drain asymmetry is then not cancelled, and LVS swaps drain and source freely.
+     - Serious, fixed
+     - The orientation check judges pairs, mirrors, arrays and resistor strings too: every unit of a row takes the row's most common orientation, read from the transform of the leaf placement that holds it, and a second row of transistors is the first row's mirror image in y.
+     - ``orientation-reversed-unit`` (``reversed_unit.patch``), ``orientation-unit-flip-x`` (``unit_flip_x.patch``, a unit flipped in x), ``orientation-rows-alike`` (``rows_alike.patch``, an upper row placed as the lower), ``orientation-most-common`` (the odd unit at either end, and a tie), ``orientation-flat`` and ``orientation-units-built``.
+   * - ring_nfet_long_unit with its D pin on metal1 at a metal1 track and no via to metal2; the grid check accepted it, since metal1 has a grid.
+     - Serious, fixed
+     - With the catalogue's call, the grid check holds every pin to the layer that its procedure draws it on (README, Tiles): the rail on metal1, the ports of a ring wrapper or a resistor string on metal2, a MiM array's top plates on metal4 and BOT on metal3, and every other pin on metal3.
+     - ``grid-wrap-pin-metal1`` (``wrap_pin_metal1.patch``), ``grid-pin-layers``, ``grid-pin-layers-refused`` and ``grid-built``, which now gives every cell its call.
+   * - res_high_8 failed the tiles sign-off (rpm.1a at 9 places, and LVS read the string as res_generic_po), as res_high_20 had.
+     - Serious, fixed
+     - Magic 8.3 writes a cell's ``bloat-all`` layers, RPM among them, only the first time a session writes it to GDS, so every string after the first lost its units' implant. ``cue::resistor`` reloads the unit before it draws (README, Tiles). The string's geometry is unchanged.
+     - res_high_8 and res_high_20 in the catalogue and in ``signoff run signoff/tiles.toml``.
+   * - A fault whose ``fails`` names its check in capitals (``"DRC:quad_nfet_99"``) was skipped by checks/signoff_cells.py, so a drawn fault on a cell outside the catalogue went unseen; ``signoff validate`` accepts the file.
+     - Minor, fixed
+     - A fault's check must be one that signoff has, in its own spelling, and a fault must name a check or a command; anything else stops the list check.
+     - ``catalogue-signoff-fault-checks`` (tests/cases/checks/signoff: ``capital.toml`` and ``no_check.toml``).
+
+Two more edits of the probe passed every check and need nothing: a row staggered by a quarter pitch, where both groups move together and the centroid holds, and a MiM unit turned by 90 degrees, which is symmetric under every turn and flip. The MiM array is therefore not judged by the orientation check.
+
+Weaknesses of the mended checks that stay open: the orientation of a unit is that of the leaf placement holding it, so a unit drawn flat in a tile, or a leaf that itself holds a turned device, is not seen (a flat layout fails the check outright, ``orientation-flat``); the dummy check compares channels, plates and bodies only, so a dummy with the right channel and other contacts or poly around it passes; and the pin-layer rule needs the catalogue's call, which ``make checks`` always gives and ``checks/run.tcl -layout`` gives only with ``-call``.

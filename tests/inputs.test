@@ -219,4 +219,17 @@ test check-command-exit {the command exits 0 on a built cell and 1 on a missing 
     list $good $bad
 } -result {0 1}
 
+# PLACEMENTS
+
+test placements-read {each use block gives its instance, leaf, transform and placed box in nm, mirrored boxes included} -body {
+    check::placements [file join $cases placements placed.mag]
+} -result {{nfet_unit_0 nfet_unit {1 0 0 1} {7930 2220 12960 7420}} {nfet_dummy_1 nfet_dummy {-1 0 0 1} {48040 2220 53070 7420}} {nfet_unit_1 nfet_unit {1 0 0 -1} {13660 9800 18690 15000}}}
+
+test placements-refused {a use block without its transform or its box, or an arrayed use, is refused} -body {
+    lmap name {no_transform no_box arrayed} {
+        catch {check::placements [file join $cases placements $name.mag]} message
+        string map [list [file join $cases placements] CASES] $message
+    }
+} -result {{layout CASES/no_transform.mag: nfet_unit_0 has no transform} {layout CASES/no_box.mag: nfet_unit_0 has no box} {layout CASES/arrayed.mag: nfet_unit_0 is an array, which the checks do not read}}
+
 cleanupTests

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use nfet_unit  nfet_unit_0
+timestamp 0
+transform 1 0 1586 0 1 444
+<< end >>

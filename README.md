@@ -202,8 +202,10 @@ The other patches in `tests/faults/` are cases of the own-check suites (`tests/r
 | ring_nfet_half_unit, ring_nfet_half_dummy | one half-width nfet leaf in a ring on VSS | the leaf's ports, VSS | 51.23 |
 | ring_nfet_long_unit, ring_nfet_long_dummy | one long nfet leaf in a ring on VSS | the leaf's ports, VSS | 179.67 |
 | ring_pfet_narrow | pfet_narrow in a ring on VDD | D, G, S, VDD | 89.47 |
+| res_high_8 | eight res_high_unit in series and two dummies | R0, R1, VSS | 1080.1 |
+| res_high_20 | twenty res_high_unit in series and two dummies | R0, R1, VSS | 2173.9 |
 
-The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them at commit 3caef91, except mirror_pfet_10_10_2_10 and ring_pfet_narrow, which come from the run at commit 30ed262 (SIGNOFF PASS), and mirror_nfet_long_1_4, which grew with the 19 um leaf and comes from the run on the tree of commit 17b18f1 (SIGNOFF PASS). They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
+The areas are figures of `signoff run signoff/tiles.toml` (report.json): those of the first seventeen cells at commit 2b24a27, which ended SIGNOFF PASS, and those of the cells below them at commit 3caef91, except mirror_pfet_10_10_2_10 and ring_pfet_narrow, which come from the run at commit 30ed262 (SIGNOFF PASS), mirror_nfet_long_1_4, which grew with the 19 um leaf and comes from the run on the tree of commit 17b18f1 (SIGNOFF PASS), and res_high_8 and res_high_20, which come from the run at commit 47dbffa (SIGNOFF PASS). They include the implant around the ring, so they are slightly larger than the LEF size (14.42 x 47.06 um for res_high_4).
 
 ## MAGAMP devices
 
