@@ -66,11 +66,13 @@ def cells(config, root):
                 if "command" not in fault:
                     raise ValueError(f"{where} names neither a failing check nor a command")
                 continue
-            check, _, cell = text(fault["fails"], f"the check that {where} fails").partition(":")
+            check, colon, item = text(fault["fails"], f"the check that {where} fails").partition(":")
             if check not in CHECKS:
                 raise ValueError(f"{where} fails {fault['fails']!r}, and signoff has no check {check!r}")
-            if check in DRAWN and cell:
-                named.append((cell, where))
+            if colon and not item:
+                raise ValueError(f"{where} fails {fault['fails']!r}, which names no item")
+            if check in DRAWN and item:
+                named.append((item, where))
     return listed, named
 
 

@@ -337,8 +337,8 @@ A third abuse probe, on main at 2c64804, edited copies of the new block tiles (1
      - res_high_8 and res_high_20 in the catalogue and in ``signoff run signoff/tiles.toml``.
    * - A fault whose ``fails`` names its check in capitals (``"DRC:quad_nfet_99"``) was skipped by checks/signoff_cells.py, so a drawn fault on a cell outside the catalogue went unseen; ``signoff validate`` accepts the file.
      - Minor, fixed
-     - A fault's check must be one that signoff has, in its own spelling, and a fault must name a check or a command; anything else stops the list check.
-     - ``catalogue-signoff-fault-checks`` (tests/cases/checks/signoff: ``capital.toml`` and ``no_check.toml``).
+     - A fault's check must be one that signoff has, in its own spelling, a drawn check with a colon must name its cell, and a fault must name a check or a command; anything else stops the list check.
+     - ``catalogue-signoff-fault-checks`` (tests/cases/checks/signoff: ``capital.toml``, ``no_check.toml`` and ``no_item.toml``).
 
 Two more edits of the probe passed every check and need nothing: a row staggered by a quarter pitch, where both groups move together and the centroid holds, and a MiM unit turned by 90 degrees, which is symmetric under every turn and flip. The MiM array is therefore not judged by the orientation check.
 

@@ -222,11 +222,11 @@ test catalogue-signoff-refused {a garbled, missing or nameless sign-off configur
     }
 } -result {1 1 1}
 
-test catalogue-signoff-fault-checks {a fault whose check is named in capitals, or that names no check and no command, is refused} -body {
-    lmap name {capital no_check} {
+test catalogue-signoff-fault-checks {a fault whose check is named in capitals, that names no check and no command, or a drawn check with no cell, is refused} -body {
+    lmap name {capital no_check no_item} {
         lindex [check::confirm_signoff {pair} [file join $cases signoff $name.toml]] 0
     }
-} -result {{cannot read the sign-off's cells: signoff_cells: *capital.toml: fault loud fails 'DRC:quad_nfet_99', and signoff has no check 'DRC'*} {cannot read the sign-off's cells: signoff_cells: *no_check.toml: fault mute names neither a failing check nor a command*}} -match glob
+} -result {{cannot read the sign-off's cells: signoff_cells: *capital.toml: fault loud fails 'DRC:quad_nfet_99', and signoff has no check 'DRC'*} {cannot read the sign-off's cells: signoff_cells: *no_check.toml: fault mute names neither a failing check nor a command*} {cannot read the sign-off's cells: signoff_cells: *no_item.toml: fault blank fails 'lvs:', which names no item*}} -match glob
 
 test catalogue-signoff-named {a [[cell]], a spec's cell and a drawn fault's cell count; a fault on a spec names no cell} -body {
     check::confirm_signoff {pair quad} [file join $cases signoff listed.toml]
