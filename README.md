@@ -104,7 +104,7 @@ Each procedure asks for a set of checks, and a catalogue cell whose list lacks o
 | `cue::array` | ring, orientation, grid, dummies |
 | `cue::wrap` | ring, grid |
 
-`make checks` also holds the catalogue to the sign-off's cell list: every catalogue cell must be in `library.cells` (or a `[[cell]]`) of `signoff/tiles.toml`, so that drc, lvs, pex and lef judge it, and every cell that the configuration lists, or names in a spec, a bench or a drc, lvs, pex or lef fault, must be a catalogue cell. `checks/signoff_cells.py` reads the configuration and its includes with Python's tomllib and prints the cells; a file it cannot read fails the check.
+`make checks` also holds the catalogue to the sign-off's cell list: every catalogue cell must be in `library.cells` (or a `[[cell]]`) of `signoff/tiles.toml`, so that drc, lvs, pex and lef judge it, and every cell that the configuration lists, or names in a spec, a bench or a drc, lvs, pex or lef fault, must be a catalogue cell. `checks/signoff_cells.py` reads the configuration and its includes with Python's tomllib and prints the cells. A file it cannot read fails the check, and so does a fault that names neither a check nor a command, a check that signoff does not have in its own spelling (`DRC:quad_nfet_4` for `drc:quad_nfet_4`), or a drawn check whose colon is followed by no cell.
 
 The ring's sides are found from its hole, the nearest tap edge in each direction from the middle of the devices it holds. Each side runs from one end of its tap to the other, and a corner piece belongs to both of its sides. Along a side, the widest stretch not covered by a tap contact, from an outer corner to the first contact or between two contacts, may be 0.34 um, one contact pitch; the leaves leave 0.17 um between contacts and 0.205 um beside a corner. The same holds for mcon on the ring's net with 0.68 um, two pitches, since a segment holds an mcon on every other contact (the leaves leave 0.51 um, and 0.545 um beside a corner), and for the metal1 strap with no gap at all. The ring is then tied to its rail along its whole length and not through one side.
 
