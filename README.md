@@ -132,7 +132,7 @@ Before judging, each check holds the layout to the tile's own netlist: the pins 
 
 ## Faults
 
-Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` applies to a copy of the project before it rebuilds the tiles.
+Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` or `signoff run signoff/magamp.toml` applies to a copy of the project before it rebuilds the tiles.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -153,6 +153,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` a
 | short_dummy | nfet_dummy (L = 4 um) at the row ends of the nfet_long family instead of nfet_long_dummy, netlist alike | the dummy check's shape rule on mirror_nfet_long_1_4, since DRC and LVS pass |
 | reversed_unit | one of OP1's tail units in mirror_nfet_2_5 placed MX, drain down, its stubs moved to meet its pads | the orientation check alone |
 | wrap_pin_metal1 | the D pin of ring_nfet_long_unit drawn on metal1 at a metal1 track, with no via to metal2 | the grid check's pin-layer rule alone |
+| quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot) |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
 
@@ -252,6 +253,20 @@ The benches run magamp_top in the closed-loop set-up of the specification (R1 = 
 | benches/supply.sp | idd_ua, the current from VDD | supply_current |
 | benches/startup.sp | ibias_error_pct, the largest error of the bias current (half the quad's current) 100 us after a 10 us and a 10 ms supply ramp, with and without 1 GOhm from OP1's output to VSS; an ngspice error when the DC bias current is under 2 uA | startup |
 | benches/bias_loop.sp with benches/bias_loop.tcl | phase_margin_deg and gain_margin_db of the generator's loop, by Middlebrook's voltage and current injection at MN's gate | bias_phase_margin, bias_gain_margin |
+| benches/loopgain.sp | dc_gain_db, the probe's DC loop gain plus 20 log10(11), and phase_margin_deg, by Middlebrook's voltage and current injection between OUT and R2; also the loop's crossing_hz and the amplifier's unity-gain frequency ugf_hz (the loop gain times 11); an ngspice error when the loop's phase at 1 Hz lies more than 90 degrees from zero | dc_gain, phase_margin |
+| benches/noise.sp | vn_uvrms, the input-referred noise from 1 Hz to 100 kHz, and vn_1k_uvrms from 1 kHz to 100 kHz, with R1 and R2 noiseless (`noisy=0`); the density at 10 Hz, 1 kHz and 100 kHz, and the whole density in noise_density.txt of the run folder | noise |
+| benches/psrr.sp | psrr_1k_db, the output from INP over the output from VDD at 1 kHz, which in the closed loop equals the open-loop ratio Ad / Avdd; also psrr_1hz_db and both closed-loop gains | psrr (stretch) |
+
+Each small-signal bench is held once, at tt, against a second simulation of the schematic or a hand integration (`tests/small_signal.test`, part of the suites). The second decks are in tests/cases/benches/, and `tclsh benches/decks.tcl WORK DECK CORNER` runs any of them, or a bench, on the schematic at a locked corner and prints its figures.
+
+| Figure | Held against | Tolerance |
+|---|---|---|
+| dc_gain_db | the open-loop gain driven differentially at 1 Hz, with the DC point held by 1 GH from the divider to INN and the drive brought in through 1 F (openloop.sp) | 1 dB |
+| phase_margin_deg | voltage injection alone between OUT and R2 (loopgain_voltage.sp), which reads 1.9 degrees high at tt because the output's own impedance at the crossing is not negligible beside R1 + R2 | 3 degrees |
+| vn_uvrms, vn_1k_uvrms | the written density integrated by hand, as a power of the frequency between points | 1 % |
+| psrr_1k_db | the 1 kHz part of OUT under a 1 mV, 1 kHz sine on VDD in a transient run (psrr_ripple.sp), against 1 mV times the closed-loop gain over the rejection | 3 % |
+
+A factor of 2 in the loop gain moves the phase margin at tt by 8 to 13 degrees, so the 3-degree tolerance still refuses it. The same file runs each bench on a stand-in amplifier of known gain, poles, supply coupling and input noise (tests/cases/benches/amp_stub.spice) and holds the figures to their analytic values.
 
 The two generator rows are the project's own. signoff prints them as stretch rows, because the locked pending list cannot hold their layout items before magamp_top is drawn, and `make loop` (part of `make test`) holds the schematic to at least 45 degrees and 10 dB at every corner. `make op` runs the operating point at every corner and holds each device meant to be saturated, the design budgets of the hand analysis and a single operating state (benches/op.tcl).
 
