@@ -4,6 +4,7 @@ namespace eval kit {
     variable temperatures {0 27 55 85}
     variable noised {pair quad}         ;# devices whose gate noise the analysis adds up
     variable band {1 100e3}             ;# noise band, Hz
+    variable band_1k {1e3 100e3}        ;# noise band without the lowest decades, Hz
     variable pair_vsd 0.63              ;# V, tail to X at the operating point
 }
 source [file join $kit::here design.tcl]
@@ -131,6 +132,7 @@ proc kit::deck {kit corner jig temperatures} {
     variable noised
     variable pair_vsd
     variable band
+    variable band_1k
     set lines [list "* kit operating points at [dict get $corner name]"]
     lappend lines {*}[header $kit $corner]
     lappend lines "Vdd vdd 0 [dict get $corner vdd]"
@@ -191,6 +193,10 @@ proc kit::deck {kit corner jig temperatures} {
             lappend lines "noise v(d_$key) i_$key dec 10 [join $band { }]" \
                 "echo \"NOISE $key $temperature \$&onoise_total\""
         }
+        foreach key $noised {
+            lappend lines "noise v(d_$key) i_$key dec 10 [join $band_1k { }]" \
+                "echo \"NOISE_1K $key $temperature \$&onoise_total\""
+        }
     }
     lappend lines .endc .end
     return "[join $lines \n]\n"
@@ -212,7 +218,7 @@ proc kit::numbers {line count first} {
 }
 
 # ngspice output to a dict: op KEY TEMP -> {vgs gm gds cgg}, noise KEY TEMP,
-# res TEMP, mim
+# noise_1k KEY TEMP, res TEMP, mim
 proc kit::parse {output jig temperatures} {
     variable noised
     set result [dict create]
@@ -230,6 +236,11 @@ proc kit::parse {output jig temperatures} {
             {^NOISE\s} {
                 lassign [numbers $line 4 2] - key temperature vrms
                 set entry [list noise $key $temperature]
+                set values $vrms
+            }
+            {^NOISE_1K\s} {
+                lassign [numbers $line 4 2] - key temperature vrms
+                set entry [list noise_1k $key $temperature]
                 set values $vrms
             }
             {^RES\s} {
@@ -264,7 +275,7 @@ proc kit::parse {output jig temperatures} {
             lappend expected [list op [lindex $device 0] $temperature]
         }
         foreach key $noised {
-            lappend expected [list noise $key $temperature]
+            lappend expected [list noise $key $temperature] [list noise_1k $key $temperature]
         }
     }
     foreach entry $expected {
@@ -409,6 +420,7 @@ proc kit::report {corners results jig temperatures} {
         "# jig KEY MODEL W_UM L_UM CURRENT_A VSB_V" \
         "# op CORNER KEY TEMP_C VGS_V GM_S GDS_S CGG_F (pair_drain: the pair device with Vsd = $kit::pair_vsd V)" \
         "# noise CORNER KEY TEMP_C VRMS (gate-referred, [join $kit::band { to }] Hz)" \
+        "# noise_1k CORNER KEY TEMP_C VRMS (gate-referred, [join $kit::band_1k { to }] Hz)" \
         "# fit CORNER KEY K27_A_PER_V2 K_EXPONENT VT27_V VT_SLOPE_V_PER_C" \
         "# gmlaw CORNER EXPONENT (gm of the pair against its current at 27 C)" \
         "# res CORNER TEMP_C OHMS (one res_high_unit)" \
@@ -430,6 +442,11 @@ proc kit::report {corners results jig temperatures} {
         foreach key $noised {
             foreach temperature $temperatures {
                 lappend lines "noise $name $key $temperature [format_number [dict get $result noise $key $temperature]]"
+            }
+        }
+        foreach key $noised {
+            foreach temperature $temperatures {
+                lappend lines "noise_1k $name $key $temperature [format_number [dict get $result noise_1k $key $temperature]]"
             }
         }
         foreach device $jig {

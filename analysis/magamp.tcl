@@ -192,8 +192,8 @@ proc hand::read_kit {path corners} {
         error "hand: $path does not say that kit_fit.tcl generated it"
     }
     # kind: fields, of which the key, and the first number
-    set shapes {jig {7 1 3} op {8 3 3} noise {5 3 3} fit {7 2 3} gmlaw {3 1 2}
-        res {4 2 2} pullup {4 2 2} resfit {5 1 2} mim {3 1 2}}
+    set shapes {jig {7 1 3} op {8 3 3} noise {5 3 3} noise_1k {5 3 3} fit {7 2 3}
+        gmlaw {3 1 2} res {4 2 2} pullup {4 2 2} resfit {5 1 2} mim {3 1 2}}
     set kit [dict create]
     set number 0
     foreach line $lines {
@@ -246,7 +246,7 @@ proc hand::read_kit {path corners} {
             lappend required [list fit $name [lindex $device 0]] [list op $name [lindex $device 0] $temperature]
         }
         foreach key $kit::noised {
-            lappend required [list noise $name $key $temperature]
+            lappend required [list noise $name $key $temperature] [list noise_1k $name $key $temperature]
         }
         foreach entry $required {
             if {![dict exists $kit {*}$entry]} {
@@ -413,6 +413,45 @@ proc hand::phase_margin {model} {
     return [list [expr {180 + [lindex [loop $model $low] 1]}] $low]
 }
 
+# Unity-gain frequency of A, angular. A is the loop gain over beta at every
+# frequency, as the sign-off's loopgain bench takes it, so the input pole of
+# R1 || R2 stays in.
+proc hand::unity_gain {model} {
+    foreach key {beta gain p1 p2 zero mirror input} {
+        if {![dict exists $model $key]} {
+            error "hand: the loop model has no $key"
+        }
+        positive $key [dict get $model $key]
+    }
+    set beta [dict get $model beta]
+    set low [dict get $model p1]
+    set high 1e13
+    if {[lindex [loop $model $low] 0] / $beta <= 1} {
+        error "hand: the open-loop gain is below 1 at the dominant pole"
+    }
+    if {[lindex [loop $model $high] 0] / $beta >= 1} {
+        error "hand: the open-loop gain does not cross 1"
+    }
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [loop $model $middle] 0] / $beta > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# PSRR = gm1 R_I gm6 / (gds7 (1 + s R_I Cc)), in dB at FREQUENCY in Hz
+# VBP is taken to follow VDD, since the generator's diode holds M7's
+# source-gate voltage, and VDD then reaches OUT through gds7 alone.
+proc hand::psrr {gm1 first gm6 gds7 cc frequency} {
+    positive gm1 $gm1 R_I $first gm6 $gm6 gds7 $gds7 Cc $cc frequency $frequency
+    set w [expr {2 * acos(-1) * $frequency}]
+    return [expr {20 * log10($gm1 * $first * $gm6 / ($gds7 * hypot(1, $w * $first * $cc)))}]
+}
+
 # Input-referred noise or offset of the pair and the quad halves: each pair
 # device adds its own, and each half adds its own through (gm_half / gm1)^2
 proc hand::input_referred {pair half gm_half gm1 halves} {
@@ -512,6 +551,9 @@ proc hand::budget {kit corner {sizes {}}} {
     set pair_noise [dict get $kit noise $name pair $celsius]
     set half_noise [dict get $kit noise $name quad $celsius]
     dict set result noise_uv [expr {1e6 * [input_referred $pair_noise $half_noise $gmh $gm1 $halves]}]
+    set pair_noise [dict get $kit noise_1k $name pair $celsius]
+    set half_noise [dict get $kit noise_1k $name quad $celsius]
+    dict set result noise_1k_uv [expr {1e6 * [input_referred $pair_noise $half_noise $gmh $gm1 $halves]}]
 
     # offset, Pelgrom threshold sigmas of the kit
     lassign [jig_device $kit pair] - w l
@@ -545,6 +587,10 @@ proc hand::budget {kit corner {sizes {}}} {
     lassign [phase_margin $model] phase crossing
     dict set result phase_deg $phase
     dict set result crossing_mhz [expr {$crossing / (2e6 * acos(-1))}]
+    dict set result ugf_mhz [expr {[unity_gain $model] / (2e6 * acos(-1))}]
+
+    # supply rejection
+    dict set result psrr_1k_db [psrr $gm1 $first $gm6 $gds7 $cc 1e3]
 
     # drift by the box method over the span
     dict set result drift_ppm [box [sweep {{kit name celsius} {hand::sensitivity $kit $name $celsius}} $kit $name]]
@@ -747,7 +793,8 @@ proc hand::report {kit corners} {
     set names [dict keys $results]
     lappend lines "" "BUDGETS" [row [list Budget Limit {*}$names "Worst margin" Answers]]
     set failures {}
-    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz field_mv_per_t} {
+    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz ugf_mhz field_mv_per_t \
+            noise_1k_uv psrr_1k_db} {
         set cells [list $name ""]
         foreach corner $names {
             lappend cells [format %.4g [dict get $results $corner $name]]

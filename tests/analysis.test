@@ -280,6 +280,19 @@ test input-referred-halves {doubling the halves at the same gm ratio doubles the
     close_to [expr {($four / $two) ** 2}] 2
 } -result 1
 
+test noise-band-budget {at tt the 1 kHz to 100 kHz noise follows from the noise_1k rows with the gm ratio of the 1 Hz to 100 kHz figure, and is the smaller} -body {
+    # noise^2 = 2 p^2 + 2 x 4 halves x g^2 h^2, solved for g^2 on the full band
+    set result [hand::budget $kit {name tt temp 27 vdd 1.8}]
+    set full [expr {1e-6 * [dict get $result noise_uv]}]
+    set pair [dict get $kit noise tt pair 27]
+    set half [dict get $kit noise tt quad 27]
+    set ratio [expr {($full ** 2 - 2 * $pair ** 2) / (8 * $half ** 2)}]
+    set pair [dict get $kit noise_1k tt pair 27]
+    set half [dict get $kit noise_1k tt quad 27]
+    set band [expr {1e6 * sqrt(2 * $pair ** 2 + 8 * $ratio * $half ** 2)}]
+    list [close_to [dict get $result noise_1k_uv] $band 1e-9] [expr {$band < 1e6 * $full}]
+} -result {1 1}
+
 test open-loop-gain-point {gain of 50 uS over 0.25 uS times 400 uS over 10 uS is 8000} -body {
     # first stage: 0.05 uS + 4 x 0.05 uS; second: 0.5 + 0.5 uS + 1 / 111.1 kOhm
     lassign [hand::open_loop_gain 50e-6 0.05e-6 0.05e-6 4 400e-6 0.5e-6 0.5e-6 [expr {1 / 9e-6}]] gain first second
@@ -300,6 +313,41 @@ test phase-margin-zero-sign {the right half-plane zero lowers the margin} -body 
     dict set model zero 3e6
     expr {[lindex [hand::phase_margin $model] 0] < $base - 5}
 } -result 1
+
+test unity-gain-two-pole {A of 1e5 with poles at 10 and 1e6 rad/s crosses 1 at 0.786e6 rad/s, whatever beta} -body {
+    # x = w / p2 solves x sqrt(1 + x^2) = 1, so x^2 = 0.618
+    set model [dict create beta [expr {1 / 11.0}] gain 1e5 p1 10.0 p2 1e6 zero 1e30 mirror 1e30 input 1e30]
+    set x [expr {sqrt((sqrt(5) - 1) / 2)}]
+    set eleven [hand::unity_gain $model]
+    dict set model beta 1.0
+    list [close_to $eleven [expr {1e6 * $x}] 1e-6] [close_to [hand::unity_gain $model] $eleven 1e-9]
+} -result {1 1}
+
+test unity-gain-bound {A just below 1 at the dominant pole fails, and just above it crosses there} -body {
+    # |A(p1)| = gain / sqrt 2 with every other pole far out; above, w = p1 sqrt(1 + 4e-6)
+    set model [dict create beta 0.1 gain [expr {sqrt(2) * (1 - 1e-6)}] p1 10.0 p2 1e30 zero 1e30 mirror 1e30 input 1e30]
+    set below [catch {hand::unity_gain $model} message]
+    dict set model gain [expr {sqrt(2) * (1 + 1e-6)}]
+    list $below [string match "*below 1 at the dominant pole*" $message] [close_to [hand::unity_gain $model] 10.00002 1e-6]
+} -result {1 1 1}
+
+test unity-gain-bad-model {a loop model without p2, with a beta of 0, with a word for the gain or that never crosses 1 fails} -body {
+    set model [dict create beta 0.1 gain 1e5 p1 10.0 p2 1e6 zero 1e30 mirror 1e30 input 1e30]
+    list [catch {hand::unity_gain [dict remove $model p2]}] [catch {hand::unity_gain [dict replace $model beta 0]}] \
+        [catch {hand::unity_gain [dict replace $model gain high]}] \
+        [catch {hand::unity_gain [dict replace $model gain 1e13 p2 1e30]} message] [string match "*does not cross 1*" $message]
+} -result {1 1 1 1 1}
+
+test psrr-point {gm1 of 50 uS, R_I of 4 MOhm, gm6 of 200 uS and gds7 of 0.2 uS give 2e5 at DC, and 103.01 dB where w R_I Cc = 1} -body {
+    # 20 log10(2e5 / sqrt 2) = 106.0206 - 3.0103
+    set cc [expr {1 / (2 * acos(-1) * 1e3 * 4e6)}]
+    expr {abs([hand::psrr 50e-6 4e6 200e-6 0.2e-6 $cc 1e3] - 103.0103) < 1e-4}
+} -result 1
+
+test psrr-bad {a gds7 of 0, a negative Cc or a word for the frequency fails, and a gds7 just above 0 gives a figure} -body {
+    list [catch {hand::psrr 50e-6 4e6 200e-6 0 1e-12 1e3}] [catch {hand::psrr 50e-6 4e6 200e-6 0.2e-6 -1e-12 1e3}] \
+        [catch {hand::psrr 50e-6 4e6 200e-6 0.2e-6 1e-12 1k}] [catch {hand::psrr 50e-6 4e6 200e-6 1e-300 1e-12 1e3}]
+} -result {1 1 1 0}
 
 # BAD INPUTS
 
@@ -373,6 +421,14 @@ test kit-missing-exponent {a kit file without a device's fit at one corner fails
     hand::read_kit [kit_variant no_fit.txt "$line\n" ""] $corners
 } -returnCodes error -match glob -result {*fit ff_hot m2b*}
 
+test kit-missing-noise-band {a kit file without one noise_1k row, or fitted before that band was added, fails} -body {
+    set text [pelgrom::slurp $committed]
+    set line [lindex [regexp -all -inline -line {^noise_1k ss_cold quad 0 .*$} $text] 0]
+    set one [catch {hand::read_kit [kit_variant no_band.txt "$line\n" ""] $corners} message]
+    set older [write_file older.txt [regsub -all -line {^noise_1k .*\n} $text ""]]
+    list $one [string match "*no 'noise_1k ss_cold quad 0'*" $message] [catch {hand::read_kit $older $corners}]
+} -result {1 1 1}
+
 # KIT FIT
 
 test fit-line {least squares through (0, 1), (1, 3), (2, 5) is 1 + 2 x} -body {
@@ -416,6 +472,11 @@ test fit-parse-missing {ngspice output without one device's operating point fail
     set jig {{pair pfet 16 4 5e-6 0}}
     kit::parse "MIM 5e-14\nRES 27 9000\nPULLUP 27 1e-7\nNOISE pair 27 1e-5" $jig 27
 } -returnCodes error -match glob -result {*printed no 'op pair 27'*}
+
+test fit-parse-missing-band {ngspice output without a device's 1 kHz to 100 kHz noise fails} -body {
+    set jig {{pair pfet 16 4 5e-6 0}}
+    kit::parse "MIM 5e-14\nRES 27 9000\nPULLUP 27 1e-7\nOP pair 27 1.2 5e-5 3e-8 3e-13\nNOISE pair 27 1e-5" $jig 27
+} -returnCodes error -match glob -result {*printed no 'noise_1k pair 27'*}
 
 test fit-parse-nan {ngspice output with nan for a figure fails} -body {
     kit::parse "OP pair 27 1.2 nan 1e-8 3e-13" {{pair pfet 16 4 5e-6 0}} 27
