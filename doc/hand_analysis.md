@@ -215,6 +215,35 @@ Ibias at tt is 1.5 % under the hand value, and 4.7 % under at ss_cold, where Rz 
 
 The margins and start-up errors are `signoff run signoff/magamp.toml` at commit 17b18f1. The errors with the leakage resistor are mostly the shift of the DC point that 1 GOhm itself causes, since the bench compares against the DC value without it.
 
+### Small-signal benches against the hand analysis
+
+The benches loopgain, noise and psrr measure the schematic of magamp_top at every corner. The simulated figures are `signoff run signoff/magamp.toml` at commit 13df851, read from each run's log under build/signoff/magamp/spec/. The hand figures are `make analysis` at the same commit, which added the amplifier's unity-gain frequency, the noise from 1 kHz and the supply rejection to the analysis. The ratio is simulated over hand, taken between linear values for the figures in dB.
+
+| Corner | DC gain (dB) | hand | ratio | phase margin (deg) | hand | ratio | loop crossing (MHz) | hand | ratio | unity-gain frequency (MHz) | hand | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 73.91 | 74.55 | 0.93 | 73.57 | 71.67 | 1.03 | 0.942 | 1.063 | 0.89 | 5.94 | 6.22 | 0.96 |
+| ss_hot | 72.31 | 73.37 | 0.88 | 76.72 | 75.17 | 1.02 | 0.726 | 0.831 | 0.87 | 5.00 | 5.31 | 0.94 |
+| ff_cold | 75.34 | 75.14 | 1.02 | 69.97 | 67.32 | 1.04 | 1.281 | 1.432 | 0.89 | 7.43 | 7.65 | 0.97 |
+| ss_cold | 75.76 | 75.47 | 1.03 | 70.55 | 67.66 | 1.04 | 1.296 | 1.489 | 0.87 | 7.63 | 8.02 | 0.95 |
+| ff_hot | 71.85 | 73.12 | 0.86 | 76.65 | 75.25 | 1.02 | 0.700 | 0.798 | 0.88 | 4.80 | 5.11 | 0.94 |
+
+| Corner | noise, 1 Hz to 100 kHz (uVrms) | hand | ratio | noise, 1 kHz to 100 kHz (uVrms) | hand | ratio | PSRR at 1 kHz (dB) | hand | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 37.98 | 37.47 | 1.01 | 31.26 | 30.81 | 1.01 | 118.1 | 109.1 | 2.83 |
+| ss_hot | 40.48 | 39.85 | 1.02 | 33.71 | 33.12 | 1.02 | 104.6 | 107.6 | 0.71 |
+| ff_cold | 36.96 | 35.67 | 1.04 | 30.11 | 29.18 | 1.03 | 116.2 | 108.5 | 2.42 |
+| ss_cold | 37.66 | 35.74 | 1.05 | 30.62 | 29.22 | 1.05 | 88.4 | 108.5 | 0.10 |
+| ff_hot | 39.93 | 39.81 | 1.00 | 33.37 | 33.12 | 1.01 | 115.2 | 107.7 | 2.36 |
+
+Gain, phase margin, crossing and noise agree within 14 %. The loop crosses 11 to 13 % lower than predicted at every corner, and the phase margin is 1.4 to 2.9 degrees better for it. We did not separate how much of this comes from the capacitances that the hand model leaves out (junctions, M6's gate-drain overlap beside Cc, the MiM array's plate to substrate) and how much from the pair's gm. The amplifier's unity-gain frequency is only about six times the loop crossing, not eleven, because the second pole (3.8 MHz at tt in the hand model) lies below it. The noise from 1 kHz is 82 % of the noise from 1 Hz at every corner, so flicker noise below 1 kHz adds little.
+
+The supply rejection is the one figure that differs by more than 20 %. The hand model takes VBP to follow VDD exactly, so that the supply reaches OUT only through M7's output conductance. Two probe runs of benches/psrr.sp at tt and ss_cold, kept out of the project, show where that fails:
+
+- With the generator in place, VBP follows VDD at 1 kHz by 0.9955 V/V at tt and 0.990 V/V at ss_cold.
+- With the core's VBP driven from an ideal source that follows VDD exactly (magamp_bias still present, its VBP left open), the rejection at 1 kHz is 109.5 dB at tt, where the hand model gives 109.1 dB, and 87.4 dB at ss_cold.
+
+At tt, then, the model holds, and the generator's small shortfall in following VDD lifts the rejection by a further 9 dB, which we read as a partial cancellation against gds7 that depends on the corner. At ss_cold the loss lies in the core. In the runs with VBP following VDD exactly, X moves by 7.2 mV per volt of supply at ss_cold against 1.2 mV at tt, so the tail current follows VDD far more there, and M5 sits at its least headroom of any corner (123 mV above Vdsat in `make op`). The hand model has no path through the tail, which it takes as rejected by the quad's mirror. Every corner still meets the stretch row of 60 dB by 28 dB or more.
+
 ## Unmet sizing target
 
 We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. The review of this analysis simulated the sized generator and amplifier operating points over 0 to 85 C and found 1240 ppm/C at tt as predicted, but 1423 ppm/C at ff_hot and 1365 at ss_hot, which leaves 5 % at ff_hot. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
@@ -241,4 +270,5 @@ Every variant uses 10 source units. A steeper law needs more overdrive in M1b, w
 - The generator's loop gain and the start-up transient are not modelled.
 - OP1's offset, the finite gain of OP1 and mirror errors from Vds differences are left out.
 - The start-up branch is sized for its running current only. Whether it starts the generator is for the startup bench.
-- Nothing here has been run on a transistor-level amplifier. The studies against these predictions (`todo:study:*`) and the benches come with the block netlists.
+- The studies against the drift and sensitivity predictions (`todo:study:*`) and the field and offset benches are not run yet. Gain, phase margin, noise and supply rejection are held against the schematic above.
+- The supply rejection has no path through the tail current and takes VBP to follow VDD exactly.
