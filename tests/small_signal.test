@@ -34,7 +34,8 @@ proc two_pole_margin {gain first second} {
     return [expr {180 - (atan($low / $first) + atan($low / $second)) * 180 / acos(-1)}]
 }
 
-set stub_values {GAIN 1e4 SUPPLY 1e-3 NOISE 10k}
+# poles at 100 Hz and 200 kHz
+set stub_values {GAIN 1e4 SUPPLY 1e-3 NOISE 10k FIRST 1.59155u SECOND 795.775p}
 
 # the stand-in's gain into R1 + R2 through its 10 Ohm output
 set stub_gain [expr {1e4 * 110e3 / (110e3 + 10)}]
@@ -116,6 +117,19 @@ test loopgain-positive {an amplifier with its inputs swapped is refused as a loo
     global stub_values
     stub_run positive_loop loopgain.sp [dict replace $stub_values GAIN -1e4]
 } -returnCodes error -match glob -result {decks: loopgain.sp: ngspice: Error: the loop is positive at DC*}
+
+test loopgain-phase-limit {a loop 90.6 degrees from zero at 1 Hz (poles at 0.01 and 50 Hz) is refused, one 89.7 degrees away (0.01 and 200 Hz) passes} -body {
+    global stub_values
+    set past [dict replace $stub_values FIRST 15.9155m SECOND 3.18310u]
+    set within [dict replace $stub_values FIRST 15.9155m SECOND 795.775n]
+    list [catch {stub_run past_phase loopgain.sp $past} message] [string match {*the loop is positive at DC (phase -90.5*} $message] \
+        [format %.1f [dict get [decks::figures [stub_run within_phase loopgain.sp $within] {dc_loop_deg}] dc_loop_deg]]
+} -result {1 1 -89.7}
+
+test decks-missing-deck {a deck that is not there fails} -body {
+    global signal_scratch
+    decks::execute [file join $signal_scratch missing] [file join $signal_scratch missing nokit.sp] {}
+} -returnCodes error -match glob -result {pelgrom: cannot read *nokit.sp}
 
 # ngspice integrates the input-referred noise from the output noise and the
 # gain point by point, which reads 0.7 % high for this white source when the

@@ -153,7 +153,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` o
 | short_dummy | nfet_dummy (L = 4 um) at the row ends of the nfet_long family instead of nfet_long_dummy, netlist alike | the dummy check's shape rule on mirror_nfet_long_1_4, since DRC and LVS pass |
 | reversed_unit | one of OP1's tail units in mirror_nfet_2_5 placed MX, drain down, its stubs moved to meet its pads | the orientation check alone |
 | wrap_pin_metal1 | the D pin of ring_nfet_long_unit drawn on metal1 at a metal1 track, with no via to metal2 | the grid check's pin-layer rule alone |
-| quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot) |
+| quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot, in `signoff run signoff/magamp.toml` at 13df851) |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
 
@@ -262,11 +262,11 @@ Each small-signal bench is held once, at tt, against a second simulation of the 
 | Figure | Held against | Tolerance |
 |---|---|---|
 | dc_gain_db | the open-loop gain driven differentially at 1 Hz, with the DC point held by 1 GH from the divider to INN and the drive brought in through 1 F (openloop.sp) | 1 dB |
-| phase_margin_deg | voltage injection alone between OUT and R2 (loopgain_voltage.sp), which reads 1.9 degrees high at tt because the output's own impedance at the crossing is not negligible beside R1 + R2 | 3 degrees |
+| phase_margin_deg | voltage injection alone between OUT and R2 (loopgain_voltage.sp), which reads 1.9 degrees high at tt (75.5 against 73.6 degrees, `tclsh benches/decks.tcl` on both decks at 3206794) because the output's own impedance at the crossing is not negligible beside R1 + R2 | 3 degrees |
 | vn_uvrms, vn_1k_uvrms | the written density integrated by hand, as a power of the frequency between points | 1 % |
 | psrr_1k_db | the 1 kHz part of OUT under a 1 mV, 1 kHz sine on VDD in a transient run (psrr_ripple.sp), against 1 mV times the closed-loop gain over the rejection | 3 % |
 
-A factor of 2 in the loop gain moves the phase margin at tt by 8 to 13 degrees, so the 3-degree tolerance still refuses it. The same file runs each bench on a stand-in amplifier of known gain, poles, supply coupling and input noise (tests/cases/benches/amp_stub.spice) and holds the figures to their analytic values.
+A factor of 2 in the loop gain moves the phase margin at tt by 8 to 13 degrees, so the 3-degree tolerance still refuses it. That spread comes from one run of benches/loopgain.sp at tt with two more measures, the phase where the loop gain is 6 dB above and below unity (81.7 and 60.0 degrees), a copy of the deck that is not kept. The same file runs each bench on a stand-in amplifier of known gain, poles, supply coupling and input noise (tests/cases/benches/amp_stub.spice) and holds the figures to their analytic values.
 
 The two generator rows are the project's own. signoff prints them as stretch rows, because the locked pending list cannot hold their layout items before magamp_top is drawn, and `make loop` (part of `make test`) holds the schematic to at least 45 degrees and 10 dB at every corner. `make op` runs the operating point at every corner and holds each device meant to be saturated, the design budgets of the hand analysis and a single operating state (benches/op.tcl).
 
