@@ -208,27 +208,33 @@ proc loop::cells {root path} {
     close $channel
 }
 
+# The corner's models, temperature and supply, and the cells, written into
+# WORK as header.spice and cells.spice; kit_fit.tcl must be loaded
+proc loop::schematic {work corner} {
+    variable here
+    file mkdir $work
+    set header [file join $work header.spice]
+    set channel [open $header w]
+    puts $channel [join [kit::header [pelgrom::kit_dir] $corner] \n]
+    puts $channel ".temp [dict get $corner temp]"
+    puts $channel ".param vdd=[dict get $corner vdd]"
+    close $channel
+    set netlist [file join $work cells.spice]
+    cells [file dirname $here] $netlist
+    return [list $header $netlist]
+}
+
 proc loop::corners {work} {
     variable here
     variable figures
     set root [file dirname $here]
     uplevel #0 [list source [file join $root analysis kit_fit.tcl]]
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    file mkdir $work
-    set netlist [file join $work cells.spice]
-    cells $root $netlist
 
     set results [dict create]
     foreach corner [kit::corners [file join $root signoff magamp.limits.toml]] {
         set name [dict get $corner name]
         set folder [file join $work $name]
-        file mkdir $folder
-        set header [file join $folder header.spice]
-        set channel [open $header w]
-        puts $channel [join [kit::header $kit $corner] \n]
-        puts $channel ".temp [dict get $corner temp]"
-        puts $channel ".param vdd=[dict get $corner vdd]"
-        close $channel
+        lassign [schematic $folder $corner] header netlist
         dict set results $name [run $folder $header $netlist]
         puts [format "%-8s phase margin %6.1f deg, gain margin %5.1f dB" $name \
             [dict get $results $name phase_margin_deg] [dict get $results $name gain_margin_db]]

@@ -35,16 +35,7 @@ proc decks::write {work deck lines} {
 # The corner's models, temperature and supply, and the cells of the block
 # netlists, as include lines
 proc decks::schematic {work corner} {
-    variable root
-    file mkdir $work
-    set header [file join $work header.spice]
-    set channel [open $header w]
-    puts $channel [join [kit::header [pelgrom::kit_dir] $corner] \n]
-    puts $channel ".temp [dict get $corner temp]"
-    puts $channel ".param vdd=[dict get $corner vdd]"
-    close $channel
-    set cells [file join $work cells.spice]
-    loop::cells $root $cells
+    lassign [loop::schematic $work $corner] header cells
     return [list ".include $header" ".include $cells"]
 }
 
