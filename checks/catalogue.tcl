@@ -14,12 +14,12 @@ namespace eval check {
 
     # own checks that a cell of each procedure must be judged by
     variable call_checks {
-        cue::quad     {ring orientation grid centroid}
-        cue::abba     {ring orientation grid centroid dummies}
-        cue::mirror   {ring orientation grid centroid dummies}
-        cue::array    {ring orientation grid dummies}
-        cue::mim      {ring grid centroid dummies}
-        cue::resistor {ring orientation grid centroid dummies}
+        cue::quad     {ring orientation grid centroid units}
+        cue::abba     {ring orientation grid centroid dummies units}
+        cue::mirror   {ring orientation grid centroid dummies units}
+        cue::array    {ring orientation grid centroid dummies units}
+        cue::mim      {ring grid centroid dummies units}
+        cue::resistor {ring orientation grid centroid dummies units}
         cue::wrap     {ring grid}
     }
 

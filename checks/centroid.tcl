@@ -89,10 +89,8 @@ proc check::match_groups {layout netlist} {
     set failures {}
     set sums [dict create]
     set placed {}
-    foreach device [dict get $layout devices] {
-        lassign [centre [dict get $device box]] x y
-        set where "[dict get $device kind] at ([um $x], [um $y]) um"
-        if {[catch {layout_signature $layout $context $device} signature]} {
+    foreach {device where failed signature} [signed_devices $layout $context] {
+        if {$failed} {
             lappend failures "$where: $signature"
             continue
         }
@@ -130,6 +128,19 @@ proc check::match_groups {layout netlist} {
         error "device counts differ: [join $differ {, }]"
     }
     return [list {} $sums $placed]
+}
+
+# Every layout device as {device where failed signature}, where names it by
+# kind and centre and a device whose terminals cannot be read fails with the
+# reason in place of its signature
+proc check::signed_devices {layout context} {
+    set result {}
+    foreach device [dict get $layout devices] {
+        lassign [centre [dict get $device box]] x y
+        set failed [catch {layout_signature $layout $context $device} signature]
+        lappend result $device "[dict get $device kind] at ([um $x], [um $y]) um" $failed $signature
+    }
+    return $result
 }
 
 # Signatures of the netlist's devices, as a dict SIGNATURE -> groups, and the

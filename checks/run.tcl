@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] orientation.tcl]
 source [file join [file dirname [file normalize [info script]]] grid.tcl]
 source [file join [file dirname [file normalize [info script]]] centroid.tcl]
 source [file join [file dirname [file normalize [info script]]] dummies.tcl]
+source [file join [file dirname [file normalize [info script]]] units.tcl]
 source [file join [file dirname [file normalize [info script]]] catalogue.tcl]
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 
@@ -219,6 +220,7 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
             grid        { set command [list grid $flat $parsed $call] }
             centroid    { set command [list centroid $flat $parsed] }
             dummies     { set command [list dummies $flat $parsed] }
+            units       { set command [list units $flat $parsed $call] }
             default     { set command [list error "no check named $name"] }
         }
         if {[catch $command failures]} {

@@ -343,3 +343,55 @@ A third abuse probe, on main at 2c64804, edited copies of the new block tiles (1
 Two more edits of the probe passed every check and need nothing: a row staggered by a quarter pitch, where both groups move together and the centroid holds, and a MiM unit turned by 90 degrees, which is symmetric under every turn and flip. The MiM array is therefore not judged by the orientation check.
 
 Weaknesses of the mended checks that stay open: the orientation of a unit is that of the leaf placement holding it, so a unit drawn flat in a tile, or a leaf that itself holds a turned device, is not seen (a flat layout fails the check outright, ``orientation-flat``); the dummy check compares channels, plates and bodies only, so a dummy with the right channel and other contacts or poly around it passes; and the pin-layer rule needs the catalogue's call, which ``make checks`` always gives and ``checks/run.tcl -layout`` gives only with ``-call``.
+
+Fourth probe of the own layout checks
+-------------------------------------
+
+A fourth probe, on main at 3b04969, made 20 edits to the generators, each on a fresh clone, and judged them by ``make checks`` and by ``signoff run signoff/tiles.toml --only drc,lvs``. Five serious and three moderate generator mistakes passed all three, because layout and netlist come from the same generator and LVS matches the mistake. The own checks read connections and where channels lie, but not which way a unit conducts, how large each group's units are, or what stands beside a unit. A new own check, ``units``, now holds a matched tile to the catalogue's call: the count and the W and L of every group's units, the contact row that every unit of a row drains into, one pitch along every row, the axis of every dummy, the spread of a group along a pair or mirror row, and no MiM group enclosing another (README, Own checks). Each edit was written afresh as a patch in tests/faults/ and applied to a copy.
+
+Writing the pitch rule showed the generator's own right-hand dummies off the pitch. The row writer placed them mirrored in x so that their straps faced the ring, and the unit leaf's channel sits 0.385 um off the middle of the leaf, so the last unit of every row saw a dummy channel 0.77 um nearer than the channel beside each other unit. The dummies are now placed as the units of their row, with the strap across the dummy's own channel to the right-hand ring side. ``signoff run signoff/tiles.toml --only drc,lvs`` passed on the new tiles (34 of 34 cells in both checks), and the array now takes the centroid check against its dummies, which the mirrored dummies had kept from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Every B unit of the four pairs drawn with drain and source exchanged (drain on the lower contact row in the lowest row), A the other way round.
+     - Serious, fixed
+     - The direction rule finds, for every unit of a pair, mirror or array, the contact row on its drain net from the diffusions on either side of its channel, and holds it to the row's: the upper one in the lowest row and the lower one in the row above.
+     - ``units-pair-b-reversed`` (``pair_b_reversed.patch``).
+   * - abba_nfet_4's B units drawn as nfet_half_unit (W = 2 um) in their slots, netlist too.
+     - Serious, fixed
+     - The size rule holds every unit to the kind, W and L of the call's unit leaf, with L along its current, and every group to the call's count. As the patch is written here, B's channels also sit 1 um off A's, so the centroid check fails it too.
+     - ``units-half-width-pair`` (``abba_half_b.patch``), ``units-narrow-unit`` (one unit of A, then one of B, 5 nm narrower), ``units-count`` and the fault half_width_pair of ``signoff/tiles.toml``.
+   * - The right-hand dummy of every row of the pairs, mirrors and arrays one pitch further out, leaving an empty slot beside the last unit.
+     - Serious, fixed
+     - The pitch rule holds every two neighbours of a row, units and dummies, to the least centre spacing of the row.
+     - ``units-right-dummy-out`` (``row_right_dummy_out.patch``; the array's centroid fails too), ``units-dummy-pitch`` (a dummy 5 nm outwards at either end, and 5 nm inwards) and ``units-pitch-rule``.
+   * - A leaf that is nfet_unit with its D and S labels exchanged, used for one of OP1's tail units in mirror_nfet_2_5, placed R0 like its row.
+     - Serious, fixed
+     - The direction rule reads the drain from the nets of the layout, not from the transform of the placement, so a device turned inside its leaf fails as well as one turned by its placement.
+     - ``units-turned-leaf`` (``turned_leaf_unit.patch``), ``units-reversed-placement`` (``reversed_unit.patch``) and the fault turned_leaf_unit of ``signoff/tiles.toml``.
+   * - The dummies of the nfet and pfet rows placed turned a quarter (R90), which the square 4 x 4 um channel hides from the dummy shape rule.
+     - Serious, fixed
+     - The dummy-turn rule holds every MOS or resistor dummy to the current axis of the unit beside it, from the sides of its channel that carry diffusion, or of its body that its heads touch. The turned dummies also leave the pitch.
+     - ``units-turned-dummy`` (``dummy_r90.patch``).
+   * - Mirror groups bunched by integer division in the row sequence (2 : 5 becomes A B B B B B A).
+     - Moderate, fixed
+     - The spread rule: a group of m units in a row of N places leaves less than N/m places from either row end to its nearest centre, and less than 2N/m between two of its centres.
+     - ``units-bunched-mirror`` (``mirror_bunched.patch``) and ``units-spread-rule`` (the limit reached exactly at either end, and a gap).
+   * - A MiM array in which one group's units enclose the other's (pairs dealt to the first group while it has pairs left).
+     - Moderate, fixed
+     - The enclosure rule: no group's unit centres lie within another group's span while that span reaches past them on both sides in x or in y.
+     - ``units-mim-enclosed`` (``mim_enclosed.patch``) and ``units-enclosure-rule`` (either group outside).
+   * - The two outer A units of mirror_nfet_4_4 moved 0.34 um outwards, so the pitch is uneven with the centroid kept.
+     - Moderate, fixed
+     - The pitch rule, as above.
+     - ``units-outer-units-out`` (``mirror_outer_a.patch``).
+
+The eight patches were not run through ``signoff run --only drc,lvs`` here. A netgen comparison of Magic's extraction against the built netlist, run outside the sign-off on the cells that each patch changes, as the patches were first written (before the dummies were placed as the units), matched every cell compared.
+
+Weaknesses that stay open: the sizes are those of the README's leaf table, typed into checks/units.tcl, so a leaf redrawn on purpose needs both changed; the pitch is taken at the channel's centre, so a unit narrowed on one side is reported by the pitch rule as well as by the size rule; a dummy mirrored in x passes the turn rule, and is seen by the pitch rule only because every MOS leaf's channel sits off the middle of the leaf; the spread rule counts places and the enclosure rule compares spans of centres, so a group that a generator scattered unevenly but with ends and gaps inside the limits passes them.

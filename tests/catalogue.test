@@ -168,11 +168,11 @@ test nets-refused {a call with an unknown device, a well on the wrong rail or a 
 # CATALOGUE AND SIGN-OFF
 
 test catalogue-checks {a cell lacking a check that its procedure asks for, or naming none, fails} -body {
-    list [check::confirm_checks {cue::resistor r 4} {ring orientation grid centroid dummies}] \
+    list [check::confirm_checks {cue::resistor r 4} {ring orientation grid centroid dummies units}] \
         [check::confirm_checks {cue::resistor r 4} {ring grid centroid dummies}] \
         [check::confirm_checks {cue::resistor r 4} {}] \
         [check::confirm_checks {cue::nokit r 4} {ring}]
-} -result {{} {{the catalogue names the checks {ring grid centroid dummies} for it, and a cue::resistor cell takes {ring orientation grid centroid dummies}}} {{the catalogue names no check for it, and a cue::resistor cell takes {ring orientation grid centroid dummies}}} {{the catalogue's call {cue::nokit r 4} names no known procedure}}}
+} -result {{} {{the catalogue names the checks {ring grid centroid dummies} for it, and a cue::resistor cell takes {ring orientation grid centroid dummies units}}} {{the catalogue names no check for it, and a cue::resistor cell takes {ring orientation grid centroid dummies units}}} {{the catalogue's call {cue::nokit r 4} names no known procedure}}}
 
 test catalogue-empty-checks {a cell whose check list is empty fails, and still fails with its layout and netlist deleted} -body {
     set copy [build_copy no_checks [file join $faults catalogue_no_checks.patch]]
@@ -185,7 +185,7 @@ test catalogue-empty-checks {a cell whose check list is empty fails, and still f
         puts [check::judge_catalogue @COPY@/tiles/catalogue.tcl @COPY@/build @COPY@/leaf @CONFIG@]
     }]]
     list [failures $empty] [lsearch -all -inline -regexp [split $output \n] {res_high_4|^\d+ \d+$}]
-} -result {{no check named for */res_high_4.mag} {{FAIL catalogue res_high_4: the catalogue names no check for it, and a cue::resistor cell takes {ring orientation grid centroid dummies}} {FAIL checks res_high_4: no check named for */build/mag/res_high_4.mag} {2 *}}} -match glob
+} -result {{no check named for */res_high_4.mag} {{FAIL catalogue res_high_4: the catalogue names no check for it, and a cue::resistor cell takes {ring orientation grid centroid dummies units}} {FAIL checks res_high_4: no check named for */build/mag/res_high_4.mag} {2 *}}} -match glob
 
 test catalogue-procedures {judged by procedure, only the cells that it draws are judged, every cell's check list is still held, and a procedure that draws no cell is refused} -body {
     set copy [build_copy clean]
@@ -197,7 +197,7 @@ test catalogue-procedures {judged by procedure, only the cells that it draws are
     close $handle
     list $counts [lsearch -inline $report "pass quad_nfet_4:*"] [lsearch -inline $report "pass ring_nfet_unit:*"] \
         [catch {check::judge_catalogue {*}$arguments {cue::quad cue::nokit}} message] $message
-} -result {{0 47} {pass quad_nfet_4: catalogue ring orientation grid centroid} {pass ring_nfet_unit: catalogue} 1 {no catalogue cell is drawn by cue::nokit}}
+} -result {{0 50} {pass quad_nfet_4: catalogue ring orientation grid centroid units} {pass ring_nfet_unit: catalogue} 1 {no catalogue cell is drawn by cue::nokit}}
 
 test catalogue-signoff-lists {the catalogue's cells are the sign-off's cells; one more in either, a listed cell named twice and a spec's cell outside the catalogue fail} -body {
     source [file join $root tiles catalogue.tcl]

@@ -2,13 +2,13 @@ source [file join [file dirname [file normalize [info script]]] copies.tcl]
 
 # CENTROID CHECK
 
-test centroid-built {the centroid check passes on every catalogue cell that names it, and ring wrappers and arrays do not name it} -body {
+test centroid-built {the centroid check passes on every catalogue cell that names it, and only the ring wrappers do not name it} -body {
     set copy [build_copy clean]
     source [file join $copy tiles catalogue.tcl]
     set judged {}
     set failed {}
     foreach {cell call checks} $catalogue {
-        if {([lindex $call 0] in {cue::wrap cue::array}) == ("centroid" in $checks)} {
+        if {([lindex $call 0] eq "cue::wrap") == ("centroid" in $checks)} {
             lappend failed "$cell names the wrong checks"
         }
         if {"centroid" in $checks} {

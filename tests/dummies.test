@@ -164,6 +164,6 @@ test dummies-short-dummy {a row of long units with the short dummy leaf at its e
     set results [judge_copy $copy mirror_nfet_long_1_4 {ring orientation grid centroid dummies} "" [catalogue_call $copy mirror_nfet_long_1_4]]
     list [verdict $results] [failures $results]
 } -result {{ring pass orientation pass grid pass centroid pass dummies 2} {the dummy at (5.100, 5.500) um has a channel of 4.000 x 4.000 um, the unit of B beside it 4.000 x 19.000 um
-the dummy at (38.710, 5.500) um has a channel of 4.000 x 4.000 um, the unit of B beside it 4.000 x 19.000 um}}
+the dummy at (39.480, 5.500) um has a channel of 4.000 x 4.000 um, the unit of B beside it 4.000 x 19.000 um}}
 
 cleanupTests

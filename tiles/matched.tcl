@@ -87,12 +87,11 @@ proc cue::rows {name device plan nets rail} {
             set group [lindex $sequence $column]
             set x [expr {$first + $column * $pitch}]
             if {$group eq "DUMMY"} {
-                set flip_x [expr {$column > 0}]
-                set orient [dict get {00 R0 10 MY 01 MX 11 R180} $flip_x$flip_y]
+                set orient [expr {$flip_y ? "MX" : "R0"}]
                 place $dummy $x $y $orient
                 lassign [placed_port $dummy $x $y $orient R] layer px0 py0 px1 py1
                 set strap_y [expr {($py0 + $py1) / 2}]
-                set ring_x [expr {$flip_x ? $ring_right : $ring_left}]
+                set ring_x [expr {$column > 0 ? $ring_right : $ring_left}]
                 paint_nm metal1 [expr {min($px0, $ring_x)}] [expr {$strap_y - 150}] \
                     [expr {max($px1, $ring_x)}] [expr {$strap_y + 150}]
                 continue

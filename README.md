@@ -68,7 +68,7 @@ NMOS and passive tiles sit in a ptap ring on VSS. PMOS tiles sit in an ntap ring
 
 In the quad, A (M3) fingers take the lower-left and upper-right quadrants and B (M4) fingers the other two. That placement is a convention of the generator, not a checked rule: the own checks ask for a common centroid and the right facing, so a checkerboard (A B A B over B A B A), which is also a valid common centroid, would pass them. Every finger has DA on X and DB on Y. In the NMOS quad the lower row is placed at R0 and the upper row at R180, so both rows face their drains into the middle channel. In the PMOS quad every finger is mirrored in x (MY below, MX above), so that its DA half lies on the side toward which holes are deflected. Sources of A and B come out separately as SA and SB.
 
-The pair and the mirror share one row writer. Every row holds the same sequence, so a column carries the same group in every row and the stubs that meet in a channel from above and below are on one net. Even rows are placed R0 and odd rows MX, so drains and gates of a row pair share the channel between them and the sources share the channels outside. A pair takes two rows when its A B B A groups divide evenly and one row otherwise, because a taller PMOS pair would put its middle beyond 15 um of the ntap ring (LU.3). A mirror's row spreads half of each count evenly over the left half and mirrors it onto the right, and a group with an odd count takes the middle place, so a ratio list may hold one odd count (1 : 2 : 6 becomes C B C C A C C B C). With `-rows 2` a mirror or an array holds half of every count in each of two rows alike, so every count must be even and the half row obeys the same rule (20 : 60 becomes two rows of 10 : 30, and 10 : 10 : 2 : 2 is refused). With `-sources split` each group X brings out its own source SX on a track of its own in the channel below the row. That needs one row and a well off S, and it is what the generator pair asks for (M1b's source on VSS, M2b's on Rb). An array is one group A on ports D, G and S. Dummies are strapped in metal1 to the ring.
+The pair and the mirror share one row writer. Every row holds the same sequence, so a column carries the same group in every row and the stubs that meet in a channel from above and below are on one net. Even rows are placed R0 and odd rows MX, so drains and gates of a row pair share the channel between them and the sources share the channels outside. A pair takes two rows when its A B B A groups divide evenly and one row otherwise, because a taller PMOS pair would put its middle beyond 15 um of the ntap ring (LU.3). A mirror's row spreads half of each count evenly over the left half and mirrors it onto the right, and a group with an odd count takes the middle place, so a ratio list may hold one odd count (1 : 2 : 6 becomes C B C C A C C B C). With `-rows 2` a mirror or an array holds half of every count in each of two rows alike, so every count must be even and the half row obeys the same rule (20 : 60 becomes two rows of 10 : 30, and 10 : 10 : 2 : 2 is refused). With `-sources split` each group X brings out its own source SX on a track of its own in the channel below the row. That needs one row and a well off S, and it is what the generator pair asks for (M1b's source on VSS, M2b's on Rb). An array is one group A on ports D, G and S. Dummies are placed as the units of their row (R0 or MX), so that every unit sees a channel at the row's pitch on each side, and each is strapped in metal1 to the ring side nearer to it; the right-hand dummy's strap runs across its own channel, which is on the same net.
 
 The MiM array is the most nearly square one that holds the units, with a ring of dummy units around it. Units are placed in pairs mirrored through the centre, and a group with an odd count takes the centre unit. All bottom plates lie on one metal3 sheet (BOT). Top plates reach a metal4 track in the channel beside them, the tracks alternate B and A, and the A tracks meet on a trunk on the left and the B tracks on one on the right. A dummy's top plate is tied to BOT, so the dummies add no capacitance. At most two groups are routed. BOT lies over the substrate (26.7 fF from BOT to VSS in mim_12, against 1.45 fF from A), so BOT goes on the low-impedance node, in the MAGAMP the output, and A on the first-stage output.
 
@@ -80,28 +80,35 @@ Pins are on the track grid of their layer (metal1 0.34 um, metal2 0.46 um, metal
 
 ## Own checks
 
-signoff cannot judge five properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves and swaps drain and source freely, so it cannot tell which way a finger or a unit faces, neither DRC nor LVS looks at where a pin sits or on which metal, where a matched device's centroid lies or where the dummies stand, and LVS drops shorted dummies and holds the layout only to a netlist that the same generator wrote, so a dummy of the wrong size passes it. Five checks of our own cover the layout, and the catalogue's calls cover the netlist. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
+signoff cannot judge six properties of these tiles. Extraction does not show a guard ring, LVS flattens the quad and merges its halves and swaps drain and source freely, so it cannot tell which way a finger or a unit faces, neither DRC nor LVS looks at where a pin sits or on which metal, where a matched device's centroid lies or where the dummies stand, and LVS drops shorted dummies and holds the layout only to a netlist that the same generator wrote, so a dummy of the wrong size passes it, and so does a unit of the wrong size or one drawn drain down. Six checks of our own cover the layout, and the catalogue's calls cover the netlist. `make checks` runs them on every catalogue cell, with the checks of each cell named in `tiles/catalogue.tcl`, and `make test` fails when one fails.
 
 | Check | Holds | Cells |
 |---|---|---|
 | ring | every device lies inside a closed tap ring whose net carries exactly one pin, the rail of the devices' bodies: a ptap ring on VSS for nfets, an ntap ring on the well net for pfets (VDD or the tile's own S, never another net), whose channels must also sit in n-well on that net, and a ptap ring on VSS for MiM capacitors and resistors; along every side of the ring, tap contacts at most 0.34 um apart, mcon at most 0.68 um apart and an unbroken metal1 strap | all |
 | orientation | in a quad, in every split-drain finger, the half that a field out of the die favours drains into X and the other into Y, the leaf's DA and DB pins are on X and Y, and the layout places as many split-drain leaves as the netlist; in any other tile, every unit of a row is placed in the same orientation, and the rows follow the row rule below | the three quads, pairs, mirrors, arrays, resistor strings |
 | grid | every pin's centre lies on its layer's track grid (metal1 0.34 um, metal2 0.46 um, metal3 0.68 um, metal4 0.92 um pitch, offset half a pitch from the cell origin), and a pin on any other layer fails; with the catalogue's call, every pin is on the layer that the Tiles table gives for its procedure | all |
-| centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers and the array |
+| centroid | the area-weighted centroids of every two matched groups coincide within 0.005 um in x and in y, and a tile with one group is held against its dummies | all but the ring wrappers |
 | dummies | every row of devices (devices whose boxes overlap in y, in order of their centres in x) begins and ends in a dummy; in a MiM array every column (boxes that overlap in x) does too, as its dummies ring it; every dummy has the width, height and area of channel, top plate or body of each unit beside it in its row or column | pairs, mirrors, resistor strings, MiM arrays |
+| units | every group has the count of units that the catalogue's call asks for, and every unit has the kind, W and L of the call's unit leaf (Leaves table), with L taken along its current | quads, pairs, mirrors, arrays, resistor strings, MiM arrays |
+| units, direction | in a pair, mirror or array, every unit drains into the contact row that faces the channel of its row pair, the upper one in the lowest row and the lower one in the row above, as found from the nets of the diffusions on either side of its channel | pairs, mirrors, arrays |
+| units, pitch | along every row, neighbouring devices, units and dummies alike, stand at one centre spacing, the least of the row, to the nm | pairs, mirrors, arrays, resistor strings, MiM arrays (rows only) |
+| units, dummy turn | every MOS or resistor dummy conducts along the same axis as the unit beside it | pairs, mirrors, arrays, resistor strings |
+| units, spread | in a row of N places, a group of m units leaves less than N/m places from either end of the row to the centre of its nearest unit, and less than 2N/m between the centres of two of its units in turn | pairs, mirrors |
+| units, enclosure | no group's unit centres lie within another group's span while that span reaches past them on both sides in x or in y | MiM arrays |
 
 The row rule of the orientation check is the row writer's: a unit's orientation is the transform of the leaf placement that holds it, the most common orientation of a row stands for the row (its leftmost on a tie) and every other unit of the row fails, and in a tile of transistors the second row is the first row's mirror image in y (R0 below, MX above), so that the two rows share the drain and gate channel between them. Rows of resistors and of MiM units are all placed alike. The MiM array is not judged by it, because mim_unit looks the same turned by 90 degrees.
 
-A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only. An array is one device, and its right-hand dummies are mirrored in x so that their straps reach the ring, which puts the dummies' centroid 0.385 um from the units' in a unit leaf whose channel sits off its middle. The array therefore has no centroid check.
+A ring wrapper holds a single leaf, so it has no two groups and no centroid to match, and its checks are ring and grid only. An array is one device, and its centroid is held against its dummies.
+
+The units check takes its groups from the nets that the catalogue's call names (the Nets rule below), not from the instance names of the generated netlist, and its sizes from the leaf table, so a unit that the generator drew and listed wrongly in both views still fails. Its rules are exact to the nm. A quad has no pitch rule, because each finger holds two channels, and the direction of its fingers is the orientation check's. The pitch of a MiM array is held along its rows only, since the middle channel between its rows holds two tracks when the channels are odd in number. A resistor has no direction, and a MiM plate is square, so neither has a direction or a dummy turn. The spread rule judges pairs and mirrors, and not the quad, whose A fingers take two whole quadrants by design. Every row of the catalogue passes it, and a row whose groups are laid out one after another fails it (2 : 5 drawn A B B B B B A, where the plan gives B A B B B A B).
 
 Each procedure asks for a set of checks, and a catalogue cell whose list lacks one of them fails under the name `catalogue`, so a cell with an empty list fails too, whatever its files hold:
 
 | Procedure | Checks it asks for |
 |---|---|
-| `cue::quad` | ring, orientation, grid, centroid |
-| `cue::abba`, `cue::mirror`, `cue::resistor` | ring, orientation, grid, centroid, dummies |
-| `cue::mim` | ring, grid, centroid, dummies |
-| `cue::array` | ring, orientation, grid, dummies |
+| `cue::quad` | ring, orientation, grid, centroid, units |
+| `cue::abba`, `cue::mirror`, `cue::array`, `cue::resistor` | ring, orientation, grid, centroid, dummies, units |
+| `cue::mim` | ring, grid, centroid, dummies, units |
 | `cue::wrap` | ring, grid |
 
 `make checks` also holds the catalogue to the sign-off's cell list: every catalogue cell must be in `library.cells` (or a `[[cell]]`) of `signoff/tiles.toml`, so that drc, lvs, pex and lef judge it, and every cell that the configuration lists, or names in a spec, a bench or a drc, lvs, pex or lef fault, must be a catalogue cell. `checks/signoff_cells.py` reads the configuration and its includes with Python's tomllib and prints the cells. A file it cannot read fails the check, and so does a fault that names neither a check nor a command, a check that signoff does not have in its own spelling (`DRC:quad_nfet_4` for `drc:quad_nfet_4`), or a drawn check whose colon is followed by no cell.
@@ -153,6 +160,8 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` o
 | short_dummy | nfet_dummy (L = 4 um) at the row ends of the nfet_long family instead of nfet_long_dummy, netlist alike | the dummy check's shape rule on mirror_nfet_long_1_4, since DRC and LVS pass |
 | reversed_unit | one of OP1's tail units in mirror_nfet_2_5 placed MX, drain down, its stubs moved to meet its pads | the orientation check alone |
 | wrap_pin_metal1 | the D pin of ring_nfet_long_unit drawn on metal1 at a metal1 track, with no via to metal2 | the grid check's pin-layer rule alone |
+| half_width_pair | abba_nfet_4's B units drawn and listed as nfet_half_unit (W = 2 um) in their slots (`abba_half_b.patch`) | the units check's size rule, and the centroid check as drawn |
+| turned_leaf_unit | a leaf nfet_unit_turned, nfet_unit with its D and S labels exchanged, for one of OP1's tail units in mirror_nfet_2_5, placed R0 like its row, in layout and netlist | the units check's direction rule alone |
 | quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot, in `signoff run signoff/magamp.toml` at 13df851) |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
@@ -166,12 +175,12 @@ The faults caught by the own checks run `make checks` on the patched copy. Where
 | row_dummies_left, row_missing_dummy, dummy_on_signal, group_gate_swap | the row writer in tiles/matched.tcl and the row netlist in tiles/plan.tcl, used by pairs, mirrors and arrays | `cue::abba`, `cue::mirror`, `cue::array` |
 | catalogue_unlisted | the catalogue, which gains a pair | `cue::abba` |
 | catalogue_no_checks | the catalogue, whose resistor string loses its checks | `cue::resistor` |
-| short_dummy, reversed_unit | the row writer in tiles/matched.tcl (and for short_dummy the row netlist in tiles/plan.tcl) | `cue::abba`, `cue::mirror`, `cue::array` |
+| short_dummy, reversed_unit, half_width_pair, turned_leaf_unit | the row writer in tiles/matched.tcl (and for short_dummy and half_width_pair the row netlist in tiles/plan.tcl; turned_leaf_unit adds a leaf that only its cell uses) | `cue::abba`, `cue::mirror`, `cue::array` |
 | wrap_pin_metal1 | `cue::wrap` | `cue::wrap` |
 
 A patch that reached further than its row says would go unseen in the cells left out, so a new patch of shared code such as `cue::pin` or `cue::ring` is run on every cell unless its row argues otherwise.
 
-The other patches in `tests/faults/` are cases of the own-check suites (`tests/ring.test`, `tests/orientation.test`, `tests/grid.test`, `tests/centroid.test`, `tests/dummies.test`, `tests/catalogue.test`, `tests/inputs.test`), which apply them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call. `unit_flip_x.patch` places one unit of abba_nfet_4's upper row flipped in x (R180 in an MX row), and `rows_alike.patch` places the upper row of array_nfet_12 as its lower row (R0); both must fail the orientation check.
+The other patches in `tests/faults/` are cases of the own-check suites (`tests/ring.test`, `tests/orientation.test`, `tests/grid.test`, `tests/centroid.test`, `tests/dummies.test`, `tests/catalogue.test`, `tests/inputs.test`), which apply them to a copy of `tiles/` and `leaf/` in the same way. Among them, `quad_shift_row.patch` shifts the quad's upper row by one finger, netlist alike, and must fail the centroid check by 6.000 um in x, and `abba_one_row.patch` draws every pair in one row, a dummy at each end, two dummies short of the call. `unit_flip_x.patch` places one unit of abba_nfet_4's upper row flipped in x (R180 in an MX row), and `rows_alike.patch` places the upper row of array_nfet_12 as its lower row (R0); both must fail the orientation check. `tests/units.test` applies six more, each of which must fail a rule of the units check: `pair_b_reversed.patch` (every B unit of the pairs drain down, direction), `row_right_dummy_out.patch` (the right-hand dummy of every row a pitch further out, pitch), `dummy_r90.patch` (the square dummies turned a quarter, dummy turn), `mirror_bunched.patch` (mirror rows built by integer division, spread), `mim_enclosed.patch` (A's MiM pairs dealt first, enclosure) and `mirror_outer_a.patch` (the outer A units of mirror_nfet_4_4 0.34 um further out, pitch).
 
 ## Catalogue
 
