@@ -314,6 +314,8 @@ An earlier run of `.ci/run` at 88cd838, which differs from 78581ac only in how a
 
 Most of the old time went to the own checks, whose Tcl placed every label by testing it against every rect and matched every mcon and strap piece against every piece of the ring. mirror_pfet_20_60 alone took 42 s, and the catalogue's 32 cells about 145 s, which the suites repeated in four catalogue-wide cases and the tiles faults in every `make checks`. The checks now find a label's rects and a cut's ring pieces through a 2 um grid of the rects, and sort a layer by left edge without a Tcl callback. On the flat layouts of all 32 catalogue cells, a script run once against a copy of the checks with the layout and ring code of 2c64804 gave the same nets, labels and devices and the same result of every check, to the character. That script is not kept. mirror_pfet_20_60 is now judged in about 11 s on its own, which is also the time of a whole `make checks` with the cells side by side. The critical path is the tiles sign-off, whose faults wait for one clean run of every distinct fault command before they start.
 
+The units check added about 3 s to `make checks`: three runs of the whole command gave 13.4 to 15.3 s at 3b04969 (164 checks) and 16.6 to 17.8 s at 41a170d (188 checks), one after the other on this machine with the cells side by side, each run after `make tiles`.
+
 ## Known limits
 
 The start-up pull-up pfet_narrow is 0.42/19 rather than 0.42/20. At the ss corner, at 0, 27 and 85 C alike, the kit's bin for a pfet_01v8 of 0.42/20 (pshort_model.41) fails BSIM4's parameter check in ngspice ("Fatal: Pclm = -0.00102272 is not positive"), which stops any simulation, while 0.42/19 simulates at tt, ss and ff at 0, 27 and 85 C.
