@@ -99,11 +99,14 @@ proc hand::theta {celsius} {
     return [expr {$theta * ([kelvin $celsius] / $reference) ** -1.5}]
 }
 
-# Vosm = theta B Iq / gm1, referred to INP: the field's extra current into Y
-# acts as a rise of INP (M1, gate INN, drains into X and M2, gate INP, into Y).
+# Vosm = -theta B Iq / gm1, referred to INP with its sign. The field model
+# draws theta B Iq / 2 out of X and delivers it into Y. The quad's diode side
+# (M3 on X) then carries less, its gate falls, and M4 sinks less from Y, so Y
+# rises. A fall of INP does the same: M2 (gate INP) drains into Y and carries
+# more. Y's rise turns M6 on harder, and OUT falls.
 proc hand::field_offset {theta field iq gm1} {
     positive theta $theta Iq $iq gm1 $gm1
-    return [expr {$theta * $field * $iq / $gm1}]
+    return [expr {-$theta * $field * $iq / $gm1}]
 }
 
 # gm of one pair device at half the quad current, square law, k = mu Cox
@@ -322,8 +325,8 @@ proc hand::pair_gm_at {kit corner celsius current {law ""}} {
     return [expr {$gm * ($current / $reference) ** $law}]
 }
 
-# Field offset per tesla at a temperature, for a quad current that is fixed
-# (FIXED in A) or comes from the generator
+# Field offset per tesla at a temperature, with its sign, for a quad current
+# that is fixed (FIXED in A) or comes from the generator
 proc hand::sensitivity {kit corner celsius {fixed ""} {law ""}} {
     set iq [expr {$fixed ne "" ? $fixed : $design::tail_ratio * [bias $kit $corner $celsius]}]
     return [field_offset [theta $celsius] 1.0 $iq [pair_gm_at $kit $corner $celsius [expr {$iq / 2.0}] $law]]
@@ -362,8 +365,8 @@ proc hand::predictions {kit corners} {
     foreach corner $corners {
         set name [dict get $corner name]
         set nominal [expr {$design::tail_ratio * $design::bias}]
-        set fixed [sweep {{kit name nominal celsius} {hand::sensitivity $kit $name $celsius $nominal}} $kit $name $nominal]
-        set compensated [sweep {{kit name celsius} {hand::sensitivity $kit $name $celsius}} $kit $name]
+        set fixed [sweep {{kit name nominal celsius} {expr {abs([hand::sensitivity $kit $name $celsius $nominal])}}} $kit $name $nominal]
+        set compensated [sweep {{kit name celsius} {expr {abs([hand::sensitivity $kit $name $celsius])}}} $kit $name]
         set current [sweep {{kit name celsius} {hand::bias $kit $name $celsius}} $kit $name]
         set resistor [sweep {{kit name celsius} {hand::rb $kit $name $celsius}} $kit $name]
         lassign [dict get $kit fit $name m1b] - kn_exponent
@@ -592,9 +595,9 @@ proc hand::budget {kit corner {sizes {}}} {
     # supply rejection
     dict set result psrr_1k_db [psrr $gm1 $first $gm6 $gds7 $cc 1e3]
 
-    # drift by the box method over the span
-    dict set result drift_ppm [box [sweep {{kit name celsius} {hand::sensitivity $kit $name $celsius}} $kit $name]]
-    dict set result field_mv_per_t [expr {1e3 * [sensitivity $kit $name $celsius]}]
+    # drift by the box method over the span, on the sensitivity's magnitude
+    dict set result drift_ppm [box [sweep {{kit name celsius} {expr {abs([hand::sensitivity $kit $name $celsius])}}} $kit $name]]
+    dict set result field_in_mv_per_t [expr {1e3 * [sensitivity $kit $name $celsius]}]
     return $result
 }
 
@@ -793,7 +796,7 @@ proc hand::report {kit corners} {
     set names [dict keys $results]
     lappend lines "" "BUDGETS" [row [list Budget Limit {*}$names "Worst margin" Answers]]
     set failures {}
-    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz ugf_mhz field_mv_per_t \
+    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz ugf_mhz field_in_mv_per_t \
             noise_1k_uv psrr_1k_db} {
         set cells [list $name ""]
         foreach corner $names {

@@ -56,22 +56,22 @@ test equation3-ours {our form with kn = mu Cox equals the paper's with K = kn / 
         [close_to [hand::bias_current 9 25e3 3e-4 0.2] [hand::equation3 9 25e3 1.5e-4 0.2]]
 } -result {1 1}
 
-test equation1-field-model {Equation 1 at unity W/L is the field model with C1 Kn = 2 theta, Ids = Iq / 2 and Kp = kp / 2} -body {
+test equation1-field-model {Equation 1 at unity W/L is the field model's magnitude with C1 Kn = 2 theta, Ids = Iq / 2 and Kp = kp / 2} -body {
     set theta 0.03
     set kn 1e-4
     set kp 6e-5
     set iq 10e-6
     set model [hand::field_offset $theta 1 $iq [hand::pair_gm $kp 1 $iq]]
-    close_to [hand::equation1 [expr {2 * $theta / $kn}] $kn 1 [expr {$iq / 2}] [expr {$kp / 2}] 1] $model
+    close_to [hand::equation1 [expr {2 * $theta / $kn}] $kn 1 [expr {$iq / 2}] [expr {$kp / 2}] 1] [expr {-$model}]
 } -result 1
 
 test equation2-from-1 {Equation 2 is Equation 1 with Kn = Kp and C3 = C1 / (2 W/L)} -body {
     close_to [hand::equation2 [expr {3.0 / (2 * 2)}] 1 5e-5 4e-6] [hand::equation1 3 5e-5 1 4e-6 5e-5 2]
 } -result 1
 
-test field-offset-point {Vosm = theta B Iq / gm1 is 6 mV at 0.03 /T, 1 T, 10 uA and 50 uS, and follows the sign of B} -body {
-    list [close_to [hand::field_offset 0.03 1 10e-6 50e-6] 6e-3] \
-        [close_to [hand::field_offset 0.03 -1 10e-6 50e-6] -6e-3]
+test field-offset-point {Vosm = -theta B Iq / gm1 is -6 mV at 0.03 /T, 1 T, 10 uA and 50 uS (a field out of the die acts as a fall of INP), and turns with B} -body {
+    list [close_to [hand::field_offset 0.03 1 10e-6 50e-6] -6e-3] \
+        [close_to [hand::field_offset 0.03 -1 10e-6 50e-6] 6e-3]
 } -result {1 1}
 
 test pair-gm-point {gm1 = sqrt(2 kp W/L Iq / 2) is 44.72 uS at 50 uA/V2, W/L 4 and 10 uA} -body {
@@ -121,10 +121,10 @@ test fixed-bias-kit {with a fixed bias the kit's exponent is -1.5 - (kp exponent
     close_to [lindex $row 2] [expr {-1.5 - $exponent / 2}] 1e-3
 } -result 1
 
-test field-point-output {at tt the output moves by 11 Vosm, within 5 % of the 67.1 mV/T of the first review's run} -body {
+test field-point-output {at tt the output moves by 11 Vosm, negative and within 5 % of the 67.1 mV/T (magnitude) of the first review's run} -body {
     set vosm [hand::sensitivity $kit tt 27]
     set output [expr {11e3 * $vosm}]
-    list [expr {$output > 0}] [expr {abs($output / 67.1 - 1) < 0.05}]
+    list [expr {$output < 0}] [expr {abs(-$output / 67.1 - 1) < 0.05}]
 } -result {1 1}
 
 # GENERATOR
