@@ -1,10 +1,12 @@
 # Hand analysis of the MAGAMP
 
-The MAGAMP turns a field normal to the die into input offset. The field model draws theta(T) B Iq / 2 out of X and delivers it into Y, the mirror copies the loss on X into Y, and the pair sees a current difference of theta B Iq. Referred to the input,
+The MAGAMP turns a field normal to the die into input offset. The field model draws theta(T) B Iq / 2 out of X and delivers it into Y, the mirror copies the loss on X into Y, and the pair sees a current difference of theta B Iq. Referred to INP, as a source in series with it,
 
-    Vosm = theta(T) B Iq / gm1,   theta(T) = 0.03 /T x (T / 300 K)^-1.5
+    Vosm = -theta(T) B Iq / gm1,   theta(T) = 0.03 /T x (T / 300 K)^-1.5
 
-With M1 (gate INN) draining into X and M2 (gate INP) into Y, a field out of the die acts as a rise of INP, so the closed-loop output (gain 10, R1 = 10 kOhm, R2 = 100 kOhm) moves up by 11 Vosm. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
+The sign follows the circuit. The quad's diode side (M3, on X) carries theta B Iq / 2 less, so its gate falls and M4 sinks less from Y, while the source delivers the same amount into Y. Y rises, M6 turns on harder and OUT falls. M2 (gate INP) drains into Y, and a fall of INP makes it carry more into Y, so a field out of the die acts as a fall of INP. The closed-loop output (R1 = 10 kOhm, R2 = 100 kOhm, gain 1 + R2 / R1 = 11) moves by 11 Vosm, down for a positive B. The generator sets Iq = 2 Ibias, and Ibias should rise as 1/kn to cancel the mobility drift of theta and of gm1.
+
+Until commit 3b596ec this analysis carried the opposite sign. It said that the field acts as a rise of INP and gave +68.6 mV/T at the output, while the field bench gives -68.87 mV/T at tt. The sign was wrong in the analysis, not in the bench (the drift figures, which are taken on the magnitude, were not affected).
 
 The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles, except the Sizing, Budgets and Generator as built sections, which are at commit 17b18f1, where the generator was built. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
 
@@ -14,7 +16,7 @@ The amplifier paper's Equations 1 to 3 are coded as printed (`hand::equation1` t
 
 | Paper | Our form | They agree when |
 |---|---|---|
-| Equation 1, Vosm = C1 Kn B sqrt(Ids) / (2 sqrt(Kp) (W/L)m1) | Vosm = theta B Iq / gm1, gm1 = sqrt(2 kp (W/L)1 Iq / 2) | C1 Kn = 2 theta, Ids = Iq / 2, Kp = kp / 2 and W/L = 1 |
+| Equation 1, Vosm = C1 Kn B sqrt(Ids) / (2 sqrt(Kp) (W/L)m1) | \|Vosm\| = theta B Iq / gm1, gm1 = sqrt(2 kp (W/L)1 Iq / 2) | C1 Kn = 2 theta, Ids = Iq / 2, Kp = kp / 2 and W/L = 1 |
 | Equation 2, Vosm = C3 B sqrt(Kn Ids) | the same with Kn = Kp | C3 = C1 / (2 W/L) |
 | Equation 3, Ibias = ((sqrt A - 1) / sqrt A)^2 / (Rb^2 Kn (W/L)) | Ibias = 2 (1 - 1/sqrt A)^2 / (kn (W/L)1b Rb^2) | W/L is that of the narrower device, M1b |
 
@@ -119,7 +121,7 @@ The generator's loop is not modelled here. A transistor-level run in the review 
 | M1b overdrive (mV) | at least 300 | 484 | 566 | 483 | 510 | 534 | 183 mV at ff_cold |
 | start-up branch, running (uA) | at most 0.5 | 0.19 | 0.11 | 0.32 | 0.11 | 0.14 | 0.19 uA at ff_cold |
 
-The table is `make analysis` at the commit that built the generator (Generator as built, below). The field offset is 6.23 mV/T at tt, 68.6 mV/T at the output, and positive for a field out of the die. The first review's run gave 67.1 mV/T at the earlier sizes.
+The table is `make analysis` at the commit that built the generator (Generator as built, below). The field offset referred to INP is -6.23 mV/T at tt, which is -68.6 mV/T at the output, so a field out of the die lowers the output (the sign was corrected at commit 3b596ec, see the top of this note). The first review's run gave 67.1 mV/T at the earlier sizes.
 
 | Budget | Design-review case it answers |
 |---|---|
