@@ -598,6 +598,7 @@ proc hand::budget {kit corner {sizes {}}} {
     # drift by the box method over the span, on the sensitivity's magnitude
     dict set result drift_ppm [box [sweep {{kit name celsius} {expr {abs([hand::sensitivity $kit $name $celsius])}}} $kit $name]]
     dict set result field_in_mv_per_t [expr {1e3 * [sensitivity $kit $name $celsius]}]
+    dict set result field_out_27c_mv_per_t [expr {1e3 * (1 + $r2 / $r1) * [sensitivity $kit $name 27]}]
     return $result
 }
 
@@ -796,7 +797,7 @@ proc hand::report {kit corners} {
     set names [dict keys $results]
     lappend lines "" "BUDGETS" [row [list Budget Limit {*}$names "Worst margin" Answers]]
     set failures {}
-    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz ugf_mhz field_in_mv_per_t \
+    foreach name {ibias_ua vbp_v op1_input_v op1_output_v cc_pf crossing_mhz ugf_mhz field_in_mv_per_t field_out_27c_mv_per_t \
             noise_1k_uv psrr_1k_db} {
         set cells [list $name ""]
         foreach corner $names {

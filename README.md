@@ -162,6 +162,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` o
 | wrap_pin_metal1 | the D pin of ring_nfet_long_unit drawn on metal1 at a metal1 track, with no via to metal2 | the grid check's pin-layer rule alone |
 | half_width_pair | abba_nfet_4's B units drawn and listed as nfet_half_unit (W = 2 um) in their slots (`abba_half_b.patch`) | the units check's size rule, and the centroid check as drawn |
 | turned_leaf_unit | a leaf nfet_unit_turned, nfet_unit with its D and S labels exchanged, for one of OP1's tail units in mirror_nfet_2_5, placed R0 like its row, in layout and netlist | the units check's direction rule alone |
+| fixed_bias (magamp) | magamp_top's VBP on a diode of the 32 pfet units of mirror_pfet_10_10_2_10 fed by a fixed 15.93 uA (3.2 times the generator's 4.977 uA at tt and 27 C) instead of magamp_bias, in the netlist, since a bench must hold magamp_top | spec:drift on the schematic (2768.6 to 2781.7 ppm/C over the corners, against about 2780 in the hand analysis, in `signoff run signoff/magamp.toml` at 8ff6b4f) |
 | quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot, in `signoff run signoff/magamp.toml` at 13df851) |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
@@ -265,6 +266,12 @@ The benches run magamp_top in the closed-loop set-up of the specification (R1 = 
 | benches/loopgain.sp | dc_gain_db, the probe's DC loop gain plus 20 log10(11), and phase_margin_deg, by Middlebrook's voltage and current injection between OUT and R2; also the loop's crossing_hz and the amplifier's unity-gain frequency ugf_hz (the loop gain times 11); an ngspice error when the loop's phase at 1 Hz lies more than 90 degrees from zero | dc_gain, phase_margin |
 | benches/noise.sp | vn_uvrms, the input-referred noise from 1 Hz to 100 kHz, and vn_1k_uvrms from 1 kHz to 100 kHz, with R1 and R2 noiseless (`noisy=0`); the density at 10 Hz, 1 kHz and 100 kHz, and the whole density in noise_density.txt of the run folder | noise |
 | benches/psrr.sp | psrr_1k_db, the output from INP over the output from VDD at 1 kHz, which in the closed loop equals the open-loop ratio Ad / Avdd; also psrr_1hz_db and both closed-loop gains | psrr (stretch) |
+| benches/field.sp | drift_ppm, the box figure (Smax - Smin) / (\|S(27 C)\| x 85 C) of the output's field sensitivity S over 0 to 85 C in steps of 1 C at the corner's process, supply and passives, and field_mv_per_t, S at 27 C with its sign; also S at 0, 55 and 85 C, S referred to INP (over 11) and Iq at 27 C | drift, drift_stretch (stretch) |
+| benches/offset.sp | vos_mv, OUT's departure from VDD / 2 over the closed-loop gain of 11, signed as a source in series with INP, one mismatch sample a run; an ngspice error when 1 mV more on INP moves OUT by less than 10 mV | offset_sigma (40 samples at tt) |
+
+The field bench adds the architecture's field model in the bench only, a behavioural source that draws 0.03 B (T / 300 K)^-1.5 Iq / 2 out of X of the core and delivers it into Y, with Iq read through the 0 V source on VSSQ. One DC sweep of the temperature from 85 down to 0 C runs inside a sweep of B over -0.1 and +0.1 T, so that the offset cancels and every step starts from the last solution. Swept upwards, the first point at ss_hot needed true gmin stepping. The bench runs at `reltol=1e-6`, because the output difference is a small difference of two large values, and the offset bench uses the same tolerances. A field out of the die lowers OUT (-68.87 mV/T at tt), so it acts as a fall of INP.
+
+The field and offset benches are held to a stand-in (tests/cases/benches/field_stub.spice), whose core has X and Y on 1 kOhm each, an amplifier whose input is offset by a multiple of V(Y) - V(X), and a quad current with a chosen temperature law, in `tests/field.test`. The sensitivity at 0, 27, 55 and 85 C and the box figure agree with their closed forms within 0.1 % for a sensitivity falling as T^-1.5 and for one rising as T^1.5, the sign follows the stand-in's, an input offset of 20 mV leaves the sensitivity unchanged, and a core with no field response or no X and Y voids the run. The offset bench reads an offset of +2 mV and one of -3 mV within 1 uV, voids a stand-in with an open-loop gain of 105 and passes one of 115. At tt, the sensitivity of magamp_top is held to the hand analysis's 11 Vosm with the same sign within 5 %.
 
 Each small-signal bench is held once, at tt, against a second simulation of the schematic or a hand integration (`tests/small_signal.test`, part of the suites). The second decks are in tests/cases/benches/, and `tclsh benches/decks.tcl WORK DECK CORNER` runs any of them, or a bench, on the schematic at a locked corner and prints its figures.
 

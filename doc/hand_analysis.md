@@ -246,6 +246,22 @@ The supply rejection is the one figure that differs by more than 20 %. The hand 
 
 At tt, then, the model holds, and the generator's small shortfall in following VDD lifts the rejection by a further 9 dB, which we read as a partial cancellation against gds7 that depends on the corner. At ss_cold the loss lies in the core. In the runs with VBP following VDD exactly, X moves by 7.2 mV per volt of supply at ss_cold against 1.2 mV at tt, so the tail current follows VDD far more there, and M5 sits at its least headroom of any corner (123 mV above Vdsat in `make op`). The hand model has no path through the tail, which it takes as rejected by the quad's mirror. Every corner still meets the stretch row of 60 dB by 28 dB or more.
 
+### Field and offset benches against the hand analysis
+
+The field bench (benches/field.sp) and the offset bench (benches/offset.sp) measure the schematic of magamp_top. The simulated figures are `signoff run signoff/magamp.toml` at commit 8ff6b4f, read from each run's log under build/signoff/magamp/spec/ and, for the fixed bias, under build/signoff/magamp/faults/fixed_bias/. The hand figures are `make analysis` at the same commit. The sensitivity is the closed-loop output's, 11 Vosm in the hand analysis, at 27 C at every corner, whatever the corner's own temperature. The hand drift is the box figure of the swept sensitivity (the Budgets table), and the fixed-bias drift is that of the fixed_kit rows of the predictions, with Iq held at 2 x 5 uA (the fixed_bias fault holds it at 9.85 to 9.92 uA).
+
+| Corner | sensitivity at 27 C (mV/T) | hand | ratio | drift (ppm/C) | hand | ratio | fixed-bias drift (ppm/C) | hand | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -68.87 | -68.56 | 1.005 | 1082.1 | 1115 | 0.970 | 2781.7 | 2778 | 1.001 |
+| ss_hot | -62.73 | -62.33 | 1.006 | 1206.3 | 1168 | 1.033 | 2775.8 | 2780 | 0.998 |
+| ff_cold | -78.16 | -77.20 | 1.012 | 931.1 | 1060 | 0.878 | 2779.5 | 2777 | 1.001 |
+| ss_cold | -80.68 | -80.11 | 1.007 | 927.5 | 1029 | 0.901 | 2775.8 | 2780 | 0.998 |
+| ff_hot | -60.49 | -60.16 | 1.005 | 1271.8 | 1208 | 1.053 | 2768.6 | 2777 | 0.997 |
+
+The sensitivity agrees within 1.3 % at every corner and has the hand analysis's sign. `tests/field.test` holds it at tt within 5 %. The fixed-bias drift agrees within 0.3 %, which confirms the kit's pair exponent (kp as T^-1.19) and the sensitivity law Iq^0.40 at fixed current. The compensated drift departs by up to 12 %. It is lower than predicted at the cold corners and higher at the hot ones, and so spreads more across the corners than the hand analysis has it, with the worst at ff_hot in both. The compensated figure is the small remainder of two opposing laws, the mobility's and the bias current's, so an error of 0.02 in the fitted bias exponent alone moves it by about 5 %. The bias-exponent study (below) compares that law directly. The simulated 1272 ppm/C at ff_hot leaves 15 % to the 1500 ppm/C row, short of the 20 % that we design for.
+
+The offset sigma at tt is 1.708 mV over the row's 40 fixed-seed samples (mean -0.54 mV) against the hand analysis's 1.60 mV, a ratio of 1.07. The 95 % interval of a sigma from 40 samples is 0.82 to 1.28 times the figure (chi-square with 39 degrees of freedom), so 1.40 to 2.19 mV, and the hand figure lies inside it. `signoff sim signoff/magamp.toml offset --corner tt --schematic --samples 300` at commit 8ff6b4f gave 1.510 mV (95 % interval 1.40 to 1.64 mV), which is 0.94 times the hand figure. Note that the 40-sample run sits 13 % above the 300-sample one, within its own interval. The offset without mismatch is -0.19 mV, which is mostly the open-loop gain's share of OUT (0.9 V over about 5000).
+
 ## Unmet sizing target
 
 We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. The review of this analysis simulated the sized generator and amplifier operating points over 0 to 85 C and found 1240 ppm/C at tt as predicted, but 1423 ppm/C at ff_hot and 1365 at ss_hot, which leaves 5 % at ff_hot. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
@@ -272,5 +288,5 @@ Every variant uses 10 source units. A steeper law needs more overdrive in M1b, w
 - The generator's loop gain and the start-up transient are not modelled.
 - OP1's offset, the finite gain of OP1 and mirror errors from Vds differences are left out.
 - The start-up branch is sized for its running current only. Whether it starts the generator is for the startup bench.
-- The studies against the drift and sensitivity predictions (`todo:study:*`) and the field and offset benches are not run yet. Gain, phase margin, noise and supply rejection are held against the schematic above.
+- Gain, phase margin, noise, supply rejection, field sensitivity, drift and offset sigma are held against the schematic above.
 - The supply rejection has no path through the tail current and takes VBP to follow VDD exactly.
