@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles blocks loop op test units checks signoff matching analysis kit clean
+.PHONY: all tiles blocks loop op studies test units checks signoff matching analysis kit clean
 
 all: tiles blocks
 
@@ -25,6 +25,16 @@ loop:
 # the operating point at every corner against the hand analysis's budgets
 op:
 	@tclsh benches/op.tcl build/op
+
+# the three studies against the hand analysis, each with its runs under
+# build/studies/NAME; one that fails does not stop the others
+studies:
+	@status=0; \
+	for study in sensitivity_vs_bias drift_vs_bare_magfet bias_exponent; do \
+		echo "== $$study"; \
+		tclsh studies/$$study/run.tcl || status=1; \
+	done; \
+	exit $$status
 
 units:
 	tclsh tests/all.tcl
