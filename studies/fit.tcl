@@ -155,13 +155,27 @@ proc study::write {path text} {
     return $path
 }
 
-# The field bench with the fixed_bias fault applied, written to PATH
+# The field bench with magamp_top replaced by the fixed_bias fault's circuit,
+# written to PATH: magamp_core alone, its VBP on a diode of the 32 pfet units
+# of mirror_pfet_10_10_2_10 fed by Ifix. The fault itself patches
+# magamp_top's netlist, which a bench run by decks::run cannot take, so the
+# deck carries the same circuit as a subcircuit of its own.
 proc study::fixed_bias {path} {
     variable root
-    file mkdir [file dirname $path]
-    exec patch -s -p1 -o $path [file join $root benches field.sp] \
-        < [file join $root tests faults fixed_bias.patch]
-    return $path
+    set text [pelgrom::slurp [file join $root benches field.sp]]
+    set fixed [join {
+        ".subckt fixed_top VDD VSS VSSQ INP INN OUT"
+        "Xcore VDD VSS VSSQ INP INN OUT VBP magamp_core"
+        "Xdiode VBP VBP VBP VBP VBP VDD VDD mirror_pfet_10_10_2_10"
+        "Ifix VBP VSS 15.93u"
+        ".ends"
+        "Xdut vdd 0 vssq inp inn out fixed_top"
+    } \n]
+    set count [regsub -all -line {^Xdut vdd 0 vssq inp inn out magamp_top[ \t]*$} $text $fixed text]
+    if {$count != 1} {
+        error "study: the field bench holds $count instances of magamp_top as Xdut, not one"
+    }
+    return [write $path $text]
 }
 
 # A deck with its fixed current set by the parameter ifix

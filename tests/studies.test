@@ -163,12 +163,24 @@ test study-control-count {a deck without a control block, or with two, is refuse
         [catch {study::control "t\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n" op} second] $second
 } -result {1 {study: the deck holds 0 .control and 0 .endc lines, not one of each} 1 {study: the deck holds 2 .control and 2 .endc lines, not one of each}}
 
-test study-fixed-bias {the fixed_bias fault applied to the field bench gives one fixed current, then a parameter} -body {
+test study-fixed-bias {the field bench with the fixed_bias fault's circuit gives one fixed current, then a parameter} -body {
     set path [study::fixed_bias [file join $study_scratch fixed_field.sp]]
     set text [pelgrom::slurp $path]
     list [regexp -all -line {^Ifix VBP VSS 15.93u$} $text] [regexp -all -line {^Xdut .* fixed_top$} $text] \
         [regexp -all -line {^Ifix VBP VSS \{ifix\}$} [study::current_parameter $text]]
 } -result {1 1 1}
+
+test study-fixed-bias-no-instance {a field bench without its magamp_top instance is refused} -body {
+    set path [file join $study_scratch no_instance.sp]
+    study::write $path "field\nXother vdd 0 vssq inp inn out magamp_top\n.end\n"
+    set saved $study::root
+    set study::root $study_scratch
+    file mkdir [file join $study_scratch benches]
+    file copy -force $path [file join $study_scratch benches field.sp]
+    set failed [catch {study::fixed_bias [file join $study_scratch out.sp]} message]
+    set study::root $saved
+    list $failed $message
+} -result {1 {study: the field bench holds 0 instances of magamp_top as Xdut, not one}}
 
 test study-current-parameter-missing {a deck without the fixed current is refused} -body {
     study::current_parameter [pelgrom::slurp [file join $root benches field.sp]]

@@ -7,7 +7,7 @@ The paper argues that a fixed bias halves the drift of a bare MAGFET and that a 
 `tclsh studies/drift_vs_bare_magfet/run.tcl` runs three kinds of deck, each in its own folder under build/studies/drift_vs_bare_magfet/.
 
 - Bare field model (bare.sp in this folder). The benches' field source sits between two grounded nets, with a fixed 10 uA through Vq, so only theta(T) varies. There is no amplifier and no model card. The deck has the field bench's sweep (85 down to 0 C in steps of 1 C, inside B at -0.1 and +0.1 T) and its tolerances, and echoes the current into Y per tesla at every degree. The script takes the box of those rows and holds it within 1 ppm/C of the deck's own figure.
-- Fixed bias. The field bench with the fixed_bias fault, so magamp_core alone runs from 15.93 uA into the 32-unit diode, and Iq is about 9.9 uA at every temperature.
+- Fixed bias. The field bench with the fixed_bias fault's circuit in place of magamp_top (`study::fixed_bias` in studies/fit.tcl), so magamp_core alone runs from 15.93 uA into the 32-unit diode, and Iq is about 9.9 uA at every temperature. signoff's run of the fault itself, on the patched netlist of magamp_top, gives the same figures (doc/hand_analysis.md, Field and offset benches against the hand analysis).
 - Compensated. The field bench as it stands.
 
 The last two run at every locked corner through the deck runner of the benches, with the corner's models, supply and passives, and report the bench's drift_ppm. The script exits non-zero when ngspice fails or prints an unreadable figure, or when a figure has the wrong sign.

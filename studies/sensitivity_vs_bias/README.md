@@ -4,7 +4,7 @@ The paper's Equation 1 has the field offset grow as the square root of the bias 
 
 ## Set-up
 
-`tclsh studies/sensitivity_vs_bias/run.tcl` applies the fixed_bias fault to the field bench, so that magamp_core alone is fed from a diode of the 32 pfet units of mirror_pfet_10_10_2_10 and an ideal current Ifix. M5 has 20 of those units, so Iq is 20/32 of Ifix at every temperature. The script turns Ifix into a parameter and runs the bench at the locked tt corner through the deck runner of the benches, as signoff would. The field source, the tolerances and the sweep are the bench's own, and S is the output's change per tesla at 27 C between -0.1 and +0.1 T.
+`tclsh studies/sensitivity_vs_bias/run.tcl` writes the field bench with the fixed_bias fault's circuit in place of magamp_top, so that magamp_core alone is fed from a diode of the 32 pfet units of mirror_pfet_10_10_2_10 and an ideal current Ifix. The fault patches magamp_top's netlist, while the study's deck holds the same circuit as a subcircuit of its own (`study::fixed_bias` in studies/fit.tcl). M5 has 20 of those units, so Iq is 20/32 of Ifix at every temperature. The script turns Ifix into a parameter and runs the bench at the locked tt corner through the deck runner of the benches, as signoff would. The field source, the tolerances and the sweep are the bench's own, and S is the output's change per tesla at 27 C between -0.1 and +0.1 T.
 
 A first control block takes the gm of M1 (the four pfet units on INN) from the operating point at 27 C and then clears its plot, so the bench's sweep runs as it stands. Each point then carries a second calculation, 11 theta(27 C) Iq / gm1, which is the hand analysis's field offset with the simulated gm, referred to the output.
 
