@@ -12,6 +12,7 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
     make loop     # the generator's loop margins on the schematic at every corner
     make op       # the MAGAMP's operating point at every corner against the hand analysis's budgets
+    make studies  # the three studies of the sensitivity and drift laws against the hand analysis (not part of make test)
     make test     # the tcltest suites, the own checks, the hand analysis, the loop margins and operating point, both signoff runs and the matching cross-check; prints signoff/pending and tests/misses
 
 Each step prints a short verdict and keeps the tools' full output in a file under `build/`: Magic's in `build/log/tiles.log`, the test record in `build/tests.log`, the own checks' report in `build/checks/report.txt` (only failures are printed), the hand analysis's tables in `build/analysis/magamp.out`, the operating point of every device in `build/op/report.md`, and signoff's logs in `build/signoff/`. A step that fails prints the name of its log and the end of it.
@@ -298,6 +299,18 @@ The MAGAMP's sizes and its predicted figures come from a hand analysis in Tcl (a
 | analysis/magamp.tcl | Equations 1 to 3, the predicted sensitivity law and drifts, the sizing and the budgets at every corner, with the amplifier's unity-gain frequency, its noise from 1 kHz and its supply rejection at 1 kHz as predictions without a limit |
 
 The sizing recomputes every size from the fit and fails when the design table holds another, and `make analysis` fails when the committed fit differs from a fresh one. After a change to the design table, run `make kit` and then `make analysis`. The predicted drift is 1029 to 1208 ppm/C over the corners, which meets the specification's 1500 ppm/C but misses our own 20 % margin (1200 ppm/C) by 8 ppm/C at ff_hot. The analysis prints that miss on every run. It has no model of the generator's loop, which `make loop` measures on the schematic.
+
+## Studies
+
+Each study is a Tcl script that writes its ngspice decks and runs them on the schematic at the locked corners through the benches' deck runner, with its runs under build/studies/NAME and a short report in its folder. `make studies` runs the three, and is not part of `make test`, since they print laws and gate nothing. Their fits and log readers (studies/fit.tcl) are tested in the suites (`tests/studies.test`): a known power law and box figure, a fit of two points, garbled, doubled or missing figures and ngspice errors, each refused.
+
+| Study | Measures | Result at d9e631f | Prediction |
+|---|---|---|---|
+| studies/sensitivity_vs_bias | exponent of the field sensitivity in Iq at tt and 27 C, the core fed from a fixed current from 3.15 to 20 uA | Iq^0.399 over 5 to 20 uA, Iq^0.332 over 3.15 to 10 uA | Iq^0.396 (paper Iq^0.5) |
+| studies/drift_vs_bare_magfet | box drift of the bare field model, the fixed bias and the compensated amplifier at every corner | 4525.6, 2769 to 2782 and 927 to 1272 ppm/C | 4526, 2777 to 2780 and 1029 to 1208 ppm/C |
+| studies/bias_exponent | exponent of Ibias (half of i(Vq)) in T over 0 to 85 C at every corner | T^1.306 (ff_hot) to T^1.460 (ff_cold), T^1.402 at tt | T^1.314 to T^1.453, T^1.386 at tt |
+
+studies/res_high_unit and studies/split_drain are the earlier studies of the resistor unit and of the split-drain shapes.
 
 ## Test time
 

@@ -8,7 +8,7 @@ The sign follows the circuit. The quad's diode side (M3, on X) carries theta B I
 
 Until commit 3b596ec this analysis carried the opposite sign. It said that the field acts as a rise of INP and gave +68.6 mV/T at the output, while the field bench gives -68.87 mV/T at tt. The sign was wrong in the analysis, not in the bench (the drift figures, which are taken on the magnitude, were not affected).
 
-The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles, except the Sizing, Budgets and Generator as built sections, which are at commit 17b18f1, where the generator was built. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
+The analysis is Tcl in analysis/. `tclsh analysis/kit_fit.tcl` fits the kit's devices at their own operating points and writes analysis/kit.txt, which says that it is generated. `tclsh analysis/magamp.tcl` reads that file, prints the predictions, the sizing and the budgets, and exits non-zero when the file is missing, garbled or fitted at other sizes than analysis/design.tcl, when the sizing gives other sizes than that table, or when a budget misses its limit. `make analysis` (part of `make test`) first refits the kit into build/ and fails when the result differs from the committed file. Every figure below comes from `make analysis` at commit 3caef91, which resized OP1's pair and MB for the tiles, except the Sizing, Budgets and Generator as built sections, which are at commit 17b18f1, where the generator was built, and the Predictions section, which is `tclsh analysis/magamp.tcl` at commit d9e631f. The design variants were run on the code at b0b40d7, with the design table's values overridden in a separate Tcl session and the kit refitted for each. That code lacked the OP1 input-range budget and the gain corrections, neither of which enters the columns shown, and it still had one nfet_unit a side in OP1's pair and one unit in MB.
 
 ## Equations
 
@@ -51,13 +51,13 @@ The pair's gm rises as I^0.604 between 2.5 and 10 uA, where a square-law device 
 | fixed bias, paper's assumption (Kp as T^-1.5) | -0.75 | 2500 | 2322 |
 | fixed bias, kit exponents | -0.902 to -0.903 | 3007 to 3010 | 2777 to 2780 |
 | compensated, paper's assumption (Iq as 1/Kn) | 0 | 0 | 0 |
-| compensated, kit exponents | -0.362 (ss_cold) to -0.426 (ff_hot) | 1207 to 1421 | 1142 to 1343 |
+| compensated, kit exponents | -0.326 (ss_cold) to -0.383 (ff_hot) | 1086 to 1276 | 1029 to 1208 |
 
 | Law | Paper | Kit, tt | Kit, other corners |
 |---|---|---|---|
 | Vosm against Iq | Iq^0.5 | Iq^0.396 | Iq^0.395 to Iq^0.397 |
-| Ibias from Equation 3 with kn and Rb | T^1.5 | T^1.374 | T^1.373 to T^1.376 |
-| Ibias from the generator solve | T^1.5 | T^1.284 | T^1.204 (ff_hot) to T^1.361 (ss_cold) |
+| Ibias from Equation 3 with kn and Rb | T^1.5 | T^1.383 | T^1.382 to T^1.385 |
+| Ibias from the generator solve | T^1.5 | T^1.386 | T^1.314 (ff_hot) to T^1.453 (ss_cold) |
 | Iq needed for zero drift | T^1.5 | T^2.277 | T^2.272 to T^2.283 |
 
 The fixed-bias exponent is exactly half of the bare MAGFET's under the paper's assumption, so a fixed bias halves the slope at 300 K. The box figure of a power law is not linear in the exponent, and the box figures are 2322 against 4526 ppm/C.
@@ -66,7 +66,7 @@ The fixed-bias exponent is exactly half of the bare MAGFET's under the paper's a
 
 - The pair sits between moderate and strong inversion (2 I / gm = 0.208 V at tt), so gm goes as I^0.60 and the sensitivity as Iq^0.40, not as the square root of the bias current.
 - kp falls as T^-1.19, not T^-1.5, so a fixed bias leaves 2778 ppm/C (box) rather than 2322.
-- Because the sensitivity follows only 0.40 of the current's exponent, zero drift needs Iq as T^2.28. The 1/Kn generator gives T^1.20 to T^1.36, because Rb's +496 ppm/C takes 0.33 from the exponent and M2b's body effect takes about another 0.1. The compensated drift is therefore 1142 to 1343 ppm/C, where the paper expects near zero. This is in line with the first review's schematic figure of 1130 to 1200 ppm/C at tt, ss and ff.
+- Because the sensitivity follows only 0.40 of the current's exponent, zero drift needs Iq as T^2.28. The 1/Kn generator gives T^1.31 to T^1.45. Rb's +496 ppm/C takes 0.32 from M1b's kn exponent of 1.71, so Equation 3 gives T^1.38, and the thresholds and M2b's body effect move the law by -0.07 to +0.07 over the corners. The compensated drift is therefore 1029 to 1208 ppm/C, where the paper expects near zero. At the sizes of commit 3caef91, with M1b at 4/18, the generator gave T^1.20 to T^1.36 and the drift was 1142 to 1343 ppm/C. This is in line with the first review's schematic figure of 1130 to 1200 ppm/C at tt, ss and ff.
 - A longer M1b makes the law steeper (kn goes as T^-1.71 at Vov = 0.47 V in 4/18, against T^-1.21 in the quad), which is why M1b is long and driven hard.
 
 ## Sizing
@@ -262,9 +262,28 @@ The sensitivity agrees within 1.3 % at every corner and has the hand analysis's 
 
 The offset sigma at tt is 1.708 mV over the row's 40 fixed-seed samples (mean -0.54 mV) against the hand analysis's 1.60 mV, a ratio of 1.07. The 95 % interval of a sigma from 40 samples is 0.82 to 1.28 times the figure (chi-square with 39 degrees of freedom), so 1.40 to 2.19 mV, and the hand figure lies inside it. `signoff sim signoff/magamp.toml offset --corner tt --schematic --samples 300` at commit 8ff6b4f gave 1.510 mV (95 % interval 1.40 to 1.64 mV), which is 0.94 times the hand figure. Note that the 40-sample run sits 13 % above the 300-sample one, within its own interval. The offset without mismatch is -0.19 mV, which is mostly the open-loop gain's share of OUT (0.9 V over about 5000).
 
+### Studies against the hand analysis
+
+Three studies in studies/ hold the laws behind the drift to simulation. Each has its own report, and every simulated figure below is `make studies` at commit d9e631f, with the hand figures of `tclsh analysis/magamp.tcl` at the same commit. None of them gates CI. Their fits and readers are tested in `tests/studies.test`.
+
+| Figure | Prediction | Paper | Simulated |
+|---|---|---|---|
+| exponent of the field sensitivity in Iq, tt, 27 C, Iq 5 to 20 uA (the kit fit's span) | 0.396 | 0.5 | 0.399 |
+| the same, Iq 3.15 to 10 uA | 0.396 | 0.5 | 0.332 |
+| box drift of the bare field model (ppm/C) | 4526 | | 4525.6 |
+| box drift with a fixed bias, over the corners (ppm/C) | 2777 to 2780 | 2322 | 2769 to 2782 |
+| fixed bias over bare | 0.614 | 0.5 (slope), 0.513 (box) | 0.612 to 0.615 |
+| box drift, compensated, over the corners (ppm/C) | 1029 to 1208 | 0 | 927 to 1272 |
+| exponent of Ibias in T, tt | 1.386 (generator solve), 1.383 (Equation 3) | 1.5 | 1.402 |
+| the same, over the corners | 1.314 (ff_hot) to 1.453 (ss_cold) | 1.5 | 1.306 (ff_hot) to 1.460 (ff_cold) |
+
+- The sensitivity law holds over the span on which the kit fit takes the pair's gm. Below 5 uA the pair leaves strong inversion (2 I / gm is 0.144 V at 3.15 uA), and the exponent falls further from the paper's square root. Below 8/3 uA the loop opens, because M7's 3 Iq cannot carry the feedback network's 8 uA.
+- A fixed bias leaves 0.61 of the bare drift, not half, because the kit's kp falls as T^-1.19 rather than T^-1.5.
+- The generator solve predicts the bias exponent within 0.027 at every corner. At ss_hot and ss_cold, where it agrees within 0.004, the compensated drift still differs by +3 % and -10 %, and we did not separate the cause.
+
 ## Unmet sizing target
 
-We design for 20 % margin to the drift row, which is 1200 ppm/C. The prediction is 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. The binding row of 1500 ppm/C is met at every corner. The review of this analysis simulated the sized generator and amplifier operating points over 0 to 85 C and found 1240 ppm/C at tt as predicted, but 1423 ppm/C at ff_hot and 1365 at ss_hot, which leaves 5 % at ff_hot. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
+We design for 20 % margin to the drift row, which is 1200 ppm/C. At the sizes of commit 3caef91 (M1b at 4/18) the prediction was 1343 ppm/C at ff_hot, 1316 at ss_hot and 1240 at tt, a margin of 10 %. With the generator as built the prediction is 1208 ppm/C at ff_hot (Budgets), 8 ppm/C short of the target, and the field bench gives 1272 ppm/C there, a margin of 15 % (Field and offset benches against the hand analysis). The binding row of 1500 ppm/C is met at every corner. The review of this analysis simulated the generator and amplifier operating points at the earlier sizes over 0 to 85 C and found 1240 ppm/C at tt as predicted, but 1423 ppm/C at ff_hot and 1365 at ss_hot, which leaves 5 % at ff_hot. None of the variants below reaches 1200 ppm/C at every corner while holding the other budgets.
 
 | Pair units | A | M1b W/L | Rb units | Ibias at tt (uA) | Ibias law | Worst drift (ppm/C) | Worst M5 headroom (mV) | Worst OP1 saturation (mV) | Worst noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -10,7 +10,7 @@ The exponent is the least-squares slope of ln I on ln T, with T in kelvin, over 
 
 ## Results
 
-The figures are `make studies` (which runs `tclsh studies/bias_exponent/run.tcl`) at commit fa415fc. The hand figures are the generator_kit and equation3_kit rows of `tclsh analysis/magamp.tcl` at the same commit, and the hand Ibias is its generator solve at the corner's temperature.
+The figures are `make studies` (which runs `tclsh studies/bias_exponent/run.tcl`) at commit d9e631f. The hand figures are the generator_kit and equation3_kit rows of `tclsh analysis/magamp.tcl` at the same commit, and the hand Ibias is its generator solve at the corner's temperature.
 
 | Corner | i(Vq) / 2 at the corner's temperature (uA) | hand Ibias (uA) | Exponent of i(Vq) / 2 | Exponent of M1b's current | Generator solve | Equation 3 | Paper |
 |---|---|---|---|---|---|---|---|
@@ -25,4 +25,4 @@ The figures are `make studies` (which runs `tclsh studies/bias_exponent/run.tcl`
 - i(Vq) / 2 lies 1.2 to 4.9 % under the hand Ibias, most at ss_cold. The operating-point run in the hand analysis (Simulated against the hand analysis) finds 1.5 % at tt and 4.7 % at ss_cold, and M1b's current here at tt is 4.977 uA, its figure at tt.
 - Every corner stays below the paper's T^1.5 and far below the T^2.28 that zero drift needs.
 
-The generator figures in the Predictions table of the hand analysis (T^1.284 at tt, T^1.204 to T^1.361 over the corners, and T^1.374 from Equation 3) predate the generator as built at 19 um. The printout of the analysis gives the figures above, and the schematic figure of T^1.40 at tt in the architecture (Bias generator) is in line with this study.
+The Predictions table of the hand analysis gave T^1.284 at tt, T^1.204 to T^1.361 over the corners and T^1.374 from Equation 3 until it was brought up to the generator as built at 19 um, alongside this study. The schematic figure of T^1.40 at tt in the architecture (Bias generator) is in line with this study.

@@ -7,14 +7,14 @@ The paper argues that a fixed bias halves the drift of a bare MAGFET and that a 
 `tclsh studies/drift_vs_bare_magfet/run.tcl` runs three kinds of deck, each in its own folder under build/studies/drift_vs_bare_magfet/.
 
 - Bare field model (bare.sp in this folder). The benches' field source sits between two grounded nets, with a fixed 10 uA through Vq, so only theta(T) varies. There is no amplifier and no model card. The deck has the field bench's sweep (85 down to 0 C in steps of 1 C, inside B at -0.1 and +0.1 T) and its tolerances, and echoes the current into Y per tesla at every degree. The script takes the box of those rows and holds it within 1 ppm/C of the deck's own figure.
-- Fixed bias. The field bench with the fixed_bias fault's circuit in place of magamp_top (`study::fixed_bias` in studies/fit.tcl), so magamp_core alone runs from 15.93 uA into the 32-unit diode, and Iq is about 9.9 uA at every temperature. signoff's run of the fault itself, on the patched netlist of magamp_top, gives the same figures (doc/hand_analysis.md, Field and offset benches against the hand analysis).
+- Fixed bias. The field bench with the fixed_bias fault's circuit in place of magamp_top (`study::fixed_bias` in studies/fit.tcl), so magamp_core alone runs from 15.93 uA into the 32-unit diode, and Iq is about 9.9 uA at every temperature. signoff's run of the fault itself, on the patched netlist of magamp_top, gives the same figures (the hand analysis, Field and offset benches against the hand analysis).
 - Compensated. The field bench as it stands.
 
 The last two run at every locked corner through the deck runner of the benches, with the corner's models, supply and passives, and report the bench's drift_ppm. The script exits non-zero when ngspice fails or prints an unreadable figure, or when a figure has the wrong sign.
 
 ## Results
 
-The figures are `make studies` (which runs `tclsh studies/drift_vs_bare_magfet/run.tcl`) at commit fa415fc. The hand figures are the box column of `tclsh analysis/magamp.tcl` at the same commit.
+The figures are `make studies` (which runs `tclsh studies/drift_vs_bare_magfet/run.tcl`) at commit d9e631f. The hand figures are the box column of `tclsh analysis/magamp.tcl` at the same commit.
 
 | Case | Corner | Box, 0 to 85 C (ppm/C) | Hand analysis (ppm/C) | Over the bare model |
 |---|---|---|---|---|
@@ -44,4 +44,4 @@ The figures are `make studies` (which runs `tclsh studies/drift_vs_bare_magfet/r
 - The compensated amplifier spreads more widely than predicted, 927 to 1272 ppm/C against 1029 to 1208 ppm/C. It comes out 33 ppm/C better than predicted at tt, 102 and 128 ppm/C better at the cold corners, and 38 and 64 ppm/C worse at the hot ones. The generator's exponent, which the bias_exponent study measures, departs from its prediction in the same direction at tt, ff_cold and ff_hot. At ss_hot and ss_cold it lies within 0.004 of the prediction, so there the difference must come from elsewhere, and we did not separate it.
 - The worst corner is ff_hot in both. Its 1272 ppm/C meets the 1500 ppm/C row with 15 % margin and misses the 1200 ppm/C that we design for.
 
-The hand figures for the compensated case are those that `tclsh analysis/magamp.tcl` prints today, which equal the drift row of the Budgets table in the hand analysis. The Predictions table of that document still gives 1142 to 1343 ppm/C, from the analysis before the generator was built at 19 um.
+The hand figures for the compensated case equal the drift row of the Budgets table in the hand analysis. Its Predictions table gave 1142 to 1343 ppm/C until it was brought up to the generator as built at 19 um, alongside this study.

@@ -14,7 +14,7 @@ The script exits non-zero when ngspice fails or prints an unreadable figure, whe
 
 ## Results
 
-The figures are `make studies` (which runs `tclsh studies/sensitivity_vs_bias/run.tcl`) at commit fa415fc.
+The figures are `make studies` (which runs `tclsh studies/sensitivity_vs_bias/run.tcl`) at commit d9e631f.
 
 | Iq set (uA) | Ifix (uA) | Iq (uA) | S (mV/T) | gm1 (uS) | 11 theta Iq / gm1 (mV/T) | ratio | fixed-bias drift (ppm/C) |
 |---|---|---|---|---|---|---|---|
