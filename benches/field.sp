@@ -22,8 +22,7 @@ Bfield xdut.xcore.x xdut.xcore.y I = 0.03 * v(b) * pow((temper + 273.15) / 300, 
 
 * The output difference is a small difference of two large values: at the
 * default tolerances one point came out 22 % low. At +-0.1 T the figures
-* agree with those at +-10 mT within 2 ppm, and every point converges
-* without true gmin stepping (at +-10 mT one at ss_cold needed it).
+* agreed with those at +-10 mT within 2 ppm at ff_cold and ss_cold.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control

@@ -258,7 +258,7 @@ The field bench (benches/field.sp) and the offset bench (benches/offset.sp) meas
 | ss_cold | -80.68 | -80.11 | 1.007 | 927.5 | 1029 | 0.901 | 2775.8 | 2780 | 0.998 |
 | ff_hot | -60.49 | -60.16 | 1.005 | 1271.8 | 1208 | 1.053 | 2768.6 | 2777 | 0.997 |
 
-The sensitivity agrees within 1.3 % at every corner and has the hand analysis's sign. `tests/field.test` holds it at tt within 5 %. The fixed-bias drift agrees within 0.3 %, which confirms the kit's pair exponent (kp as T^-1.19) and the sensitivity law Iq^0.40 at fixed current. The compensated drift departs by up to 12 %. It is lower than predicted at the cold corners and higher at the hot ones, and so spreads more across the corners than the hand analysis has it, with the worst at ff_hot in both. The compensated figure is the small remainder of two opposing laws, the mobility's and the bias current's, so an error of 0.02 in the fitted bias exponent alone moves it by about 5 %. The bias-exponent study (below) compares that law directly. The simulated 1272 ppm/C at ff_hot leaves 15 % to the 1500 ppm/C row, short of the 20 % that we design for.
+The sensitivity agrees within 1.3 % at every corner and has the hand analysis's sign. `tests/field.test` holds it at tt within 5 %. The fixed-bias drift agrees within 0.3 %, which confirms the pair's fitted temperature law (kp as T^-1.19, so gm1 at a fixed current as T^-0.60). The compensated drift departs by up to 12 %. It is lower than predicted at the cold corners and higher at the hot ones, and so spreads more across the corners than the hand analysis has it, with the worst at ff_hot in both. The compensated figure is the small remainder of two opposing laws, the mobility's and the bias current's, so an error of 0.02 in the fitted bias exponent alone moves it by about 5 %. The bias-exponent study (below) compares that law directly. The simulated 1272 ppm/C at ff_hot leaves 15 % to the 1500 ppm/C row, short of the 20 % that we design for.
 
 The offset sigma at tt is 1.708 mV over the row's 40 fixed-seed samples (mean -0.54 mV) against the hand analysis's 1.60 mV, a ratio of 1.07. The 95 % interval of a sigma from 40 samples is 0.82 to 1.28 times the figure (chi-square with 39 degrees of freedom), so 1.40 to 2.19 mV, and the hand figure lies inside it. `signoff sim signoff/magamp.toml offset --corner tt --schematic --samples 300` at commit 8ff6b4f gave 1.510 mV (95 % interval 1.40 to 1.64 mV), which is 0.94 times the hand figure. Note that the 40-sample run sits 13 % above the 300-sample one, within its own interval. The offset without mismatch is -0.19 mV, which is mostly the open-loop gain's share of OUT (0.9 V over about 5000).
 
