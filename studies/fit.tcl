@@ -60,22 +60,19 @@ proc study::temperature_law {celsius values} {
 
 # BOX METHOD
 
-# (max - min) / (value at 27 C x span of the temperatures), in ppm/C
+# (max - min) / (value at 27 C x 85 C), in ppm/C, by the hand analysis's box
+# method, after the checks of a fit's points; the temperatures must span
+# exactly the hand analysis's 0 to 85 C
 proc study::box {celsius values} {
     points $celsius $values
-    set middle ""
-    foreach t $celsius value $values {
-        if {$t == 27} {
-            set middle $value
-        }
-    }
-    if {$middle eq ""} {
+    if {![llength [lsearch -all -real $celsius 27]]} {
         error "study: the box method needs a point at 27 C, got {$celsius}"
     }
-    set sorted [lsort -real $values]
     set temperatures [lsort -real $celsius]
-    return [expr {1e6 * ([lindex $sorted end] - [lindex $sorted 0]) \
-        / ($middle * ([lindex $temperatures end] - [lindex $temperatures 0]))}]
+    if {[lindex $temperatures 0] != [lindex $hand::span 0] || [lindex $temperatures end] != [lindex $hand::span 1]} {
+        error "study: the box method spans $hand::span C, got [lindex $temperatures 0] to [lindex $temperatures end] C"
+    }
+    return [hand::box [lmap t $celsius value $values {list $t $value}]]
 }
 
 # NGSPICE OUTPUT

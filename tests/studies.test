@@ -87,6 +87,10 @@ test study-box-no-room-temperature {a box without a point at 27 C is refused} -b
     study::box {0 55 85} {1.0 1.1 1.2}
 } -returnCodes error -result {study: the box method needs a point at 27 C, got {0 55 85}}
 
+test study-box-other-span {a box over other temperatures than 0 to 85 C is refused} -body {
+    study::box {0 27 55} {1.0 1.1 1.2}
+} -returnCodes error -result {study: the box method spans 0 85 C, got 0 to 55 C}
+
 # FIGURES
 
 test study-figures {the field bench's log at tt gives its figures with their signs} -body {
