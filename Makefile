@@ -1,8 +1,8 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tiles blocks loop op studies test units checks signoff matching analysis kit clean
+.PHONY: all tiles blocks layout loop op studies test units checks signoff matching analysis kit clean
 
-all: tiles blocks
+all: tiles blocks layout
 
 # every tile layout, netlist, LEF and GDS from source; Magic's full output
 # goes to build/log/tiles.log
@@ -17,6 +17,18 @@ tiles:
 blocks:
 	@tclsh design/tiles.tcl build/spice/magamp_tiles.spice design/magamp_bias.spice \
 		design/magamp_core.spice design/magamp_top.spice
+
+# block layouts from the built tiles, with their LEF and GDS, and each block's
+# LVS netlist: its schematic after the tile subcircuits that it instances
+LAYOUTS = magamp_core
+
+layout:
+	@CUE_BLOCKS="$(LAYOUTS)" $(MAGIC) layout/build.tcl < /dev/null > build/log/layout.log 2>&1 || \
+		{ echo "layout: magic failed; the end of build/log/layout.log:"; tail -n 20 build/log/layout.log; exit 1; }
+	@for block in $(LAYOUTS); do \
+		tclsh design/tiles.tcl -blocks build/spice/$$block.spice design/$$block.spice || exit 1; \
+	done
+	@echo "layout: $(LAYOUTS); Magic's output in build/log/layout.log"
 
 # the generator's loop margins on the schematic at every corner
 loop:
