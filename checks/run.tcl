@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] dummies.tcl]
 source [file join [file dirname [file normalize [info script]]] units.tcl]
 source [file join [file dirname [file normalize [info script]]] catalogue.tcl]
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+source [file join [file dirname [file normalize [info script]]] block.tcl]
 
 namespace eval check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -221,6 +222,9 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
             centroid    { set command [list centroid $flat $parsed] }
             dummies     { set command [list dummies $flat $parsed] }
             units       { set command [list units $flat $parsed $call] }
+            rails       { set command [list rails $flat $parsed $uses] }
+            quad        { set command [list quad_fingers $flat $parsed $uses] }
+            mim         { set command [list mim_clear $flat $parsed $uses [own_rects $layout]] }
             default     { set command [list error "no check named $name"] }
         }
         if {[catch $command failures]} {

@@ -67,14 +67,15 @@ cue::elbow Y_cc [list $x_y $y_cc metal4] [list $x_y_cc $y_cc_top] metal3 metal4
 cue::wire Y_cc metal4 [list $x_y_cc $y_cc_top] xcc.A
 
 # TAIL
-lassign [cue::end_point xsources.DA] - x_mirror_pin
-cue::elbow TAIL xsources.DA [list [expr {$x_mirror_pin - 1000}] $y_tail] metal3 metal4
-cue::wire TAIL metal3 [list [expr {$x_mirror_pin - 1000}] $y_tail metal4] [list $x_tail $y_tail]
+cue::elbow TAIL xsources.DA [list 340 $y_tail] metal3 metal4
+cue::wire TAIL metal3 [list 340 $y_tail metal4] [list $x_tail $y_tail]
 cue::elbow TAIL xpair.S [list $x_tail $y_tail metal3] metal3 metal4
 
-# OUT
-cue::elbow OUT xsources.DB [list 340 $y_out] metal3 metal4
-cue::wire OUT metal3 [list 340 $y_out metal4] [list $x_out_cc $y_out]
+# OUT, its pin on the left edge beyond the turn down
+lassign [cue::end_point xsources.DB] - - y_db
+cue::wire OUT metal3 xsources.DB [list 340 $y_db]
+cue::wire OUT metal4 [list 1380 $y_db metal3] [list 1380 $y_out metal3]
+cue::wire OUT metal3 [list 1380 $y_out] [list $x_out_cc $y_out]
 cue::elbow OUT xm6.D [list $x_out $y_out metal3] metal3 metal4
 cue::elbow OUT [list $x_out_cc $y_out metal3] xcc.BOT metal3 metal4 v
 
@@ -93,7 +94,7 @@ cue::wire VBP metal3 xsources.G [list 340 $y_vbp]
 # VSS
 lassign [cue::end_point xm6.VSS] - x_m6_ring
 lassign [cue::end_point xcc.VSS] - x_cc_ring y_rail
-cue::elbow VSS xm6.S [list [expr {$m6_right + 340}] $y_rail metal1] metal3 metal3
+cue::elbow VSS xm6.S [list [expr {$m6_right + 340}] [expr {$y_rail + 80}] metal1] metal3 metal3
 cue::wire VSS metal1 xm6.VSS [list $x_m6_ring $y_rail]
 cue::strap VSS metal1 [list $x_m6_ring $y_rail] xcc.VSS 300
 
@@ -110,7 +111,7 @@ cue::block_pin VSS metal1 [list [cue::grid_nearest metal1 $axis] $y_rail]
 cue::block_pin VSSQ metal3 [list $x_vssq 340]
 cue::block_pin INP metal4 [list $x_inp $y_top]
 cue::block_pin INN metal4 [list $x_inn $y_top]
-cue::block_pin OUT metal3 [list 340 [lindex [cue::end_point xsources.DB] 2]]
+cue::block_pin OUT metal3 [list 340 $y_db]
 cue::block_pin VBP metal3 [list 340 $y_vbp]
 
 # inner nets that benches reach by name
