@@ -51,10 +51,11 @@ studies:
 units:
 	tclsh tests/all.tcl
 
-# own layout checks on every catalogue cell in build/, or on the cells that
-# the procedures in PROCEDURES draw (make checks PROCEDURES=cue::quad)
+# own layout checks on every catalogue cell and block in build/, on the cells
+# that the procedures in PROCEDURES draw (make checks PROCEDURES=cue::quad), or
+# on the blocks in BLOCKS alone (make checks BLOCKS=magamp_core)
 checks:
-	@tclsh checks/run.tcl $(if $(PROCEDURES),-procedures "$(PROCEDURES)")
+	@tclsh checks/run.tcl $(if $(BLOCKS),-catalogue 0 -blocks "$(BLOCKS)",$(if $(PROCEDURES),-procedures "$(PROCEDURES)",-blocks "$(LAYOUTS)"))
 
 signoff:
 	@status=0; \

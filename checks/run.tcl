@@ -385,18 +385,58 @@ proc check::judge_catalogue {file build leaves config {procedures ""}} {
     return [list $failed $total]
 }
 
+# BLOCKS
+# Each block's layout and LVS netlist from build/, its tiles read from build/mag,
+# judged by the block checks side by side. Writes build/checks/blocks.txt and
+# prints its failures; returns {failed total}.
+
+namespace eval check {
+    variable block_checks {grid rails quad mim}
+}
+
+proc check::judge_blocks {build leaves blocks} {
+    variable block_checks
+    if {[llength $blocks] == 0} {
+        error "no block named"
+    }
+    set jobs {}
+    foreach block $blocks {
+        lappend jobs [list [file join $build mag $block.mag] [file join $build spice $block.spice] \
+            [list {*}$leaves [file join $build mag]] [file join $build checks $block] $block_checks ""]
+    }
+    set failed 0
+    set total 0
+    set lines {}
+    foreach block $blocks results [judge_all $jobs] {
+        lassign [report_lines $block $results] more count
+        lappend lines {*}$more
+        incr failed $count
+        incr total [expr {[llength $results] / 2}]
+    }
+    file mkdir [file join $build checks]
+    set handle [open [file join $build checks blocks.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
+    foreach line $lines {
+        if {[string match FAIL* $line]} {
+            puts $line
+        }
+    }
+    return [list $failed $total]
+}
+
 # COMMAND LINE
 # With no layout, the catalogue's cells from build/, every one or those that
-# the procedures given draw; otherwise one layout, whose results go to a file
-# as a Tcl list when -results names one:
-#   tclsh checks/run.tcl ?-procedures {cue::quad ...}?
+# the procedures given draw, and the blocks given; otherwise one layout, whose
+# results go to a file as a Tcl list when -results names one:
+#   tclsh checks/run.tcl ?-procedures {cue::quad ...}? ?-blocks {magamp_core ...}? ?-catalogue 0?
 #   tclsh checks/run.tcl -layout F.mag -netlist F.spice -leaves DIR -work DIR ?-call CALL? ?-results FILE? CHECK ...
 
 proc check::main {arguments} {
     variable root
     set build [file join $root build]
     set options [dict create -layout "" -netlist "" -leaves [file join $root leaf] -work [file join $build checks one] \
-        -call "" -results "" -procedures ""]
+        -call "" -results "" -procedures "" -blocks "" -catalogue 1]
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         if {![dict exists $options $option]} {
@@ -408,10 +448,24 @@ proc check::main {arguments} {
         if {[llength $arguments] > 0} {
             error "checks are named only with -layout"
         }
-        lassign [judge_catalogue [file join $root tiles catalogue.tcl] $build [file join $root leaf] \
-            [file join $root signoff tiles.toml] [dict get $options -procedures]] failed total
-        set which [expr {[dict get $options -procedures] eq "" ? "" : " (layouts of [join [dict get $options -procedures] {, }] only)"}]
-        puts "checks: $failed of $total failed$which; report in build/checks/report.txt"
+        if {[dict get $options -catalogue] ni {0 1}} {
+            error "-catalogue takes 0 or 1"
+        }
+        if {![dict get $options -catalogue] && [dict get $options -blocks] eq ""} {
+            error "nothing to judge: no catalogue and no block"
+        }
+        set failed 0
+        if {[dict get $options -catalogue]} {
+            lassign [judge_catalogue [file join $root tiles catalogue.tcl] $build [file join $root leaf] \
+                [file join $root signoff tiles.toml] [dict get $options -procedures]] failed total
+            set which [expr {[dict get $options -procedures] eq "" ? "" : " (layouts of [join [dict get $options -procedures] {, }] only)"}]
+            puts "checks: $failed of $total failed$which; report in build/checks/report.txt"
+        }
+        if {[dict get $options -blocks] ne ""} {
+            lassign [judge_blocks $build [list [file join $root leaf]] [dict get $options -blocks]] block_failed total
+            puts "checks: $block_failed of $total failed on the blocks [join [dict get $options -blocks] {, }]; report in build/checks/blocks.txt"
+            incr failed $block_failed
+        }
         return $failed
     }
     if {[llength $arguments] == 0} {
