@@ -397,3 +397,66 @@ proc check::own_rects {path} {
     }
     return $rects
 }
+
+# MATCHED PAIR
+# The block's own wiring on the nets of a matched pair (X and Y of the input
+# stage) crosses no device, so that neither couples into the devices of the
+# other. Each own rect takes the net of the flat rect of its type that it
+# overlaps. The layout script holds the pair's layers and lengths.
+
+namespace eval check {
+    variable pair_nets {X Y}
+}
+
+proc check::pair_clear {layout netlist own} {
+    variable pair_nets
+    variable conductors
+    confirm $layout $netlist
+    set names [block_names $layout $netlist]
+    set rects [dict get $layout rects]
+    set spatial [spatial_index [lmap rect $rects {lrange $rect 1 4}]]
+    set nets [dict get $layout nets]
+    set conducting {}
+    dict for {group types} $conductors {
+        lappend conducting {*}$types
+    }
+
+    set wiring [dict create]
+    foreach rect $own {
+        set type [lindex $rect 0]
+        if {$type ni $conducting} {
+            continue
+        }
+        set box [lrange $rect 1 4]
+        set found {}
+        foreach index [near $spatial $box] {
+            if {[lindex $rects $index 0] eq $type && [shares_area $box [lrange [lindex $rects $index] 1 4]]} {
+                lappend found {*}[names_of $names [dict get $nets $index]]
+            }
+        }
+        foreach net [lsort -unique $found] {
+            if {$net in $pair_nets} {
+                dict lappend wiring $net $rect
+            }
+        }
+    }
+    foreach net $pair_nets {
+        if {![dict exists $wiring $net]} {
+            error "layout: the block draws no wiring of its own on $net"
+        }
+    }
+
+    set failures {}
+    dict for {net list} $wiring {
+        foreach rect $list {
+            lassign $rect type x0 y0 x1 y1
+            foreach device [dict get $layout devices] {
+                if {[shares_area [list $x0 $y0 $x1 $y1] [dict get $device box]]} {
+                    lassign [centre [dict get $device box]] dx dy
+                    lappend failures "$type of $net at ([um $x0], [um $y0]) to ([um $x1], [um $y1]) um crosses the [dict get $device kind] at ([um $dx], [um $dy]) um"
+                }
+            }
+        }
+    }
+    return $failures
+}

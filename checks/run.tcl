@@ -225,6 +225,7 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
             rails       { set command [list rails $flat $parsed $uses] }
             quad        { set command [list quad_fingers $flat $parsed $uses] }
             mim         { set command [list mim_clear $flat $parsed $uses [own_rects $layout]] }
+            pair        { set command [list pair_clear $flat $parsed [own_rects $layout]] }
             default     { set command [list error "no check named $name"] }
         }
         if {[catch $command failures]} {
@@ -391,7 +392,7 @@ proc check::judge_catalogue {file build leaves config {procedures ""}} {
 # prints its failures; returns {failed total}.
 
 namespace eval check {
-    variable block_checks {grid rails quad mim}
+    variable block_checks {grid rails quad mim pair}
 }
 
 proc check::judge_blocks {build leaves blocks} {

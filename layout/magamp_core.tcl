@@ -57,7 +57,8 @@ cue::elbow X xpair.DA [list $x_x $y_quad_x] metal3 metal4
 cue::wire X metal3 [list $x_x $y_quad_x metal4] xquad.X
 cue::elbow Y xpair.DB [list $x_y $y_quad_y] metal3 metal4
 cue::wire Y metal3 [list $x_y $y_quad_y metal4] xquad.Y
-cue::matched X Y 0.05
+lassign [cue::matched X Y 0.05] length_x length_y mismatch
+puts [format "magamp_core: X %.3f um, Y %.3f um, %.1f %% apart" [expr {$length_x / 1000.0}] [expr {$length_y / 1000.0}] [expr {100 * $mismatch}]]
 
 # quad gate on X, M6 gate and Cc on Y
 cue::wire X_gate metal3 [list $x_x $y_quad_g metal4] xquad.G

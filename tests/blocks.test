@@ -60,11 +60,10 @@ test block-layout-as-placed {magamp_core places the quad at 114.42 um without a 
     regexp {use quad_nfet_4  xquad\ntimestamp \d+\ntransform 1 0 11442 0 1 0\n} [read_text [file join $build mag magamp_core.mag]]
 } -result 1
 
-test block-passes {the built block passes grid, rails, quad and mim} -body {
-    set results [check::judge [file join $build mag magamp_core.mag] [file join $build spice magamp_core.spice] \
-        $leaves [file join $scratch judge] {grid rails quad mim}]
-    set results
-} -result {grid {} rails {} quad {} mim {}}
+test block-passes {the built block passes grid, rails, quad, mim and pair} -body {
+    check::judge [file join $build mag magamp_core.mag] [file join $build spice magamp_core.spice] \
+        $leaves [file join $scratch judge] {grid rails quad mim pair}
+} -result {grid {} rails {} quad {} mim {} pair {}}
 
 # QUAD ORIENTATION
 
@@ -228,6 +227,48 @@ test own-rects-empty {a cell that draws nothing of its own is refused} -body {
     write_text $mag "magic\ntech sky130A\nuse quad_nfet_4 xquad\ntransform 1 0 0 0 1 0\nbox 0 0 1578 1850\n<< labels >>\n<< end >>\n"
     check::own_rects $mag
 } -returnCodes error -match glob -result {*draws nothing of its own}
+
+# MATCHED PAIR
+# A metal4 rect added to the block's own paint from X's vertical (0.3 um wide,
+# centred at 103.42 um) to the right, over the pair
+
+proc first_pair_device {y} {
+    lassign [block] flat uses netlist
+    set best ""
+    foreach device [dict get $flat devices] {
+        lassign [dict get $device box] x0 y0 x1 y1
+        if {$x0 > 103570 && $x0 < 141260 && $y0 < $y && $y1 > $y + 300 && ($best eq "" || $x0 < $best)} {
+            set best $x0
+        }
+    }
+    return $best
+}
+
+proc with_metal4 {name x0 y0 x1 y1} {
+    global build scratch
+    set mag [file join $scratch $name.mag]
+    set units [lmap value [list $x0 $y0 $x1 $y1] {expr {$value / 10}}]
+    write_text $mag [replaced [file join $build mag magamp_core.mag] "<< metal4 >>\n" "<< metal4 >>\nrect [join $units]\n"]
+    return [check::own_rects $mag]
+}
+
+test pair-to-device {X wiring that ends on the edge of the pair's first device passes} -body {
+    lassign [block] flat uses netlist
+    set edge [first_pair_device 25000]
+    check::pair_clear $flat $netlist [with_metal4 to_device 103300 25000 $edge 25300]
+} -result {}
+
+test pair-over-device {X wiring that reaches 10 nm over the pair's first device fails} -body {
+    lassign [block] flat uses netlist
+    set edge [first_pair_device 25000]
+    set failures [check::pair_clear $flat $netlist [with_metal4 over_device 103300 25000 [expr {$edge + 10}] 25300]]
+    list [llength $failures] [string match "metal4 of X at (103.300, 25.000) to * um crosses the pfet at *" [lindex $failures 0]]
+} -result {1 1}
+
+test pair-no-wiring {a block with no wiring of its own on X and Y cannot be judged} -body {
+    lassign [block] flat uses netlist
+    check::pair_clear $flat $netlist {}
+} -returnCodes error -result {layout: the block draws no wiring of its own on X}
 
 # INPUTS
 
