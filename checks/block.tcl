@@ -145,7 +145,7 @@ proc check::rails {layout netlist uses} {
             lappend failures "$where: its rings are on {[join $found {, }]}, not on $rail"
         }
         if {[dict get $device kind] eq "pfet"} {
-            set wells [block_wells $layout $names [dict get $device box]]
+            set wells [well_names $layout [dict get $device box] [list names_of $names]]
             if {$wells eq "none"} {
                 lappend failures "$where is not covered by n-well"
             } elseif {$wells ne [list $rail]} {
@@ -154,30 +154,6 @@ proc check::rails {layout netlist uses} {
         }
     }
     return $failures
-}
-
-# Names on the n-well under a box, or "none" when the well leaves part of it bare
-proc check::block_wells {layout names box} {
-    lassign $box x0 y0 x1 y1
-    set covered 0
-    set found {}
-    set index 0
-    foreach rect [dict get $layout rects] {
-        lassign $rect type rx0 ry0 rx1 ry1
-        if {$type eq "nwell"} {
-            set dx [expr {min($x1, $rx1) - max($x0, $rx0)}]
-            set dy [expr {min($y1, $ry1) - max($y0, $ry0)}]
-            if {$dx > 0 && $dy > 0} {
-                incr covered [expr {$dx * $dy}]
-                lappend found {*}[names_of $names [dict get $layout nets $index]]
-            }
-        }
-        incr index
-    }
-    if {$covered < ($x1 - $x0) * ($y1 - $y0)} {
-        return none
-    }
-    return [lsort -unique $found]
 }
 
 # QUAD ORIENTATION
@@ -279,22 +255,11 @@ proc check::quad_fingers {layout netlist uses} {
         }
 
         dict for {piece pair} $fingers {
-            lassign $pair first second
-            lassign [centre [dict get $first box]] x0 y0
-            lassign [centre [dict get $second box]] x1 y1
-            set where "$instance ([orientation_name $transform]): finger at ([um [expr {($x0 + $x1) / 2}]], [um [expr {($y0 + $y1) / 2}]]) um"
-            if {[dict get $first source] ne [dict get $second source]} {
-                lappend failures "$where: its halves carry current in different directions"
+            lassign [favoured $pair $kind] pair where problem
+            set where "$instance ([orientation_name $transform]): $where"
+            if {$problem ne ""} {
+                lappend failures "$where: $problem"
                 continue
-            }
-            lassign [deflection [dict get $first source] $kind] dx dy
-            set lead [expr {($x0 - $x1) * $dx + ($y0 - $y1) * $dy}]
-            if {$lead == 0} {
-                lappend failures "$where: its halves are not side by side across the current"
-                continue
-            }
-            if {$lead < 0} {
-                set pair [list $second $first]
             }
             set drains [lmap half $pair {names_of $names [dict get $layout nets [dict get $half drain]]}]
             if {$drains ne [list [list $x_net] [list $y_net]]} {

@@ -223,26 +223,13 @@ proc check::fingers {layout netlist uses} {
 
     set failures {}
     dict for {piece pair} $fingers {
-        lassign $pair first second
-        set boxes {}
-        foreach half $pair {
-            lappend boxes [dict get [lindex [dict get $layout channels] [dict get $half channel]] box]
-        }
-        lassign [centre [lindex $boxes 0]] x0 y0
-        lassign [centre [lindex $boxes 1]] x1 y1
-        set where "finger at ([um [expr {($x0 + $x1) / 2}]], [um [expr {($y0 + $y1) / 2}]]) um"
-        if {[dict get $first source] ne [dict get $second source]} {
-            lappend failures "$where: its halves carry current in different directions"
+        set halves [lmap half $pair {
+            dict set half box [dict get [lindex [dict get $layout channels] [dict get $half channel]] box]
+        }]
+        lassign [favoured $halves $kind] pair where problem
+        if {$problem ne ""} {
+            lappend failures "$where: $problem"
             continue
-        }
-        lassign [deflection [dict get $first source] $kind] dx dy
-        set lead [expr {($x0 - $x1) * $dx + ($y0 - $y1) * $dy}]
-        if {$lead == 0} {
-            lappend failures "$where: its halves are not side by side across the current"
-            continue
-        }
-        if {$lead < 0} {
-            set pair [list $second $first]
         }
         set nets {}
         foreach half $pair {
@@ -275,6 +262,28 @@ proc check::fingers {layout netlist uses} {
         }
     }
     return $failures
+}
+
+# The two halves of a finger, each a dict with its channel's box and its source
+# side, in the order favoured half first: {halves where problem}, where names the
+# finger and problem is empty when the halves can be told apart
+proc check::favoured {halves kind} {
+    lassign $halves first second
+    lassign [centre [dict get $first box]] x0 y0
+    lassign [centre [dict get $second box]] x1 y1
+    set where "finger at ([um [expr {($x0 + $x1) / 2}]], [um [expr {($y0 + $y1) / 2}]]) um"
+    if {[dict get $first source] ne [dict get $second source]} {
+        return [list $halves $where "its halves carry current in different directions"]
+    }
+    lassign [deflection [dict get $first source] $kind] dx dy
+    set lead [expr {($x0 - $x1) * $dx + ($y0 - $y1) * $dy}]
+    if {$lead == 0} {
+        return [list $halves $where "its halves are not side by side across the current"]
+    }
+    if {$lead < 0} {
+        set halves [list $second $first]
+    }
+    return [list $halves $where ""]
 }
 
 proc check::opposite {side} {

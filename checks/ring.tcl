@@ -287,6 +287,11 @@ proc check::widest_gap {spans start end} {
 # Magic saves a flat plane as tiles that do not overlap, so the overlaps add up
 # to the covered area.
 proc check::well_ports {layout box} {
+    return [well_names $layout $box [list net_ports $layout]]
+}
+
+# The same with each net root named by a command prefix
+proc check::well_names {layout box namer} {
     lassign $box x0 y0 x1 y1
     set covered 0
     set ports {}
@@ -298,7 +303,7 @@ proc check::well_ports {layout box} {
             set dy [expr {min($y1, $ry1) - max($y0, $ry0)}]
             if {$dx > 0 && $dy > 0} {
                 incr covered [expr {$dx * $dy}]
-                lappend ports {*}[net_ports $layout [dict get $layout nets $index]]
+                lappend ports {*}[{*}$namer [dict get $layout nets $index]]
             }
         }
         incr index

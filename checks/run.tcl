@@ -374,8 +374,14 @@ proc check::judge_catalogue {file build leaves config {procedures ""}} {
     incr failed $count
     incr total
 
-    file mkdir [file join $build checks]
-    set handle [open [file join $build checks report.txt] w]
+    write_report [file join $build checks report.txt] $lines
+    return [list $failed $total]
+}
+
+# Writes the report lines to a file and prints the failures among them
+proc check::write_report {path lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
     foreach line $lines {
@@ -383,7 +389,6 @@ proc check::judge_catalogue {file build leaves config {procedures ""}} {
             puts $line
         }
     }
-    return [list $failed $total]
 }
 
 # BLOCKS
@@ -414,15 +419,7 @@ proc check::judge_blocks {build leaves blocks} {
         incr failed $count
         incr total [expr {[llength $results] / 2}]
     }
-    file mkdir [file join $build checks]
-    set handle [open [file join $build checks blocks.txt] w]
-    puts $handle [join $lines \n]
-    close $handle
-    foreach line $lines {
-        if {[string match FAIL* $line]} {
-            puts $line
-        }
-    }
+    write_report [file join $build checks blocks.txt] $lines
     return [list $failed $total]
 }
 

@@ -10,18 +10,9 @@ if {[catch {
 set status 0
 # blocks in the order given, by name, in CUE_BLOCKS
 foreach block $env(CUE_BLOCKS) {
-    if {[catch {source [file join $cue::root layout $block.tcl]} message]} {
-        puts stderr "layout: $block failed: $message"
+    if {![cue::built layout $block [list source [file join $cue::root layout $block.tcl]] {mag lef gds}]} {
         set status 1
-        continue
     }
-    foreach {folder extension} {mag mag lef lef gds gds} {
-        if {![file exists [file join $cue::build $folder $block.$extension]]} {
-            puts stderr "layout: $block wrote no $extension view"
-            set status 1
-        }
-    }
-    puts "layout: $block"
 }
 if {$status} {
     exit 1

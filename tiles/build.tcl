@@ -8,18 +8,9 @@ if {[catch {
 
 set status 0
 foreach {cell call checks} $catalogue {
-    if {[catch {eval $call} message]} {
-        puts stderr "build: $cell failed: $message"
+    if {![cue::built build $cell $call {mag spice lef gds}]} {
         set status 1
-        continue
     }
-    foreach {folder extension} {mag mag spice spice lef lef gds gds} {
-        if {![file exists [file join $cue::build $folder $cell.$extension]]} {
-            puts stderr "build: $cell wrote no $extension view"
-            set status 1
-        }
-    }
-    puts "build: $cell"
 }
 if {$status} {
     exit 1

@@ -172,7 +172,16 @@ proc cue::begin {name} {
 proc cue::finish {netlist} {
     variable cell
     variable build
-    foreach folder {mag spice lef gds} {
+    file mkdir [file join $build spice]
+    write_file [file join $build spice $cell.spice] $netlist
+    save_views
+}
+
+# The cell being edited saved into build/mag, with its LEF and GDS
+proc cue::save_views {} {
+    variable cell
+    variable build
+    foreach folder {mag lef gds} {
         file mkdir [file join $build $folder]
     }
     select top cell
@@ -181,9 +190,27 @@ proc cue::finish {netlist} {
     save $cell
     cd $here
     drop_use_paths [file join $build mag $cell.mag]
-    write_file [file join $build spice $cell.spice] $netlist
     lef write [file join $build lef $cell.lef]
     gds write [file join $build gds $cell.gds]
+}
+
+# Runs a script that draws a cell and reports, under a tag, whether it stopped
+# or left out one of the views named; returns 1 when all went well
+proc cue::built {tag cell script views} {
+    variable build
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr "$tag: $cell failed: $message"
+        return 0
+    }
+    set complete 1
+    foreach extension $views {
+        if {![file exists [file join $build $extension $cell.$extension]]} {
+            puts stderr "$tag: $cell wrote no $extension view"
+            set complete 0
+        }
+    }
+    puts "$tag: $cell"
+    return $complete
 }
 
 # Magic's save records in the first use line of each leaf the absolute folder

@@ -53,7 +53,17 @@ proc cue::mag_scale {lines} {
 
 # Port rectangles of a leaf, in nm: dict NAME -> {layer x0 y0 x1 y1}
 proc cue::leaf_ports {leaf} {
-    set lines [read_mag $leaf]
+    return [mag_ports [read_mag $leaf] "leaf $leaf"]
+}
+
+# Bounding box of a leaf and its subcells, in nm
+proc cue::leaf_bbox {leaf} {
+    return [mag_bbox [read_mag $leaf] "leaf $leaf"]
+}
+
+# Port rectangles of the lines of a .mag file, in nm; what names the cell in a
+# message
+proc cue::mag_ports {lines what} {
     set scale [mag_scale $lines]
     set ports [dict create]
     set previous ""
@@ -72,21 +82,23 @@ proc cue::leaf_ports {leaf} {
         }
     }
     if {[dict size $ports] == 0} {
-        error "cue: leaf $leaf has no ports"
+        error "cue: $what has no ports"
     }
     return $ports
 }
 
-# Bounding box of a leaf and its subcells, in nm
-proc cue::leaf_bbox {leaf} {
-    set lines [read_mag $leaf]
+# Bounding box of the lines of a .mag file and its subcells, in nm. The
+# checkpaint halo that Magic saves round a cell with subcells is not part of it.
+proc cue::mag_bbox {lines what} {
     set scale [mag_scale $lines]
     set xs {}
     set ys {}
+    set section ""
     set transform {}
     foreach line $lines {
+        regexp {^<< (\S+) >>$} $line -> section
         regexp {^transform (.*)$} $line -> transform
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+        if {$section ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             lappend xs $x0 $x1
             lappend ys $y0 $y1
         } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
@@ -98,7 +110,7 @@ proc cue::leaf_bbox {leaf} {
         }
     }
     if {[llength $xs] == 0} {
-        error "cue: leaf $leaf has no geometry"
+        error "cue: $what has no geometry"
     }
     set xs [lsort -integer $xs]
     set ys [lsort -integer $ys]

@@ -39,56 +39,11 @@ proc cue::tile_lines {cell} {
 }
 
 proc cue::tile_ports {cell} {
-    set lines [tile_lines $cell]
-    set scale [mag_scale $lines]
-    set ports [dict create]
-    set previous ""
-    foreach line $lines {
-        if {[regexp {^port \d+} $line] && $previous ne ""} {
-            lassign $previous layer x0 y0 x1 y1 name
-            dict set ports $name [list $layer [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
-                [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
-        }
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
-            set previous [list $layer $x0 $y0 $x1 $y1 $name]
-        } else {
-            set previous ""
-        }
-    }
-    if {[dict size $ports] == 0} {
-        error "cue: tile $cell has no ports"
-    }
-    return $ports
+    return [mag_ports [tile_lines $cell] "tile $cell"]
 }
 
 proc cue::tile_bbox {cell} {
-    set lines [tile_lines $cell]
-    set scale [mag_scale $lines]
-    set xs {}
-    set ys {}
-    set section ""
-    set transform {}
-    foreach line $lines {
-        regexp {^<< (\S+) >>$} $line -> section
-        regexp {^transform (.*)$} $line -> transform
-        if {$section ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            lappend xs $x0 $x1
-            lappend ys $y0 $y1
-        } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            lassign $transform a b c d e f
-            foreach {x y} [list $x0 $y0 $x1 $y1] {
-                lappend xs [expr {$a * $x + $b * $y + $c}]
-                lappend ys [expr {$d * $x + $e * $y + $f}]
-            }
-        }
-    }
-    if {[llength $xs] == 0} {
-        error "cue: tile $cell has no geometry"
-    }
-    set xs [lsort -integer $xs]
-    set ys [lsort -integer $ys]
-    return [list [expr {[lindex $xs 0] * $scale}] [expr {[lindex $ys 0] * $scale}] \
-                 [expr {[lindex $xs end] * $scale}] [expr {[lindex $ys end] * $scale}]]
+    return [mag_bbox [tile_lines $cell] "tile $cell"]
 }
 
 # PLACEMENT
@@ -309,13 +264,17 @@ proc cue::block_pin {name layer at} {
 # LENGTHS
 # Centre-line length of a route in nm, and its layers
 
-proc cue::route_length {route} {
+proc cue::segments {route} {
     variable routes
     if {![dict exists $routes $route]} {
         error "cue: no route $route"
     }
+    return [dict get $routes $route]
+}
+
+proc cue::route_length {route} {
     set length 0
-    foreach segment [dict get $routes $route] {
+    foreach segment [segments $route] {
         lassign $segment layer x0 y0 x1 y1
         incr length [expr {abs($x1 - $x0) + abs($y1 - $y0)}]
     }
@@ -323,11 +282,7 @@ proc cue::route_length {route} {
 }
 
 proc cue::route_layers {route} {
-    variable routes
-    if {![dict exists $routes $route]} {
-        error "cue: no route $route"
-    }
-    return [lsort -unique [lmap segment [dict get $routes $route] {lindex $segment 0}]]
+    return [lsort -unique [lmap segment [segments $route] {lindex $segment 0}]]
 }
 
 # Two routes drawn as a matched pair: the same layers, and lengths within the
@@ -363,17 +318,5 @@ proc cue::clear_routes {} {
 # schematic and the tile netlists
 
 proc cue::finish_block {} {
-    variable cell
-    variable build
-    foreach folder {mag lef gds} {
-        file mkdir [file join $build $folder]
-    }
-    select top cell
-    set here [pwd]
-    cd [file join $build mag]
-    save $cell
-    cd $here
-    drop_use_paths [file join $build mag $cell.mag]
-    lef write [file join $build lef $cell.lef]
-    gds write [file join $build gds $cell.gds]
+    save_views
 }

@@ -6,9 +6,10 @@ Leaves are drawn in Magic and committed in `leaf/` as `.mag` files, each with a 
 
 ## Set-up
 
-    make          # every tile layout, netlist, LEF and GDS, from source, into build/
-    make checks   # the own layout checks on every catalogue cell in build/, and the catalogue against signoff/tiles.toml
-                  # (PROCEDURES=cue::quad judges the layouts of the cells that the procedures named draw)
+    make          # every tile layout, netlist, LEF and GDS, from source, into build/, then the block layouts from the tiles
+    make checks   # the own layout checks on every catalogue cell and block in build/, and the catalogue against signoff/tiles.toml
+                  # (PROCEDURES=cue::quad judges the layouts of the cells that the procedures named draw,
+                  # BLOCKS=magamp_core that block alone)
     make analysis # the hand analysis of the MAGAMP on the committed kit fit, after refitting the kit to check that fit
     make loop     # the generator's loop margins on the schematic at every corner
     make op       # the MAGAMP's operating point at every corner against the hand analysis's budgets
@@ -164,7 +165,8 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` o
 | half_width_pair | abba_nfet_4's B units drawn and listed as nfet_half_unit (W = 2 um) in their slots (`abba_half_b.patch`) | the units check's size rule, and the centroid check as drawn |
 | turned_leaf_unit | a leaf nfet_unit_turned, nfet_unit with its D and S labels exchanged, for one of OP1's tail units in mirror_nfet_2_5, placed R0 like its row, in layout and netlist | the units check's direction rule alone |
 | fixed_bias (magamp) | magamp_top's VBP on a diode of the 32 pfet units of mirror_pfet_10_10_2_10 fed by a fixed 15.93 uA (3.2 times the generator's 4.977 uA at tt and 27 C) instead of magamp_bias, in the netlist, since a bench must hold magamp_top | spec:drift on the schematic (2768.6 to 2781.7 ppm/C over the corners, against about 2780 in the hand analysis, in `signoff run signoff/magamp.toml` at 8ff6b4f) |
-| quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue; magamp_core has no layout yet, so only its netlist is cut | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot, in `signoff run signoff/magamp.toml` at 13df851) |
+| quad_mirrored (magamp) | magamp_core's quad placed MY in layout/magamp_core.tcl, its netlist unchanged; the routes follow the pins, and drc and lvs pass it | the block's quad check (`make checks BLOCKS=magamp_core`), every finger's favoured half on Y |
+| quarter_miller (magamp) | Cc of magamp_core cut from 12 mim_unit to 3, on a mim_3 tile that the patch adds to the catalogue, in the netlist only, so lvs of magamp_core fails in that copy as well | spec:phase_margin on the schematic (29.6 degrees at ff_cold, 40.0 at ff_hot, in `signoff run signoff/magamp.toml` at 13df851) |
 
 The faults caught by the own checks run `make checks` on the patched copy. Where the patch changes the drawing of some procedures only, the command judges only the layouts of the cells that those procedures draw (`make checks PROCEDURES=...`). Every catalogue cell's check list and the sign-off's cell list are still judged, and a procedure that draws no catalogue cell fails the command. The narrowing follows what each patch can reach, not which cells happen to show the fault:
 
@@ -286,6 +288,65 @@ Each small-signal bench is held once, at tt, against a second simulation of the 
 A factor of 2 in the loop gain moves the phase margin at tt by 8 to 13 degrees, so the 3-degree tolerance still refuses it. That spread comes from one run of benches/loopgain.sp at tt with two more measures, the phase where the loop gain is 6 dB above and below unity (81.7 and 60.0 degrees), a copy of the deck that is not kept. The same file runs each bench on a stand-in amplifier of known gain, poles, supply coupling and input noise (tests/cases/benches/amp_stub.spice) and holds the figures to their analytic values.
 
 The two generator rows are the project's own. signoff prints them as stretch rows, because the locked pending list cannot hold their layout items before magamp_top is drawn, and `make loop` (part of `make test`) holds the schematic to at least 45 degrees and 10 dB at every corner. `make op` runs the operating point at every corner and holds each device meant to be saturated, the design budgets of the hand analysis and a single operating state (benches/op.tcl).
+
+## MAGAMP layout
+
+magamp_core is drawn by layout/magamp_core.tcl, which places five built tiles and routes them with the routing procedures of tiles/route.tcl. `make` (target `layout`, after the tiles) runs it in Magic and writes build/mag/magamp_core.mag, its GDS and LEF, and build/spice/magamp_core.spice, the LVS netlist made of the block's schematic after the tile subcircuits it instances (`tclsh design/tiles.tcl -blocks`). magamp_bias and magamp_top have no layout yet.
+
+The tail and load mirror is 244.62 um long and spans the top of the block. Below it the input pair sits over the quad, both centred on the block's vertical axis at 122.31 um, with M6 to their left and Cc to their right. Signals run on metal3 across and metal4 up and down. Metal4 crosses the transistor tiles, which use none, and no route crosses the MiM array. Each tile keeps its own guard ring on its rail, and the pair's n-well (on TAIL) stands 1.54 um from the mirror's (on VDD).
+
+| Instance | Tile | Devices | Lower-left corner (um) | Orientation |
+|---|---|---|---|---|
+| xsources | mirror_pfet_20_60 | M5 (tail), M7 (second-stage load) | (0, 38.08) | R0 |
+| xpair | abba_pfet_4 | M1, M2 | (103.36, 19.04) | R0 |
+| xquad | quad_nfet_4 | M3, M4 | (114.42, 0) | R0, as the tile draws it |
+| xm6 | array_nfet_12 | M6 | (49.80, 0.68) | MY, pins toward the pair |
+| xcc | mim_12 | Cc | (143.48, 0) | R0 |
+
+| Pin | Layer | Centre (um) |
+|---|---|---|
+| VDD | metal3 | (0.34, 39.78) |
+| VBP | metal3 | (0.34, 47.26) |
+| OUT | metal3 | (0.34, 46.58) |
+| INP | metal4 | (99.82, 54.74) |
+| INN | metal4 | (100.74, 54.74) |
+| VSS | metal1 | (122.23, 0.17), on a rail along the bottom that joins the rings of M6, the quad and Cc |
+| VSSQ | metal3 | (113.90, 0.34), a wire of its own from SA and SB |
+
+X, Y and TAIL carry plain labels, so that a bench can reach them by name after extraction. X and Y leave the pair's drains on metal3, turn down on metal4 beside the pair and enter the quad on metal3, each with the same two turns. The layout script holds them to the same layers and to lengths within 5 % (`cue::matched`), and prints them to build/log/layout.log: X is 33.380 um and Y 34.740 um, 4.1 % apart, the same as a hand sum of their legs from the script's coordinates (2.32 + 18.36 + 12.70 um and 3.00 + 18.36 + 13.38 um). Y reaches M6's gate on the same metal3 track and Cc's top plate through the gap between the quad and the pair.
+
+The block is 244.62 by 55.58 um in its LEF. signoff gives `magamp_core.area_um2` as 13,627 um^2 (`signoff run signoff/magamp.toml --only drc,lvs,lef` at c0958c5), against about 7,400 um^2 of tiles. drc (KLayout's deck and Magic's full rules), lvs (150 devices and 7 ports) and lef pass for it.
+
+### Routing procedures
+
+Each procedure takes pins by name as INSTANCE.PORT, read from the placed tile's .mag and turned with its placement, or points in nm that the block script chooses for its own tracks. A point may name the layer of a wire that ends there, so that the next wire lands on it through a via stack. Every wire is recorded under a route name as a centre line.
+
+| Procedure | Draws | Cases in tests/route.test |
+|---|---|---|
+| `cue::use CELL INSTANCE X Y ?ORIENT?` | a built tile, its lower-left corner at (X, Y), placed R0, MY, MX or R180 | pin-rect-orient, pin-rect-in-magic, use-twice, use-unbuilt, use-truncated, use-turned |
+| `cue::pin_rect`, `cue::end_point` | a tile pin's rectangle and centre in the block | tile-ports, end-point, pin-unknown, instance-unknown, end-garbled |
+| `cue::wire ROUTE LAYER FROM TO ?WIDTH?` | a straight wire between two ends that share x or y, with a via stack at a pin on another layer | wire-pins, wire-lands, wire-in-magic, wire-no-axis, wire-narrow |
+| `cue::elbow ROUTE FROM TO HORIZONTAL VERTICAL ?FIRST?` | an L-shaped wire, a via stack at its corner when its legs differ in layer | elbow-length, elbow-vias, elbow-shared-axis |
+| `cue::stack X Y FROM TO` | vias and pads that join every layer from one to the other and no layer beyond | stack-one-to-three, stack-three-to-one, stack-same-layer |
+| `cue::strap ROUTE LAYER FROM TO WIDTH` | a straight wire of the given width, for rails | strap-width, strap-no-width |
+| `cue::block_pin NAME LAYER AT` | a labelled pin square on its layer's grid | block-pin |
+| `cue::matched FIRST SECOND LIMIT`, `cue::route_length` | nothing; refuse a pair on different layers or apart by more than the limit, of the shorter | matched-inside, matched-at-limit, matched-past, matched-layers, length-unknown |
+
+The case wire-in-magic places two tiles in Magic, joins a pin of each and reads the saved cell back through the own checks' flattener, which finds both pins on one net.
+
+### Block checks
+
+`make checks` judges every block in build/ after the catalogue (`make checks BLOCKS=magamp_core` judges the block alone, into build/checks/blocks.txt). The flat layout is read as for the tiles. A net is named by the block's own labels and by the tile pins on it, each read through its instance's connections in build/spice/magamp_core.spice.
+
+| Check | Holds |
+|---|---|
+| grid | every pin of the block on its layer's track grid, and the block's lower-left corner at the origin |
+| rails | every device lies in a closed tap ring whose net carries the name of its body's rail and no other: the body of its tile's MOS, or the net on a MiM tile's VSS port. A pfet also sits in n-well on that rail, so the pair's ring and well must be on TAIL |
+| quad | in every quad tile as placed, every finger's favoured half drains into the block net on the quad's X port and the other half into the net on its Y port. A rotation passes and a mirror fails |
+| mim | no metal3 that the block draws itself lies over a MiM array (the span of its capacitor layers), except inside the MiM tile's own pin squares, where OUT lands on the bottom plate |
+| pair | the block's own wiring on X and Y crosses no device |
+
+The rings' contacts and straps are the tiles' own ring check's. tests/blocks.test judges the built block and copies of it: the quad mirrored in x or in y (every finger fails) and turned by 180 degrees (passes), the quad's X and Y exchanged in the netlist, the quad's body and the pair's well moved onto other nets in the netlist, a ring with a gap of one unit, metal3 that ends on the MiM array's edge (passes) and 10 nm past it (fails), X wiring that ends on the edge of a pfet (passes) and 10 nm over it (fails), and a missing layout, netlist or quad.
 
 ## Hand analysis
 
