@@ -25,8 +25,12 @@ proc cue::leaf_file {leaf ext} {
 }
 
 proc cue::read_mag {leaf} {
+    return [mag_lines [leaf_file $leaf mag] "leaf $leaf"]
+}
+
+# Lines of a .mag file, read once; what names the cell in a message
+proc cue::mag_lines {path what} {
     variable mag_cache
-    set path [leaf_file $leaf mag]
     if {[info exists mag_cache($path)]} {
         return $mag_cache($path)
     }
@@ -35,7 +39,7 @@ proc cue::read_mag {leaf} {
     close $handle
     set lines [split $text \n]
     if {[lindex $lines 0] ne "magic" || [string first "<< end >>" $text] < 0} {
-        error "cue: leaf $leaf is not a complete .mag file"
+        error "cue: $what is not a complete .mag file"
     }
     set mag_cache($path) $lines
     return $lines

@@ -1,7 +1,6 @@
 namespace eval cue {
     variable uses [dict create]      ;# instance -> {cell x y orient width height}
     variable routes [dict create]    ;# route -> segments {layer x0 y0 x1 y1}, centre lines
-    variable tile_cache
 
     # routing layers bottom to top, the via above each and its pads (nm)
     variable stack_order {metal1 metal2 metal3 metal4}
@@ -19,23 +18,11 @@ namespace eval cue {
 
 proc cue::tile_lines {cell} {
     variable build
-    variable tile_cache
     set path [file join $build mag $cell.mag]
-    if {[info exists tile_cache($path)]} {
-        return $tile_cache($path)
-    }
     if {![file readable $path]} {
         error "cue: no built tile $cell ($path); run make tiles first"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines [split $text \n]
-    if {[lindex $lines 0] ne "magic" || [string first "<< end >>" $text] < 0} {
-        error "cue: tile $cell is not a complete .mag file"
-    }
-    set tile_cache($path) $lines
-    return $lines
+    return [mag_lines $path "tile $cell"]
 }
 
 proc cue::tile_ports {cell} {
