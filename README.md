@@ -315,7 +315,7 @@ The tail and load mirror is 244.62 um long and spans the top of the block. Below
 
 X, Y and TAIL carry plain labels, so that a bench can reach them by name after extraction. X and Y leave the pair's drains on metal3, turn down on metal4 beside the pair and enter the quad on metal3, each with the same two turns. The layout script holds them to the same layers and to lengths within 5 % (`cue::matched`), and prints them to build/log/layout.log: X is 33.380 um and Y 34.740 um, 4.1 % apart, the same as a hand sum of their legs from the script's coordinates (2.32 + 18.36 + 12.70 um and 3.00 + 18.36 + 13.38 um). Y reaches M6's gate on the same metal3 track and Cc's top plate through the gap between the quad and the pair.
 
-The block is 244.62 by 55.58 um in its LEF. signoff gives `magamp_core.area_um2` as 13,627 um^2 (`signoff run signoff/magamp.toml --only drc,lvs,lef` at c0958c5), against about 7,400 um^2 of tiles. drc (KLayout's deck and Magic's full rules), lvs (150 devices and 7 ports) and lef pass for it.
+The block is 244.62 by 55.58 um in its LEF. signoff gives `magamp_core.area_um2` as 13,627 um^2 (`signoff run signoff/magamp.toml --only drc,lvs,lef` at c0958c5), against about 7,400 um^2 of tiles. The mirror sets the block's width, so the corners below it, left of M6 and right of Cc, stay empty. drc (KLayout's deck and Magic's full rules), lvs (150 devices and 7 ports) and lef pass for it.
 
 ### Routing procedures
 
