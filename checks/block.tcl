@@ -95,8 +95,7 @@ proc check::rails {layout netlist uses} {
     foreach device [dict get $netlist devices] {
         set path [dict get $device path]
         set instance [string tolower [lindex [split $path /] 0]]
-        set kind [device_kind [dict get $device model]]
-        if {$kind in {nfet pfet}} {
+        if {[device_kind [dict get $device model]] in {nfet pfet}} {
             set rail [lindex [dict get $device nodes] 3]
         } elseif {[dict exists $instances $instance nets VSS]} {
             set rail [dict get $instances $instance nets VSS]
@@ -104,9 +103,9 @@ proc check::rails {layout netlist uses} {
             error "netlist: no rail for $path, whose tile has no VSS port"
         }
         if {![dict exists $rails $instance]} {
-            dict set rails $instance [list $kind $rail]
-        } elseif {[lindex [dict get $rails $instance] 1] ne $rail} {
-            error "netlist: bodies of $instance lie on [lindex [dict get $rails $instance] 1] and $rail"
+            dict set rails $instance $rail
+        } elseif {[dict get $rails $instance] ne $rail} {
+            error "netlist: bodies of $instance lie on [dict get $rails $instance] and $rail"
         }
     }
 
@@ -137,7 +136,7 @@ proc check::rails {layout netlist uses} {
         if {![dict exists $rails $instance]} {
             error "layout: $instance holds a device, and its netlist holds none"
         }
-        lassign [dict get $rails $instance] kind rail
+        set rail [dict get $rails $instance]
         set where "[dict get $device kind] at ([um [lindex $point 0]], [um [lindex $point 1]]) um in $instance"
         if {[llength $found] == 0} {
             lappend failures "$where lies in no closed tap ring"
