@@ -56,8 +56,15 @@ proc cue::flips {orient} {
 
 # Port rectangle of a placed leaf, in the tile's coordinates
 proc cue::placed_port {leaf x y orient port} {
-    lassign [dict get [leaf_ports $leaf] $port] layer px0 py0 px1 py1
-    lassign [leaf_bbox $leaf] bx0 by0 bx1 by1
+    return [turned [dict get [leaf_ports $leaf] $port] [leaf_bbox $leaf] $orient $x $y]
+}
+
+# A rect {layer x0 y0 x1 y1} of a cell with the given bounding box, in the
+# coordinates of a cell that places it with its turned box's lower-left corner
+# at (x, y)
+proc cue::turned {rect bbox orient x y} {
+    lassign $rect layer px0 py0 px1 py1
+    lassign $bbox bx0 by0 bx1 by1
     lassign [flips $orient] flip_x flip_y
     set rx0 [expr {$px0 - $bx0}]
     set rx1 [expr {$px1 - $bx0}]

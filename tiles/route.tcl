@@ -77,15 +77,7 @@ proc cue::pin_rect {reference} {
     if {![dict exists $ports $port]} {
         error "cue: $instance ($cell) has no pin $port; it has [join [lsort [dict keys $ports]] {, }]"
     }
-    lassign [dict get $ports $port] layer px0 py0 px1 py1
-    lassign [flips $orient] flip_x flip_y
-    if {$flip_x} {
-        lassign [list [expr {$width - $px1}] [expr {$width - $px0}]] px0 px1
-    }
-    if {$flip_y} {
-        lassign [list [expr {$height - $py1}] [expr {$height - $py0}]] py0 py1
-    }
-    return [list $layer [expr {$x + $px0}] [expr {$y + $py0}] [expr {$x + $px1}] [expr {$y + $py1}]]
+    return [turned [dict get $ports $port] [list 0 0 $width $height] $orient $x $y]
 }
 
 # An end of a route: a pin as INSTANCE.PORT, a point {x y} in nm, or a point
