@@ -225,30 +225,7 @@ proc check::quad_fingers {layout netlist uses} {
         set diffusion [regions $rects [dict get $conductors [dict get {nfet ndiff pfet pdiff} $kind]]]
 
         # fingers: the channels that share their source piece with one other
-        set halves {}
-        set users [dict create]
-        foreach channel $channels {
-            set sides [terminals $rects $diffusion [dict get $channel box]]
-            lappend halves [list $channel $sides]
-            foreach {side piece} $sides {
-                dict lappend users $piece [expr {[llength $halves] - 1}]
-            }
-        }
-        set fingers [dict create]
-        foreach half $halves {
-            lassign $half channel sides
-            set shared {}
-            foreach {side piece} $sides {
-                if {[llength [dict get $users $piece]] == 2} {
-                    lappend shared $side
-                }
-            }
-            if {[llength $shared] == 1} {
-                set source [lindex $shared 0]
-                dict lappend fingers [dict get $sides $source] [dict create box [dict get $channel box] \
-                    source $source drain [dict get $sides [opposite $source]]]
-            }
-        }
+        set fingers [lindex [split_fingers $rects $diffusion $channels] 0]
         if {[dict size $fingers] != $count} {
             error "layout: $instance has [dict size $fingers] split-drain fingers, netlist $count"
         }

@@ -190,32 +190,11 @@ proc check::fingers {layout netlist uses} {
     # fingers: channels grouped by the diffusion piece they share
     set rects [dict get $layout rects]
     set diffusion [regions $rects [dict get $conductors [dict get {nfet ndiff pfet pdiff} $kind]]]
-    set halves {}
-    set users [dict create]
-    foreach channel [dict get $layout channels] {
-        set sides [terminals $rects $diffusion [dict get $channel box]]
-        lappend halves $sides
-        foreach {side piece} $sides {
-            dict lappend users $piece [expr {[llength $halves] - 1}]
-        }
-    }
-    set fingers [dict create]
-    set index 0
-    foreach sides $halves channel [dict get $layout channels] {
-        set shared {}
-        foreach {side piece} $sides {
-            if {[llength [dict get $users $piece]] == 2} {
-                lappend shared $side
-            }
-        }
-        if {[llength $shared] != 1} {
-            lassign [centre [dict get $channel box]] x y
-            error "layout: channel at ([um $x], [um $y]) um shares [llength $shared] diffusion sides, expected its source alone"
-        }
-        set source [lindex $shared 0]
-        dict lappend fingers [dict get $sides $source] [dict create channel $index source $source \
-            drain [dict get $sides [opposite $source]]]
-        incr index
+    lassign [split_fingers $rects $diffusion [dict get $layout channels]] fingers lone
+    if {[llength $lone] > 0} {
+        lassign [lindex $lone 0] box shared
+        lassign [centre $box] x y
+        error "layout: channel at ([um $x], [um $y]) um shares $shared diffusion sides, expected its source alone"
     }
     if {[dict size $fingers] != $count} {
         error "layout has [dict size $fingers] split-drain fingers, netlist $count"
@@ -223,10 +202,7 @@ proc check::fingers {layout netlist uses} {
 
     set failures {}
     dict for {piece pair} $fingers {
-        set halves [lmap half $pair {
-            dict set half box [dict get [lindex [dict get $layout channels] [dict get $half channel]] box]
-        }]
-        lassign [favoured $halves $kind] pair where problem
+        lassign [favoured $pair $kind] pair where problem
         if {$problem ne ""} {
             lappend failures "$where: $problem"
             continue
@@ -284,6 +260,40 @@ proc check::favoured {halves kind} {
         set halves [list $second $first]
     }
     return [list $halves $where ""]
+}
+
+# Channels grouped into split-drain fingers by the diffusion piece they share:
+# {fingers lone}, fingers a dict source piece -> halves, each half a dict of
+# its channel's box, source side and drain piece, and lone the {box shared}
+# of every channel that shares other than exactly one side with one other
+proc check::split_fingers {rects diffusion channels} {
+    set halves {}
+    set users [dict create]
+    foreach channel $channels {
+        set sides [terminals $rects $diffusion [dict get $channel box]]
+        lappend halves $sides
+        foreach {side piece} $sides {
+            dict lappend users $piece [expr {[llength $halves] - 1}]
+        }
+    }
+    set fingers [dict create]
+    set lone {}
+    foreach sides $halves channel $channels {
+        set shared {}
+        foreach {side piece} $sides {
+            if {[llength [dict get $users $piece]] == 2} {
+                lappend shared $side
+            }
+        }
+        if {[llength $shared] != 1} {
+            lappend lone [list [dict get $channel box] [llength $shared]]
+            continue
+        }
+        set source [lindex $shared 0]
+        dict lappend fingers [dict get $sides $source] [dict create box [dict get $channel box] \
+            source $source drain [dict get $sides [opposite $source]]]
+    }
+    return [list $fingers $lone]
 }
 
 proc check::opposite {side} {
