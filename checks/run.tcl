@@ -208,6 +208,9 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
             confirm_units $parsed $call
             confirm_nets $parsed $call
         }
+        if {"mim" in $checks || "pair" in $checks} {
+            set own [own_rects $layout]
+        }
     } message]} {
         foreach name $checks {
             lappend results $name [list $message]
@@ -224,8 +227,8 @@ proc check::judge {layout netlist leaves work checks {call ""}} {
             units       { set command [list units $flat $parsed $call] }
             rails       { set command [list rails $flat $parsed $uses] }
             quad        { set command [list quad_fingers $flat $parsed $uses] }
-            mim         { set command [list mim_clear $flat $parsed $uses [own_rects $layout]] }
-            pair        { set command [list pair_clear $flat $parsed [own_rects $layout]] }
+            mim         { set command [list mim_clear $flat $parsed $uses $own] }
+            pair        { set command [list pair_clear $flat $parsed $own] }
             default     { set command [list error "no check named $name"] }
         }
         if {[catch $command failures]} {
